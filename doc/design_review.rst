@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed once before design work, by reviewers who had no part in it and who worked from the requirements and the plan alone. A second reading of the plan against the specification added three cases (13 to 15). Each case below was worked by hand, and the plan was changed where a fix exists. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 1
+     - The search kept a bit on a trip, so it ended on the largest tripping code, one LSB below the reference. At fast (ff, 70 C, cap low) a needed code of 24.96 ended at 24, which is 41.8 fC.
+     - blocks the threshold rows at fast
+     - The logic loads the largest tripping code plus one, held at 31.
+     - Logic bench cases for the 15/16 boundary, a trip point of 24.96 and saturation at 0 and 31. The chip bench prints the codes at each corner.
+   * - 2
+     - The threshold after calibration is the injector capacitance times vref. A 4.85 um cap_mim_m3_1 unit is 57.9 fF at cap high and 42.8 fF at cap low, so slow lands at 57.9 to 60.2 fC and fast at 42.8 to 43.9 fC.
+     - blocks the threshold rows at slow, by the PDK's tolerance
+     - None within the specified injector. The unit is kept at 4.85 um, and the slow rows stay pending with their measured figures (Thresholds at the slow corner, in the design notes).
+     - Chip bench at slow and fast (flood_fc, ebb_fc, codes).
+   * - 3
+     - ngspice puts gmin across every junction. A transmission-gate reset switch on elec leaks 0.2 to 0.4 pA, which 2 TOhm turns into 0.4 to 0.8 V of output offset.
+     - blocks the loop bench and corrupts every bench with the amplifier
+     - No biased junction on elec. The reset switch, its dummy and the pseudo-resistor sit in an n-well tied to vref, and no NMOS diffusion touches elec.
+     - Loop bench (resting_offset_mv at .op). Leak bench (resting_drift_mv after a reset).
+   * - 4
+     - A plain back-to-back PMOS pseudo-resistor moves about 120 times over the corners (17 GOhm to 100 TOhm), so the resting output walks by up to 100 times the offset after each reset.
+     - risks the step, threshold and function rows in use
+     - The pseudo-resistor gates are biased from a replica, the input pair is sized for under 1 mV offset, and thresholds are measured on ramps slow enough that lag and leak move them under 0.5%.
+     - Leak bench (leak time constants at each corner). Loop bench (resting offset).
+   * - 5
+     - The DAC voltage is I R with res_xhigh_po at +-15% and its temperature coefficient, so the needed code would run from 9.8 at slow to 25.2 at fast.
+     - risks the threshold rows on real parts
+     - The DAC unit current is vref across a replica res_xhigh_po (a V-to-I loop), so the needed code stays near the middle of the range.
+     - Untrimmed bench at every corner (spare codes). DAC bench. V-to-I loop bench (project row, 55 deg).
+   * - 6
+     - The steps bench took fixed trims at code 16, so at slow the threshold was 3 mV below a 75 fC step, and at fast 7.5 mV above a 30 fC step.
+     - risks the step and latency rows
+     - The steps bench runs the logic's search with the injector first, by alterparam and reset, and then applies the steps.
+     - Steps bench at every corner prints its codes.
+   * - 7
+     - The first synchroniser flop sampled 15 us after the plate moved, which needs 1 to 2 mV more overdrive from a slow comparator.
+     - risks the threshold rows
+     - Superseded by case 15. The comparator is sized to decide within 10 us for 2 mV of overdrive.
+     - Comparator bench (project row, comparator_delay_2mv_us). Chip bench codes.
+   * - 8
+     - A saturating step outlasts a fixed refractory time. At fast a +3 pC step left elec 4 mV off vref at release, and a +5 pC step fired an ebb after the flood.
+     - risks the function rows
+     - The one-shot starts timing once both comparators are idle again.
+     - Steps bench, project row large_steps (+-3 pC and +-6 pC).
+   * - 9
+     - A 30 fC disturbance during a calibration trial clears a bit that should stay, which leaves an ebb threshold near 37.6 fC.
+     - risks the threshold rows in use
+     - Two check trials per side follow the search, and a side that fails a check is searched once more.
+     - Logic bench case with a disturbed trial.
+   * - 10
+     - The supply figure is the current of the vdd source in ngspice, and the cosimulated logic draws none.
+     - minor
+     - The flow bench will print the logic's leakage, and the datasheet adds it as an estimate.
+     - Flow bench, not built yet (listed as pending).
+   * - 11
+     - Whole-circuit runs fit the CI time only at about 20,000 time points each.
+     - risks the CI time limit
+     - Benches set their maximum step from the clock and step edges.
+     - CI prints the time of each bench.
+   * - 12
+     - pfet_01v8 has vth0 near -1.06 V, so a standard PMOS with 1.0 V of source-gate voltage sits near threshold at slow and cold.
+     - risks phase margin and the reset at slow
+     - pfet_01v8_lvt for the reset switch and the amplifier's load.
+     - Loop bench (headroom_mv at every corner).
+   * - 13
+     - A pseudo-resistor with fixed gate and well bias conducts as (Ut/R)(exp(dV/Ut) - 1). Removing 100 fC evenly over 0.7 s stops the output at +65 mV, so ebb never fires, while the same charge added fires flood.
+     - risks the function rows on slow pulse waves
+     - The pseudo-resistor's gate follows amp_out by about 0.62 of its excursion through two PMOS followers, so the leak current is an odd function of amp_out minus vref.
+     - Leak bench, project rows leak_flood and leak_ebb (0.5 to 2 s after +45 and -45 fC).
+   * - 14
+     - Each trial moved the plate once, which works only while ebb and flood alternate. A repeated ebb side then applied flood steps, and both checks could pass with an ebb threshold near 35 fC.
+     - risks the threshold rows after any repeat
+     - Each trial sets the plate to its own start level while the amplifier is in reset, so every trial stands alone.
+     - Logic bench cases with a failed check forced on each side alone, final codes checked.
+   * - 15
+     - One repeated side took 69 cycles (2.11 ms), two took 90 (2.75 ms), and kTC noise alone on 10.6 pF (0.21 fC rms against a 1.6 fC LSB) repeats a side in about 15% of quiet power-ups. ngspice transients carry no device noise, so the chip bench never shows it.
+     - blocks the calibration-time row in use
+     - The comparator is sampled on the falling edge 15 us after the plate step and the decision is taken on the next rising edge, so a trial takes two cycles. Quiet calibration takes 34 cycles and a repeat of both sides 62 (1.89 ms).
+     - Logic bench case with both sides repeated (cal time under 2 ms). Chip bench cal_time_us.

@@ -1,0 +1,24 @@
+.subckt tobex_core elec amp_out vref rst rst_b plate
++ trim_flood4 trim_flood3 trim_flood2 trim_flood1 trim_flood0
++ trim_ebb4 trim_ebb3 trim_ebb2 trim_ebb1 trim_ebb0
++ trip_flood trip_ebb nbias pbias prwell1 prwell2 vdd vss
+
+* amplifier, feedback and reset
+xamp elec elec amp_out vref rst rst_b nbias pbias prwell1 prwell2 vdd vss chargeamp
+
+* test charge, top plate on the electrode
+xcinj elec plate sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+
+* thresholds
+xvtoi vref nbias pbias dacn dacp vdd vss vtoi
+xdacf ref_flood vref trim_flood4 trim_flood3 trim_flood2 trim_flood1 trim_flood0 dacn vdd vss trim_dac_flood
+xdace ref_ebb vref trim_ebb4 trim_ebb3 trim_ebb2 trim_ebb1 trim_ebb0 dacp vdd vss trim_dac_ebb
+
+* comparators, ota outputs idle high
+xcmpf ref_flood amp_out trip_flood nbias pbias vdd vss comparator
+xcmpe amp_out ref_ebb trip_ebb nbias pbias vdd vss comparator
+
+* estimated wire loads, amplifier output and electrode routes
+cwire_amp_out amp_out vss 10f
+cwire_elec elec vss 5f
+.ends tobex_core

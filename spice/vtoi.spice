@@ -1,0 +1,55 @@
+.subckt vtoi vref nbias pbias dacn dacp vdd vss
+xloop vref replica replica nbias pbias dacn dacp vdd vss vtoi_loop
+.ends vtoi
+
+* the loop's sense input is a port of its own so that a testbench can break it
+.subckt vtoi_loop vref sense replica nbias pbias dacn dacp vdd vss
+
+* error amplifier, one bias unit of tail
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xin_ref drive vref tail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xin_sense mirror sense tail vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_diode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_out drive mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* pass device, 25 nA into the replica, lvt to keep its gate above the amplifier's tail at slow
+xpass1 replica drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpass2 replica drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* miller compensation, the resistor moves the right-half-plane zero out of band
+xmiller drive zero sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xzero zero replica vss sky130_fd_pr__res_xhigh_po w=0.35 l=271.2
+
+* replica, 20 units of the dac resistor
+xr1 replica r1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=271.2
+xr2 r1 r2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=271.2
+xr3 r2 r3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=271.2
+xr4 r3 r4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=271.2
+xr5 r4 r5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=271.2
+xr6 r5 r6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=271.2
+xr7 r6 r7 vss sky130_fd_pr__res_xhigh_po w=0.35 l=271.2
+xr8 r7 r8 vss sky130_fd_pr__res_xhigh_po w=0.35 l=271.2
+xr9 r8 r9 vss sky130_fd_pr__res_xhigh_po w=0.35 l=271.2
+xr10 r9 r10 vss sky130_fd_pr__res_xhigh_po w=0.35 l=271.2
+xr11 r10 r11 vss sky130_fd_pr__res_xhigh_po w=0.35 l=271.2
+xr12 r11 r12 vss sky130_fd_pr__res_xhigh_po w=0.35 l=271.2
+xr13 r12 r13 vss sky130_fd_pr__res_xhigh_po w=0.35 l=271.2
+xr14 r13 r14 vss sky130_fd_pr__res_xhigh_po w=0.35 l=271.2
+xr15 r14 r15 vss sky130_fd_pr__res_xhigh_po w=0.35 l=271.2
+xr16 r15 r16 vss sky130_fd_pr__res_xhigh_po w=0.35 l=271.2
+xr17 r16 r17 vss sky130_fd_pr__res_xhigh_po w=0.35 l=271.2
+xr18 r17 r18 vss sky130_fd_pr__res_xhigh_po w=0.35 l=271.2
+xr19 r18 r19 vss sky130_fd_pr__res_xhigh_po w=0.35 l=271.2
+xr20 r19 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=271.2
+
+* sink reference, half the replica current into 8 dac units
+xcopy dacn drive vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_diode dacn dacn vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
+
+* source reference, 16 dac units
+* it carries the full replica current because the ebb dac gates start near vdd after power-up
+* and slew down at this current, settling within 150 us of the supply ramp
+xsink_copy dacp dacn vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16
+xsource_diode dacp dacp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16 mult=16
+
+.ends vtoi_loop

@@ -1,0 +1,26 @@
+* supply, reference and bias current, ramped together from supply_start (0 for a power-up)
+vsup vsup 0 pwl(0 {vdd*supply_start} {supply_ramp} {vdd})
+rsup vsup vdd 1
+csup vdd 0 1n
+vref_src vref_src 0 pwl(0 {vref*supply_start} {supply_ramp} {vref})
+rref vref_src vref 1k
+cref vref 0 100p
+ibias_src vdd ibias pwl(0 {50n*supply_start} {supply_ramp} 50n)
+
+* sensor, 10 pF and 1 TOhm returned to vref, charge source through an ammeter
+csens elec vref 10p
+rsens elec vref 1T
+vmeter sens elec 0
+
+* whole analog circuit
+xtop elec vref ibias flood ebb cal_done
++ trim_flood4 trim_flood3 trim_flood2 trim_flood1 trim_flood0
++ trim_ebb4 trim_ebb3 trim_ebb2 trim_ebb1 trim_ebb0
++ plate_ctrl amp_reset blank done trip_flood trip_ebb vdd 0 tobex
+
+* next stages, pads and the logic inputs
+cflood flood 0 100f
+cebb ebb 0 100f
+ccal_done cal_done 0 100f
+ctrip_flood trip_flood 0 5f
+ctrip_ebb trip_ebb 0 5f

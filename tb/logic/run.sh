@@ -1,0 +1,23 @@
+#!/bin/bash
+# Icarus bench of tobex_cal around the front-end model
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/../.." && pwd)
+build="$root/build/logic"
+mkdir -p "$build"
+
+/usr/local/bin/iverilog -g2012 -Wall -o "$build/tobex_cal_tb.vvp" \
+  "$root/rtl/tobex_cal.sv" \
+  "$root/tb/logic/front_end_model.sv" \
+  "$root/tb/logic/tobex_cal_tb.sv"
+
+/usr/local/bin/vvp -n "$build/tobex_cal_tb.vvp" > "$build/run.log"
+grep -v '\$finish called' "$build/run.log"
+
+# a run that stopped early prints no figures
+for figure in failures unknown_outputs; do
+  if ! grep -qE "^$figure = [0-9]+$" "$build/run.log"; then
+    echo "run.sh: $figure not printed" >&2
+    exit 1
+  fi
+done
