@@ -23,10 +23,22 @@ Latch state lost at large time steps
 
 In the steps testbench the event latch sometimes dropped its state in a single 1 ns step, at the moment the idle gate of the one-shot switched, and the other latch then set (an ebb after a -6 pC flood, or four floods for one +75 fC step at fast). Nothing in the circuit drives that change, and the result depended on the maximum time step: it was seen at 1 us, 0.2 us and 0.1 us, and the same cases ran correctly at 50 ns. Gear integration, trtol=1 and reltol=1e-5 did not remove it. The testbenches with events (chip, sequence, steps) therefore run with a 50 ns maximum step. Whole-circuit runs take about twice as long because of it.
 
+The untrimmed testbench, which blanks events and runs with a 2 us maximum step, showed the same jump in one mismatch sample: both latches set together while a comparator output crossed mid-rail, the amplifier was reset in the middle of a ramp, and the ebb threshold at code 0 read 50.8 fC. Blank only gated the latch sets at that time. It now also holds both latches cleared, so neither has a second stable state while events are blanked. This is also what power-up needs, because the latches come up in any state. The 20 samples then gave 12.6 to 15.4 spare codes (flood) and 13.1 to 15.4 (ebb) (signoff sim, untrimmed, tt, 20 samples).
+
+Clear pulse of the one-shot
+---------------------------
+
+The one-shot cleared the event latch and discharged its ramp in one loop (latch cleared, start released, ramp discharged, clear released), so the clear pulse lasted only the few gate delays of that loop, about 1 ns. In the steps testbench at fast, after a -3 pC step, the latch was set again at the end of that pulse and a second ebb followed the first. A current-starved stage (one nbias unit) now delays the ramp discharge, which stretches the clear pulse to 77 ns at tt (one-shot block test with a latch and pulsed trips), many gate delays. The one-shot gained an nbias pin for it.
+
 Trim search from a cold supply
 ------------------------------
 
-The first steps testbench ramped the supply from zero at the start of every search trial, like the chip testbench. The trials are 46 us long and the V-to-I reference needs 100 to 190 us after power-up, so no trial tripped and the search loaded code 1. The fixture now takes a supply_start parameter. The steps and untrimmed testbenches start at full supply, and only the chip and sequence testbenches ramp from zero.
+The first steps testbench ramped the supply from zero at the start of every search trial, with only 46 us before the sample. The V-to-I reference needs 100 to 190 us after power-up, so no trial tripped and the search loaded code 1. Trials now sample 345 us after the supply starts (see the next note for why they still ramp from zero).
+
+Trim search from an ambiguous operating point
+---------------------------------------------
+
+The steps testbench first started every search trial from an operating point at full supply. In one flood trial at fast the operating point converged without gmin stepping to a state in which the comparator did not trip at code 8, so the search loaded code 8 in place of 16. Every search trial now starts with the supply ramped from zero and runs the logic's trial timing 300 us later, when the references have settled, and the step record follows the same power-up.
 
 Unit currents 20% high
 ----------------------

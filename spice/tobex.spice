@@ -12,7 +12,7 @@ xcore elec amp_out vref rst rst_b plate
 
 * events
 xlatch cmp_flood cmp_ebb blank_in clear flood ebb latched vdd vss event_latch
-xshot latched cmp_flood cmp_ebb amp_reset_in clear rst rst_b pbias vdd vss oneshot
+xshot latched cmp_flood cmp_ebb amp_reset_in clear rst rst_b nbias pbias vdd vss oneshot
 xinj plate_in plate vref vdd vss injector
 
 * calibration logic inputs

@@ -2,7 +2,7 @@ Tobex steps of +-75, +-30 fC and +-3, +-6 pC after the bench's own trim search
 .include ../spice/tobex.spice
 .include fixture.inc
 
-.param supply_ramp=1u supply_start=1
+.param supply_ramp=50u supply_start=0 start=300u
 .param code_flood=16 code_ebb=16 plate_start=1 plate_end=1 blank_level=1
 
 * trims, as the logic would drive them
@@ -27,28 +27,28 @@ rte2 te2 trim_ebb2 1k
 rte1 te1 trim_ebb1 1k
 rte0 te0 trim_ebb0 1k
 
-* trial timing of the logic, reset released at 15 us, plate step at 30 us, sample at 45 us
-vreset reset_src 0 pwl(0 {vdd} 15u {vdd} 15.1u 0)
+* power-up, then the trial timing of the logic from 300 us: reset released 15 us in, plate step at 30 us, sample at 45 us
+vreset reset_src 0 pwl(0 {vdd} {start+15u} {vdd} {start+15.1u} 0)
 rreset reset_src amp_reset 1k
-vplate plate_src 0 pwl(0 {vdd*plate_start} 30u {vdd*plate_start} 30.1u {vdd*plate_end})
+vplate plate_src 0 pwl(0 {vdd*plate_start} {start+30u} {vdd*plate_start} {start+30.1u} {vdd*plate_end})
 rplate plate_src plate_ctrl 1k
 vblank blank_src 0 {vdd*blank_level}
 rblank blank_src blank 1k
 vdone done_src 0 0
 rdone done_src done 1k
 
-* steps with 1 us edges, one every 200 us from 100 us
+* steps with 1 us edges, one every 200 us from 100 us after the trial timing's start
 isens vref sens pwl(
-+ 100u 0 100.001u 75n 101u 75n 101.001u 0
-+ 300u 0 300.001u -75n 301u -75n 301.001u 0
-+ 500u 0 500.001u 30n 501u 30n 501.001u 0
-+ 700u 0 700.001u -30n 701u -30n 701.001u 0
-+ 900u 0 900.001u -30n 901u -30n 901.001u 0
-+ 1100u 0 1100.001u 30n 1101u 30n 1101.001u 0
-+ 1300u 0 1300.001u 3u 1301u 3u 1301.001u 0
-+ 1500u 0 1500.001u -3u 1501u -3u 1501.001u 0
-+ 1700u 0 1700.001u 6u 1701u 6u 1701.001u 0
-+ 1900u 0 1900.001u -6u 1901u -6u 1901.001u 0)
++ {start+100u} 0 {start+100.001u} 75n {start+101u} 75n {start+101.001u} 0
++ {start+300u} 0 {start+300.001u} -75n {start+301u} -75n {start+301.001u} 0
++ {start+500u} 0 {start+500.001u} 30n {start+501u} 30n {start+501.001u} 0
++ {start+700u} 0 {start+700.001u} -30n {start+701u} -30n {start+701.001u} 0
++ {start+900u} 0 {start+900.001u} -30n {start+901u} -30n {start+901.001u} 0
++ {start+1100u} 0 {start+1100.001u} 30n {start+1101u} 30n {start+1101.001u} 0
++ {start+1300u} 0 {start+1300.001u} 3u {start+1301u} 3u {start+1301.001u} 0
++ {start+1500u} 0 {start+1500.001u} -3u {start+1501u} -3u {start+1501.001u} 0
++ {start+1700u} 0 {start+1700.001u} 6u {start+1701u} 6u {start+1701.001u} 0
++ {start+1900u} 0 {start+1900.001u} -6u {start+1901u} -6u {start+1901.001u} 0)
 
 .control
 set wr_singlescale
@@ -74,9 +74,9 @@ foreach side 0 1
     end
     reset
     save v(trip_flood) v(trip_ebb) v(vdd)
-    tran 0.1u 46u 0 0.5u
-    meas tran tripped find v($trip) at=45u
-    meas tran supply find v(vdd) at=45u
+    tran 0.2u 346u 0 0.5u
+    meas tran tripped find v($trip) at=345u
+    meas tran supply find v(vdd) at=345u
     if tripped > supply / 2
       set found = "$test"
     end
@@ -103,7 +103,7 @@ alterparam plate_end = 1
 alterparam blank_level = 0
 reset
 save v(flood) v(ebb) v(vdd) i(vmeter)
-tran 0.05u 2.1m 0 0.05u
+tran 0.05u 2.4m 0 0.05u
 let isens = i(vmeter)
 wrdata wave.txt v(vdd) isens v(flood) v(ebb)
 .endc
