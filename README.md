@@ -19,7 +19,49 @@ Tobex is a change-of-charge event front end on SKY130 for a wearable piezoelectr
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one run of `bash .ci/run` in a fresh clone (`signoff run signoff/tobex.toml`, verdict SIGNOFF OPEN), on the schematic netlists with estimated wire loads, at the three corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, res and cap high) and fast (ff, 1.98 V, 70 C, res and cap low). Nothing is drawn or extracted yet. The calibration logic is cosimulated in the chip and sequence testbenches. The trim spares come from 20 fixed-seed mismatch samples at tt.
+
+| Row | Limit | tt | slow | fast | Unit |
+|---|---|---|---|---|---|
+| flood threshold after calibration | 42.5 to 57.5 | 51.5 | **59.4** | 43.9 | fC |
+| ebb threshold after calibration | 42.5 to 57.5 | 49.8 | **58.1** | 43.1 | fC |
+| flood trim codes to spare (mismatch) | at least 3 | 12.8 to 15.4 | | | codes |
+| ebb trim codes to spare (mismatch) | at least 3 | 13.0 to 15.5 | | | codes |
+| flood events for +75 fC | exactly 1 | 1 | 1 | 1 | events |
+| ebb events for -75 fC | exactly 1 | 1 | 1 | 1 | events |
+| wrong-polarity events for +-75 fC | 0 | 0 | 0 | 0 | events |
+| events for +-30 fC | 0 | 0 | 0 | 0 | events |
+| flood latency | at most 10 | 4.05 | 4.77 | 3.64 | us |
+| ebb latency | at most 10 | 3.84 | 4.54 | 3.55 | us |
+| calibration time | at most 2000 | 1051 | 1051 | 1051 | us |
+| loop phase margin with the sensor | at least 55 | 83.7 | 83.9 | 83.6 | deg |
+| supply current | at most 1.6 (stretch 0.8) | 0.906 | 0.887 | 0.946 | uA |
+| short sequence errors | 0 | 0 | 0 | 0 | events |
+| 24-step record errors | 0 | 0 | | | events |
+| logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | |
+| input-referred noise, 1 Hz to 10 kHz (stretch, from .noise) | at most 0.5 | 0.180 | 0.174 | 0.193 | fC rms |
+| model against transistors | within 10% | not built | | | % |
+| logic flow (routing, setup, hold) | 0 violations, no negative slack | not built | | | |
+
+The slow thresholds miss the limit by the PDK's MIM tolerance and stay in the pending list (see Thresholds at the slow corner in the design notes). The supply current is the vdd source's current in ngspice, including the 50 nA ibias. The cosimulated logic draws none there, and its leakage is not yet estimated. Trim codes loaded by the calibration were 16 and 15 at tt and fast, and 16 and 16 at slow.
+
+The project's own rows in `signoff/tobex.toml` (the same run) hold the design in its corners:
+
+| Row | Limit | tt | slow | fast | Unit |
+|---|---|---|---|---|---|
+| +-3 pC and +-6 pC steps, missing or extra events | 0 | 0 | 0 | 0 | events |
+| V-to-I loop phase margin | at least 55 | 75.4 | 76.1 | 75.1 | deg |
+| decay time constant after +45 fC | 0.5 to 2 | 1.08 | 1.26 | 1.17 | s |
+| decay time constant after -45 fC | 0.5 to 2 | 0.95 | 1.12 | 0.98 | s |
+| comparator delay for 2 mV overdrive | at most 10 | 5.11 | 4.98 | 4.35 | us |
+| amplifier headroom (least Vds - Vdsat) | at least 0 | 50 | 55 | 42 | mV |
+| untrimmed flood threshold at code 16 | 25 to 75 | 52.0 | 59.9 | 44.5 | fC |
+| untrimmed ebb threshold at code 16 | 25 to 75 | 52.1 | 58.7 | 45.3 | fC |
+| resting output offset | -10 to 10 | -2.1 | -2.8 | -2.0 | mV |
+| drift over 1 s after a reset | -5 to 5 | -1.2 | -1.3 | -1.3 | mV |
+| smallest DAC step | at least 0.5 | 0.99 | 0.97 | 0.99 | LSB |
+
+Not yet built: the real-number model, the OpenROAD flow of the logic, the drawn core with DRC, LVS and extraction, and the planted faults. Each is listed in `signoff/pending`.
 
 ## Set-up and test
 
