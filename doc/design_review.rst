@@ -1,7 +1,10 @@
 Design review
 =============
 
-The plan was reviewed once before design work, by reviewers who had no part in it and who worked from the requirements and the plan alone. A second reading of the plan against the specification added three cases (13 to 15). Each case below was worked by hand, and the plan was changed where a fix exists. No limit was eased.
+Review of the plan
+------------------
+
+The plan was reviewed once before design work, by reviewers who had no part in it and who worked from the requirements and the plan alone. A second reading of the plan against the specification added three cases (13 to 15). Each case below was worked by hand, and the plan was changed where a fix exists. No limit was eased. The first circuit and the plans for the drawn core were then reviewed in the same way, which gave cases 16 to 27 in the second table.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +90,76 @@ The plan was reviewed once before design work, by reviewers who had no part in i
      - blocks the calibration-time row in use
      - The comparator is sampled on the falling edge 15 us after the plate step and the decision is taken on the next rising edge, so a trial takes two cycles. Quiet calibration takes 34 cycles and a repeat of both sides 62 (1.89 ms).
      - Logic bench case with both sides repeated (cal time under 2 ms). Chip bench cal_time_us.
+
+Review of the first circuit and of the drawn core
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 16
+     - Mismatch on the steps bench and a model bench with its own search would add about 8,000 CPU-seconds to the sign-off run, past the CI time.
+     - breaks the CI time
+     - The calibrated threshold under mismatch comes from the untrimmed bench, with each sample's own injector step and the search applied to its threshold curve. The event rows under mismatch take 8 samples. Both configurations run at the same time.
+     - CI prints each bench's time. Project rows calibrated_flood_mismatch, calibrated_ebb_mismatch (20 samples) and the four step rows under mismatch (8 samples).
+   * - 17
+     - The loop bench read vds and vdsat of nine amplifier devices by name. Devices are renumbered in an extracted netlist, so the core's only row would be voided.
+     - blocks the core's row
+     - Headroom is taken from the labelled inner nets of the amplifier (least Vds less 4 Ut). The injector unit moved into the amplifier cell and the bench's own copy was removed.
+     - Loop bench on the extracted amplifier at three corners (tobex_core configuration).
+   * - 18
+     - Magic extracts the DAC resistor as sky130_fd_pr__res_xhigh_po_0p35, which netgen does not match against the generic device.
+     - blocks LVS of both DACs
+     - The DAC schematics name the fixed-width device, folded as drawn into eight segments of 33.9 um (271.2 um in all).
+     - LVS of trim_dac_flood and trim_dac_ebb. The DAC bench moved by under 0.1% (least_step_lsb 0.990 before and after, tt).
+   * - 19
+     - A patch to a drawn cell's schematic never reaches the extracted netlist, and calibration cancels gain, offset and DAC scale, so a slip can move nothing that a row holds.
+     - no planted fault could be caught
+     - The circuit fault sits in the V-to-I loop, which stays schematic. The layout fault is a patch to the comparator's layout script with a layout build.
+     - Faults vtoi_miller_small (tobex) and comparator_tail_via (tobex_core).
+   * - 20
+     - The trim step in charge follows Cf, so the window holds only if the injector's spread between cap high and cap low plus one step stays under 15 fC.
+     - blocks the threshold rows at slow
+     - Budget worked first, then two more attempts (series strings of four units). Neither works, and the rows stay pending with the single specified unit.
+     - Thresholds at the slow corner, in the design notes. Chip bench at slow and fast.
+   * - 21
+     - The event latch lost its state in one 1 ns step at the moment the one-shot's idle gate switched, with no input driving it. A 50 ns maximum step hid it and doubled the time of the event benches.
+     - risks every event row, and the CI time
+     - A numerical artefact, not a race: around every flip no input drove the latch, and inner nodes holding 1 to 5 fC were under ngspice's 10 fC charge floor. Every configuration runs with method=gear trtol=1 chgtol=1e-16, and the event benches run with a 1 us maximum step (Latch state lost at large time steps, in the design notes).
+     - Latch bench, project row latch_events, at every corner at the coarse step.
+   * - 22
+     - The specification names a back-to-back PMOS pseudo-resistor, and the first circuit used one device because gmin across the pair's middle node shunted it.
+     - departure from the specification
+     - The pair was built and run. With the default gmin its decay was 1.36 and 2.04 s at tt, 1.82 and 2.68 s at slow, and at fast 2.99 s with the ebb decay never reaching 1/e in 3.4 s. With gmin at 1e-15 it gave 0.91 and 0.84 s at tt and 1.15 and 1.06 s at slow, but at fast the PDK's junction leakage on the middle node gave 2.09 s and again no ebb decay to 1/e. The single device meets the leak rows at every corner with both settings (1.18 and 0.97 s at fast with gmin at 1e-15), so it stays.
+     - Leak bench, rows leak_flood and leak_ebb at every corner, and the 20-sample rows leak_flood_mismatch and leak_ebb_mismatch.
+   * - 23
+     - Supply was 0.906 uA at typical against the 0.8 uA stretch, with a 64-unit amplifier tail.
+     - misses the stretch row
+     - The tail was cut to 40 units (0.43 uA for the amplifier). Latency at slow rose from 4.8 to 6.0 us and noise from 0.18 to 0.20 fC rms, and the phase margin rose to 85 deg.
+     - Chip bench supply_ua. Steps bench latencies, noise bench, loop bench.
+   * - 24
+     - The injector's MIM unit sat in tobex_core, which is not drawn, so the drawn core did not hold every MIM capacitor.
+     - leaves a MIM outside the drawn core
+     - The injector unit is in the amplifier cell's MIM array, at its centre. It is drawn 4.69 um square, because its extracted wiring adds 3 fF to elec, so that it delivers 50 fC at typical.
+     - LVS of chargeamp. Untrimmed bench prints the injector's charge (flood_injector_fc).
+   * - 25
+     - The Makefile and the logic bench named the Icarus binaries by an absolute path.
+     - breaks a machine with the tools elsewhere
+     - Tools are taken from the PATH.
+     - make cosim and make logic in CI.
+   * - 26
+     - The threshold notes described the MIM capacitance as area alone.
+     - wrong analysis
+     - The notes give the model that the benches load, with figures measured in ngspice.
+     - Thresholds at the slow corner, in the design notes.
+   * - 27
+     - The DAC offsets and the V-to-I reference copies were m copies, which share one mismatch draw, so the mismatch run overstated their spread.
+     - misleads the mismatch rows
+     - Each unit is its own instance (14 offset units a DAC, 8, 16 and 16 reference units), typed by a committed script.
+     - Untrimmed bench, 20 samples (spare codes and calibrated thresholds).

@@ -21,14 +21,18 @@ The first trim search in the steps testbench compared a control variable with a 
 Latch state lost at large time steps
 ------------------------------------
 
-In the steps testbench the event latch sometimes dropped its state in a single 1 ns step, at the moment the idle gate of the one-shot switched, and the other latch then set (an ebb after a -6 pC flood at tt and slow, four floods for one +75 fC step at fast; signoff sim, steps). Nothing in the circuit drives that change, and the result depended on the maximum time step: it was seen at 1 us, 0.2 us and 0.1 us, and the same cases ran correctly at 50 ns. Gear integration, trtol=1 and reltol=1e-5 did not remove it. The testbenches with events (chip, sequence, steps) therefore run with a 50 ns maximum step. Whole-circuit runs take about twice as long because of it.
+In the steps testbench the event latch sometimes dropped its state in a single 1 ns step, at the moment the idle gate of the one-shot switched, and the other latch then set (an ebb after a -6 pC flood at tt and slow, four floods for one +75 fC step at fast; signoff sim, steps). The first cure was a 50 ns maximum step in every testbench with events, which doubled their time and did not remove it (an extra ebb 22 us after a -6 pC step at fast, 50 ns, steps testbench on a scratch copy).
 
-The untrimmed testbench, which blanks events and runs with a 2 us maximum step, showed the same jump in one mismatch sample: both latches set together while a comparator output crossed mid-rail, the amplifier was reset in the middle of a ramp, and the ebb threshold at code 0 read 50.8 fC. Blank only gated the latch sets at that time. It now also holds both latches cleared, so neither has a second stable state while events are blanked. This is also what power-up needs, because the latches come up in any state. The 20 samples then gave 12.6 to 15.4 spare codes (flood) and 13.1 to 15.4 (ebb) (signoff sim, untrimmed, tt, 20 samples).
+The latch testbench drives the latch and the one-shot alone with trip waveforms shaped from those runs. With the default options it gave 1, 2 and 7 wrong events at tt, slow and fast with a 1 us step, 0, 0 and 6 at 0.2 us and 0, 0 and 5 at 20 ns. Around every flip the set inputs were idle and clear_b was still high, so no input drove it, and inner nodes sat 0.17 to 0.4 V beyond the rails and swung with alternating sign from step to step. Added capacitance of 1 fF and 10 fF on every node did not remove it, and at a 0.2 ns step the same case gave one clean event. It is a numerical artefact. The inner nodes hold 1 to 5 fC, far under ngspice's default charge floor of 10 fC (chgtol), so the step control never sees a flip as an error, and trapezoidal ringing after a short step provokes one.
+
+Every configuration now runs with method=gear trtol=1 chgtol=1e-16. Each option alone and most pairs still failed at 1 us. With all three the latch testbench gives no wrong event at every corner with a 1 us step and with its cases moved in time, its refractory times agree with a 0.2 ns reference within 0.1%, and the steps testbench at fast with a 1 us step gives exactly the events of the 50 ns run, each within 0.01 us. The chip, sequence and steps testbenches run with a 1 us maximum step.
+
+The untrimmed testbench, which blanks events and runs with a 2 us maximum step, showed the same jump in one mismatch sample: both latches set together while a comparator output crossed mid-rail, the amplifier was reset in the middle of a ramp, and the ebb threshold at code 0 read 50.8 fC. Blank only gated the latch sets at that time. It now also holds both latches cleared, so neither has a second stable state while events are blanked. This is also what power-up needs, because the latches come up in any state.
 
 Clear pulse of the one-shot
 ---------------------------
 
-The one-shot cleared the event latch and discharged its ramp in one loop (latch cleared, start released, ramp discharged, clear released), so the clear pulse lasted only the few gate delays of that loop, about 1 ns. In the steps testbench at fast (signoff run from .ci/run), after a -3 pC step, the latch was set again at the end of that pulse and a second ebb followed the first. A current-starved stage (one nbias unit) now delays the ramp discharge, which stretches the clear pulse to 77 ns at tt (the same scratch deck), many gate delays. The one-shot gained an nbias pin for it.
+The one-shot cleared the event latch and discharged its ramp in one loop (latch cleared, start released, ramp discharged, clear released), so the clear pulse lasted only the few gate delays of that loop, about 1 ns. In the steps testbench at fast (signoff run from .ci/run), after a -3 pC step, the latch was set again at the end of that pulse and a second ebb followed the first. A current-starved stage (one nbias unit) now delays the ramp discharge, which stretches the clear pulse to 77 ns at tt (the same scratch deck), many gate delays. The one-shot gained an nbias pin for it. The second event was most likely the step-size artefact of the previous note, which still gave one at 50 ns with the stretched pulse. The stretch is harmless and stays.
 
 Trim search from a cold supply
 ------------------------------
@@ -106,3 +110,124 @@ Logic outputs at the operating point
 ------------------------------------
 
 Through d_cosim (ivlng) every logic output reads 0 at the operating point and takes its reset value about 1 ns later, with one warning of an impossible delay. This is harmless because reset is asserted from the start, but no testbench relies on the logic's levels at the operating point.
+
+Supply against the stretch row
+------------------------------
+
+With a 64-unit tail the chip drew 0.906 uA at typical, over the 0.8 uA stretch. The tail is now 40 units, which cuts the amplifier from 0.66 to 0.43 uA (loop testbench, amp_supply_ua, tt). The trade, all on the schematic before drawing (signoff sim of each testbench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 64 units
+     - 40 units
+   * - Phase margin, tt / slow / fast
+     - 83.7 / 83.9 / 83.6 deg
+     - 85.0 / 85.1 / 84.9 deg
+   * - Latency at slow, flood / ebb
+     - 4.77 / 4.54 us
+     - 6.04 / 6.09 us
+   * - Noise, tt / slow / fast
+     - 0.180 / 0.174 / 0.193 fC rms
+     - 0.195 / 0.187 / 0.211 fC rms
+   * - Resting output offset, tt / slow / fast
+     - -2.1 / -2.8 / -2.0 mV
+     - -3.8 / -3.9 / -6.7 mV
+   * - Drift over 1 s after a reset, tt / slow / fast
+     - -1.2 / -1.3 / -1.3 mV
+     - -2.0 / -1.8 / -3.6 mV
+
+The offset and drift grow because the input pair's systematic offset rises at the lower current, and the sensor's 1 TOhm draws it through the pseudo-resistor. Both stay inside their rows.
+
+Pseudo-resistor gate drive as a cell of its own
+-----------------------------------------------
+
+The gate chain of the pseudo-resistor (three steps down, two followers) was part of the amplifier. It is now the schematic cell leak_drive beside the drawn amplifier, with its replica in the bias block, so that the drawn cell holds only the amplifier, its capacitors, the reset switch and the pseudo-resistor. The leak, loop and noise testbenches gave the same figures before and after the split (tt).
+
+Series injector strings in the simulator
+----------------------------------------
+
+A string of MIM units in series leaves middle nodes with only capacitor plates on them. In ngspice those nodes drifted in the transient and walked the amplifier output by 292 mV over 1 s of quiet (leak testbench with a scratch amplifier, tt). Holding them at vref through PMOS switches in the vref n-well stopped the drift but forward-biased a switch junction on every flood trial. Both are recorded as attempts under Thresholds at the slow corner.
+
+Layout
+------
+
+The following failures were met while drawing the core, each with the run that showed it.
+
+- Port labels placed on the generators' metal were not seen as top-cell labels by the match. Each label now sits on a small metal patch of its own in the top cell (signoff extract, DACs).
+- The flood DAC's vdd patch was placed from the rail's height and landed on the top dummy row, shorting vdd to vss. It is now placed from the array's top (signoff extract, trim_dac_flood).
+- A 3.2 um tall metal1 block over each PMOS dummy of the ebb DAC counted as wide metal (met1.3a and 3b, 1,255 marks in Magic). The dummies are tied with narrow straps (DRC, trim_dac_ebb).
+- The painted n-well of the ebb DAC stopped 0.065 um below the generator's unit wells (nwell.2a, hvi.5). It now extends 0.1 um above the top row (DRC, trim_dac_ebb).
+- The tap bars of the DACs had local interconnect only over their contacts, which left less than 0.08 um at the ends (li.5). It now runs along the whole tap (DRC, DACs).
+- The comparator's first floorplan put the out fingers at the ends of the pair and the inverter at the side. The out net carried 16 fF of wiring and the 2 mV decision took 15.2 us at tt. The out fingers now share a drain in the middle and both inverter gates sit on the same line, for 4.0 fF and 7.6 us (comparator testbench on the extracted cell).
+- In the amplifier the pair's via pad and the cascode's via pad landed 0.025 um apart on drain_m (met1.2). The NMOS cascode row moved 0.4 um (DRC, chargeamp).
+- The amplifier's input pair was more than 15 um from a substrate tap (LU.2). A tap strip runs through the pair's gate channel, drawn from ring centre to ring centre because the kit's tap routine grows beyond its box (difftap.3, li.3 on the first try) (DRC, chargeamp).
+- At a 7.2 um pitch Magic's capm.11 rule (1.34 um from a capm to another unit's metal3 plate) gave 400 marks at every column boundary between different nets. The MIM columns are now at a 7.85 um pitch (Magic DRC, chargeamp).
+
+Crossings of the ranges
+-----------------------
+
+The three sign-off corners leave out some crossings of the specified ranges. `make crossings` runs each block's shortest testbench once at three of them, on the extracted core with the rest schematic, outside CI (tb/crossings.toml). The figures below are from one such run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (project or locked row)
+     - ss, 1.62 V, 0 C, res and cap low
+     - ff, 1.62 V, 70 C
+     - ff, 1.98 V, 70 C, res and cap high
+   * - phase_margin_deg (at least 55)
+     - 85.6
+     - 84.6
+     - 84.5
+   * - resting_offset_mv (-10 to 10)
+     - -4.2
+     - -8.1
+     - -7.1
+   * - headroom_mv (at least 0)
+     - 58.4
+     - 30.3
+     - 31.7
+   * - charge_fc_rms (stretch, at most 0.5)
+     - 0.188
+     - 0.210
+     - 0.212
+   * - leak_tau_flood_s, leak_tau_ebb_s (0.5 to 2)
+     - 0.92, 0.81
+     - 1.47, 1.07
+     - 1.91, 1.41
+   * - resting_drift_mv (-5 to 5)
+     - -2.2
+     - -4.0
+     - -3.0
+   * - vtoi_phase_margin_deg (at least 55)
+     - 76.4
+     - 74.8
+     - 74.5
+   * - least_step_lsb (at least 0.5)
+     - 0.96
+     - 0.99
+     - 0.99
+   * - comparator_delay_2mv_us (at most 10)
+     - 8.09
+     - 5.37
+     - 6.06
+   * - event_errors of the latch testbench (0)
+     - 0
+     - 0
+     - 0
+   * - refractory_us (5 to 20 by design)
+     - 7.6
+     - 7.7
+     - 10.4
+   * - flood_spare_codes, ebb_spare_codes (at least 3)
+     - 13.6, 13.1
+     - 13.1, 13.3
+     - 9.5, 8.9
+   * - flood_cal_fc, ebb_cal_fc (42.5 to 57.5)
+     - 44.8, 44.0
+     - 51.8, 51.2
+     - 59.4, 58.8
+
+No block stopped working at a crossing, and every project row holds. The calibrated thresholds from the untrimmed testbench (the search applied to its threshold curve with the part's own injector) miss at ff, 1.98 V, 70 C with cap high for the same reason as at the slow corner, which is the MIM capacitor's spread. That case stays with the threshold rows in the pending list. The resting offset at ff, 1.62 V, 70 C comes within 2 mV of its row.

@@ -1,11 +1,41 @@
 Thresholds at the slow corner
 =============================
 
-Calibration sets each threshold to the charge that the injector delivers, which is the injector capacitance times vref, plus the quantisation of the search. The search loads the largest tripping code plus one, so the threshold lies between the injected charge and one LSB (about 1.6 fC) above it. The comparator offset, the DAC scale and Cf drop out.
+Calibration sets each threshold to the charge that the injector delivers, which is the injector capacitance times vref, plus the quantisation of the search. The search loads the largest tripping code plus one, so the threshold lies between the injected charge and one LSB above it. The comparator offset, the DAC scale and Cf drop out. The LSB is 3.2 mV on the amplifier output, so in charge it follows Cf: 1.85 fC at cap high and 1.37 fC at cap low.
 
-The injector is one 4.85 um square cap_mim_m3_1 unit, as specified. The PDK gives its capacitance as Ca (w + dw)^2, which is 50.0 fF at typical, 57.9 fF at cap high (+15.8%) and 42.8 fF at cap low (-14.3%). The slow corner uses cap high, so its thresholds start at 57.9 fC, above the 57.5 fC limit, whatever the circuit does.
+The MIM model
+-------------
 
-The limits (42.5 to 57.5 fC) allow +-15% around 50 fC. The MIM spread alone spans 30.1%. A unit of another size moves the nominal value but not the span: the two limits can both be met only with a nominal charge between 49.59 and 49.65 fC and no quantisation error at all.
+The benches load the PDK's continuous model files, where a cap_mim_m3_1 unit is Ca (w + dw)(l + dw). Both Ca and dw move with the capacitor corner (Ca 2.00, 2.23 and 1.78 fF/um2, dw 0.15, 0.245 and 0.055 um at typical, cap high and cap low), so the edge share of a small unit spreads much more than its area. The PDK's other ngspice model files write the same behaviour as separate area and perimeter terms. Measured in ngspice through the sign-off headers (scratch deck of MIM units, signoff sim at tt, slow and fast):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Injector
+     - tt
+     - slow (cap high)
+     - fast (cap low)
+   * - one 4.85 um unit
+     - 50.00 fF
+     - 57.89 fF (+15.8%)
+     - 42.83 fF (-14.3%)
+   * - four 9.85 um units in series
+     - 50.00 fF
+     - 56.81 fF (+13.6%)
+     - 43.66 fF (-12.7%)
+   * - one 20 um unit
+     - 812 fF
+     - 914 fF (+12.6%)
+     - 716 fF (-11.8%)
+
+The slow corner therefore starts at 57.89 fC with the specified injector, above the 57.5 fC limit, before any quantisation.
+
+Budget
+------
+
+Both corners hold only if the injector's charge at cap high plus one LSB (1.85 fC) stays under 57.5 fC and its charge at cap low stays over 42.5 fC. For a nominal injector X this needs X (1 + high) <= 55.65 fC and X (1 + low) >= 42.5 fC. One 4.85 um unit cannot meet both at any X. Four units in series leave X between 48.67 and 48.98 fF, about 0.15 fC of room on each side, so a nominal of 48.8 fF (four 9.73 um units) centres it. Nine units of about 14.7 um would leave 0.3 fC and take 2,000 um2.
+
+A series string leaves middle nodes that hold only MIM plates. The MIM model is linear, so their starting charge does not change the charge that a plate step moves, but the simulator needs them held.
 
 Attempts
 --------
@@ -15,13 +45,25 @@ Attempts
 
    * - Attempt
      - What was built
-     - flood_fc at slow
-     - ebb_fc at slow
+     - slow (flood, ebb)
+     - fast (flood, ebb)
      - Run
    * - 1
-     - Specified injector (4.85 um unit, vref to vss), search loading the largest tripping code plus one
-     - 59.4 fC
-     - 58.1 fC
-     - signoff sim, chip, slow, schematic, 0.1 us maximum step
+     - The specified injector (one 4.85 um unit, vref to vss), search loading the largest tripping code plus one
+     - 59.4 fC, 58.1 fC
+     - 43.9 fC, 43.1 fC
+     - signoff sim, chip, schematic, 0.1 us maximum step
+   * - 2
+     - Four 9.85 um units in series, middle nodes floating
+     - no flood event on the ramp
+     - 72.9 fC, 32.3 fC
+     - signoff sim, chip, schematic (scratch copy of the amplifier)
+   * - 3
+     - Four 9.73 um units in series (48.8 fF), each middle node held at vref by a pfet_01v8_lvt in the vref n-well while the amplifier is reset
+     - 47.1 fC (code 10), 54.6 fC
+     - 25.6 fC (code 4), 42.1 fC
+     - signoff sim, chip, schematic (scratch copy of the amplifier)
 
-The flood_threshold and ebb_threshold rows stay pending at slow. The same run gave 43.9 fC and 43.1 fC at fast (cap low), inside the limits by 1.4 and 0.6 fC.
+In attempt 2 the floating middle nodes drifted in the transient. The leak testbench on the same amplifier walked the output by 292 mV in 1 s of quiet at tt, against 2 mV with one unit. In attempt 3 the ebb trials worked, but a flood trial lifts the first middle node by 0.75 V above vref, which forward-biases its hold switch's drain junction into the vref n-well and loses part of the step. The flood search then ends low (codes 4 and 10). Holding the middle nodes with NMOS switches in the substrate would keep every junction reverse-biased. It has not been simulated.
+
+After three attempts the flood_threshold and ebb_threshold rows stay pending at slow with the single specified unit, whose figures are printed by every sign-off run.

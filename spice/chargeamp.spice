@@ -1,7 +1,7 @@
-.subckt chargeamp elec amp_in amp_out vref rst rst_b nbias pbias prwell1 prwell2 vdd vss
+.subckt chargeamp elec amp_in amp_out vref rst rst_b plate prgate nbias pbias vdd vss
 
-* tail, 64 bias units for gm near 9 uS a side
-xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=64 ad=9.3 as=9.3 pd=82.6 ps=82.6
+* tail, 40 bias units for gm near 6 uS a side
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=40 ad=5.8 as=5.8 pd=51.6 ps=51.6
 
 * input pair, area for offset and flicker noise
 xin_p drain_p vref tail vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
@@ -43,6 +43,11 @@ xcf7 elec amp_out sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcf8 elec amp_out sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcf9 elec amp_out sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
+* test charge, at the centre of the same array
+* 4.69 um rather than the feedback unit's 4.85 um, so that with the 3 fF of its extracted wiring
+* it delivers 50 fC at typical
+xcinj elec plate sky130_fd_pr__cap_mim_m3_1 w=4.69 l=4.69
+
 * Every device that touches elec is a pmos in one n-well on vref, so no
 * junction on elec is biased. A junction from elec to vss or vdd would leak
 * through gmin, or the kit's leakage at 70 C, into the 2 TOhm feedback.
@@ -56,32 +61,4 @@ xdummy elec rst elec vref sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 
 * pseudo-resistor, length sets about 2.4 TOhm at rest
 xleak amp_out prgate elec vref sky130_fd_pr__pfet_01v8 w=0.42 l=12 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* pseudo-resistor gate chain: down, follower up, down, follower up, down
-* The followers' wells are held by the replica in the bias block, so each
-* follower passes 1/n of its input and the gate moves by about 0.6 of
-* amp_out's excursion. That makes the leak an odd function of amp_out - vref,
-* equal for flood and ebb. The three steps down less the two steps up set the
-* gate at rest, and track the pseudo-resistor over process and temperature.
-* Each step down is 1.5 nA from two long units in series.
-xdown1 prlow1 prlow1 amp_out amp_out sky130_fd_pr__pfet_01v8 w=8.401 l=16 nf=20 ad=2.44 as=2.44 pd=22.4 ps=22.4
-xsink1a prlow1 nbias sink1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsink1b sink1 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* first follower, long source for matching
-xupsource1 prhigh1 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xup1 vss prlow1 prhigh1 prwell1 sky130_fd_pr__pfet_01v8 w=1.681 l=16 nf=4 ad=0.49 as=0.49 pd=4.5 ps=4.5
-
-* second step down
-xdown2 prlow2 prlow2 prhigh1 prhigh1 sky130_fd_pr__pfet_01v8 w=8.401 l=16 nf=20 ad=2.44 as=2.44 pd=22.4 ps=22.4
-xsink2a prlow2 nbias sink2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsink2b sink2 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* second follower
-xupsource2 prhigh2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xup2 vss prlow2 prhigh2 prwell2 sky130_fd_pr__pfet_01v8 w=1.681 l=16 nf=4 ad=0.49 as=0.49 pd=4.5 ps=4.5
-
-* last step down, to the gate
-xdown3 prgate prgate prhigh2 prhigh2 sky130_fd_pr__pfet_01v8 w=8.401 l=16 nf=20 ad=2.44 as=2.44 pd=22.4 ps=22.4
-xsink3a prgate nbias sink3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsink3b sink3 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends chargeamp

@@ -4,10 +4,8 @@
 + trip_flood trip_ebb nbias pbias prwell1 prwell2 vdd vss
 
 * amplifier, feedback and reset
-xamp elec elec amp_out vref rst rst_b nbias pbias prwell1 prwell2 vdd vss chargeamp
-
-* test charge, top plate on the electrode
-xcinj elec plate sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xamp elec elec amp_out vref rst rst_b plate prgate nbias pbias vdd vss chargeamp
+xleak amp_out prgate nbias pbias prwell1 prwell2 vdd vss leak_drive
 
 * thresholds
 xvtoi vref nbias pbias dacn dacp vdd vss vtoi

@@ -22,7 +22,7 @@ isens vref sens pwl(
 set wr_singlescale
 set wr_vecnames
 save v(vdd) i(vmeter) i(vsup) v(reset) v(cal_done) v(flood) v(ebb) v(trim_flood4) v(trim_flood3) v(trim_flood2) v(trim_flood1) v(trim_flood0) v(trim_ebb4) v(trim_ebb3) v(trim_ebb2) v(trim_ebb1) v(trim_ebb0)
-tran 0.05u 11.25m 0 0.05u
+tran 0.1u 11.25m 0 1u
 meas tran supply avg i(vsup) from=2.2m to=2.7m
 let supply_ua = -supply * 1e6
 echo "supply_ua = $&supply_ua"

@@ -1,6 +1,7 @@
 Charge amplifier leak through the pseudo-resistor after +45 fC and -45 fC steps
 .include ../spice/bias.spice
 .include ../spice/chargeamp.spice
+.include ../spice/leak_drive.spice
 
 .param release=1m flood_at=1.2 rearm=4.5 ebb_at=4.6 edge=1u reset_edge=10n
 
@@ -11,7 +12,8 @@ cref vref 0 100p
 ibias_src vdd ibias 50n
 
 xbias ibias nbias pbias vref prwell1 prwell2 vdd 0 bias
-xamp elec elec amp_out vref rst rst_b nbias pbias prwell1 prwell2 vdd 0 chargeamp
+xamp elec elec amp_out vref rst rst_b vref prgate nbias pbias vdd 0 chargeamp
+xleak amp_out prgate nbias pbias prwell1 prwell2 vdd 0 leak_drive
 
 * Reset is held from the start and released at 1 ms, then pulsed for 1 ms
 * before the ebb step so that both decays start from a fresh baseline.
@@ -21,10 +23,9 @@ vrst rst 0 pwl(0 {vdd} {release} {vdd} {release+reset_edge} 0
 vrst_b rst_b 0 pwl(0 0 {release} 0 {release+reset_edge} {vdd}
 + {rearm} {vdd} {rearm+reset_edge} 0 {rearm+release} 0 {rearm+release+reset_edge} {vdd})
 
-* sensor and injector unit, plate held at vref
+* sensor, injector plate held at vref
 csens elec vref 10p
 rsens elec vref 1T
-xcinj elec vref sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * estimated loads: two comparator gates, amplifier output and electrode routes
 cgates amp_out 0 10f

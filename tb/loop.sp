@@ -1,6 +1,7 @@
 Charge amplifier loop gain with the sensor attached, loop broken at amp_in
 .include ../spice/bias.spice
 .include ../spice/chargeamp.spice
+.include ../spice/leak_drive.spice
 
 * supplies, separate so that each block's current can be read
 vdd_amp vdd_amp 0 {vdd}
@@ -13,12 +14,12 @@ cref vref 0 100p
 ibias_src vdd_bias ibias 50n
 
 xbias ibias nbias pbias vref prwell1 prwell2 vdd_bias 0 bias
-xamp elec amp_in amp_out vref 0 vdd_amp nbias pbias prwell1 prwell2 vdd_amp 0 chargeamp
+xamp elec amp_in amp_out vref 0 vdd_amp vref prgate nbias pbias vdd_amp 0 chargeamp
+xleak amp_out prgate nbias pbias prwell1 prwell2 vdd_amp 0 leak_drive
 
-* sensor and injector unit, plate held at vref
+* sensor, injector plate held at vref
 csens elec vref 10p
 rsens elec vref 1T
-xcinj elec vref sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * estimated loads: two comparator gates, amplifier output and electrode routes
 cgates amp_out 0 10f
@@ -30,6 +31,9 @@ lbreak elec amp_in 1e12
 cbreak drive amp_in 1
 vdrive drive 0 dc 0 ac 1
 
+* thermal voltage at the run's temperature
+bthermal thermal 0 v=8.617e-5*(temper+273.15)
+
 * output level shift for the gain sweep, idle in .op and .ac
 ishift vref elec dc 0
 
@@ -40,44 +44,19 @@ let input_offset_mv = (v(elec) - v(vref)) * 1000
 let amp_supply_ua = -i(vdd_amp) * 1e6
 let bias_supply_ua = -i(vdd_bias) * 1e6
 
-* least vds - vdsat over the devices of the ota in saturation
-let headroom = 10
-let margin = abs(@m.xamp.xtail.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xamp.xtail.msky130_fd_pr__nfet_01v8[vdsat])
-if margin < headroom
-  let headroom = margin
-end
-let margin = abs(@m.xamp.xin_p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xamp.xin_p.msky130_fd_pr__nfet_01v8[vdsat])
-if margin < headroom
-  let headroom = margin
-end
-let margin = abs(@m.xamp.xin_m.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xamp.xin_m.msky130_fd_pr__nfet_01v8[vdsat])
-if margin < headroom
-  let headroom = margin
-end
-let margin = abs(@m.xamp.xcasn_p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xamp.xcasn_p.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-if margin < headroom
-  let headroom = margin
-end
-let margin = abs(@m.xamp.xcasn_m.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xamp.xcasn_m.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-if margin < headroom
-  let headroom = margin
-end
-let margin = abs(@m.xamp.xload_p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xamp.xload_p.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if margin < headroom
-  let headroom = margin
-end
-let margin = abs(@m.xamp.xload_m.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xamp.xload_m.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if margin < headroom
-  let headroom = margin
-end
-let margin = abs(@m.xamp.xcasp_p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xamp.xcasp_p.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if margin < headroom
-  let headroom = margin
-end
-let margin = abs(@m.xamp.xcasp_m.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xamp.xcasp_m.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if margin < headroom
-  let headroom = margin
-end
+* least vds over the ota's stacked devices, less 4 Ut, from node voltages
+* Inner nets rather than device probes, so that the figure reads the same on the extracted cell.
+let vds = vector(9)
+let vds[0] = v(xamp.tail)
+let vds[1] = v(xamp.drain_p) - v(xamp.tail)
+let vds[2] = v(xamp.drain_m) - v(xamp.tail)
+let vds[3] = v(xamp.mirror) - v(xamp.drain_p)
+let vds[4] = v(amp_out) - v(xamp.drain_m)
+let vds[5] = v(vdd_amp) - v(xamp.load_p)
+let vds[6] = v(vdd_amp) - v(xamp.load_m)
+let vds[7] = v(xamp.load_p) - v(xamp.mirror)
+let vds[8] = v(xamp.load_m) - v(amp_out)
+let headroom = minimum(vds) - 4 * v(thermal)
 let headroom_mv = headroom * 1000
 
 echo "resting_offset_mv = $&resting_offset_mv"

@@ -242,11 +242,56 @@ def steps(wave):
     return figures
 
 
+SETTLE_S = 30e-6
+
+
+def injector_steps(wave):
+    """Output step of each injector move, (ebb, flood) in volts, from the plate's last fall and rise."""
+    time, level = column(wave, "time"), supply_level(wave)
+    plate, output = column(wave, "plate_ctrl"), column(wave, "amp_out")
+    moves = {"ebb": crossings(time, plate, level, rising=False), "flood": crossings(time, plate, level)}
+    found = {}
+    for side, edges in moves.items():
+        if not edges or edges[-1] + SETTLE_S > time[-1]:
+            raise BadInput(f"the record holds no settled {side} injector step")
+        found[side] = at(time, output, edges[-1] + SETTLE_S) - at(time, output, edges[-1] - 1e-6)
+    return found
+
+
+def ramp_charge_at(wave, ramp, swing):
+    """Charge delivered along a ramp when the amplifier output has moved by swing, in fC."""
+    time, output = column(wave, "time"), column(wave, "amp_out")
+    running = charge(time, column(wave, "isens"))
+    start, end, _ = ramp
+    base = at(time, output, start)
+    reached = [moment for moment in crossings(time, output, base + swing, rising=swing > 0) if start <= moment <= end]
+    if not reached:
+        raise BadInput(f"the ramp from {start * 1e6:.1f} us never moves the output by {swing * 1e3:.1f} mV")
+    return abs(at(time, running, reached[0]) - at(time, running, start)) * 1e15
+
+
+def threshold_at(points, setting):
+    """Threshold charge at any code, straight between the codes measured."""
+    lower = max(code for code in points if code <= setting)
+    upper = min(code for code in points if code >= setting)
+    if lower == upper:
+        return points[lower]
+    return points[lower] + (points[upper] - points[lower]) * (setting - lower) / (upper - lower)
+
+
+def calibrated(points, injected):
+    """Code and threshold that the logic's search leaves: the largest tripping code plus one, held at 31."""
+    tripping = [setting for setting in range(32) if threshold_at(points, setting) <= injected]
+    loaded = min(max(tripping, default=0) + 1, 31)
+    return loaded, threshold_at(points, loaded)
+
+
 def untrimmed(wave):
-    """Comparator thresholds at codes 0, 16 and 31, and the codes to spare around the 50 fC code."""
+    """Comparator thresholds at codes 0, 16 and 31, the codes to spare around the 50 fC code,
+    and the calibrated thresholds that this part's own injector gives."""
     time, level = column(wave, "time"), supply_level(wave)
     running = charge(time, column(wave, "isens"))
-    points = {"flood": {}, "ebb": {}}
+    points, ramps = {"flood": {}, "ebb": {}}, {}
     for start, end, total in pulses(time, column(wave, "isens")):
         side = "flood" if total > 0 else "ebb"
         tripped = [edge for edge in crossings(time, column(wave, f"trip_{side}"), level) if start <= edge <= end]
@@ -254,7 +299,9 @@ def untrimmed(wave):
             raise BadInput(f"the {side} comparator never trips during the ramp from {start * 1e6:.1f} us")
         setting = code(wave, f"trim_{side}", 0.5 * (start + end))
         points[side][setting] = abs(at(time, running, tripped[0]) - at(time, running, start)) * 1e15
+        ramps.setdefault(side, (start, end, total))
     figures = {}
+    steps = injector_steps(wave)
     for side, found in points.items():
         if not {0, 16, 31} <= set(found):
             raise BadInput(f"the {side} ramps miss code 0, 16 or 31")
@@ -265,6 +312,9 @@ def untrimmed(wave):
         figures[f"{side}_spare_codes"] = min(needed, 31 - needed)
         figures[f"{side}_fc"] = found[16]
         figures[f"{side}_lsb_fc"] = slope
+        injected = ramp_charge_at(wave, ramps[side], steps[side])
+        figures[f"{side}_injector_fc"] = injected
+        figures[f"{side}_cal_code"], figures[f"{side}_cal_fc"] = calibrated(found, injected)
     return figures
 
 

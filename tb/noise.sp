@@ -1,6 +1,7 @@
 Charge amplifier input-referred charge noise with the sensor attached
 .include ../spice/bias.spice
 .include ../spice/chargeamp.spice
+.include ../spice/leak_drive.spice
 
 vdd vdd 0 {vdd}
 vref_src vref_src 0 {vref}
@@ -9,12 +10,12 @@ cref vref 0 100p
 ibias_src vdd ibias 50n
 
 xbias ibias nbias pbias vref prwell1 prwell2 vdd 0 bias
-xamp elec elec amp_out vref 0 vdd nbias pbias prwell1 prwell2 vdd 0 chargeamp
+xamp elec elec amp_out vref 0 vdd vref prgate nbias pbias vdd 0 chargeamp
+xleak amp_out prgate nbias pbias prwell1 prwell2 vdd 0 leak_drive
 
-* sensor and injector unit, plate held at vref
+* sensor, injector plate held at vref
 csens elec vref 10p
 rsens elec vref 1T
-xcinj elec vref sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * estimated loads: two comparator gates, amplifier output and electrode routes
 cgates amp_out 0 10f

@@ -36,7 +36,7 @@ isens vref sens pwl(
 set wr_singlescale
 set wr_vecnames
 save v(vdd) i(vmeter) v(cal_done) v(flood) v(ebb) v(trim_flood4) v(trim_flood3) v(trim_flood2) v(trim_flood1) v(trim_flood0) v(trim_ebb4) v(trim_ebb3) v(trim_ebb2) v(trim_ebb1) v(trim_ebb0)
-tran 0.05u 5.85m 0 0.05u
+tran 0.1u 5.85m 0 1u
 let isens = i(vmeter)
 wrdata wave.txt v(vdd) isens v(cal_done) v(flood) v(ebb) v(trim_flood4) v(trim_flood3) v(trim_flood2) v(trim_flood1) v(trim_flood0) v(trim_ebb4) v(trim_ebb3) v(trim_ebb2) v(trim_ebb1) v(trim_ebb0)
 .endc

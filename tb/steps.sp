@@ -103,7 +103,7 @@ alterparam plate_end = 1
 alterparam blank_level = 0
 reset
 save v(flood) v(ebb) v(vdd) i(vmeter)
-tran 0.05u 2.4m 0 0.05u
+tran 0.1u 2.4m 0 1u
 let isens = i(vmeter)
 wrdata wave.txt v(vdd) isens v(flood) v(ebb)
 .endc

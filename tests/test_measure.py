@@ -17,6 +17,7 @@ class Record:
         self.currents = []
         self.pins = {}
         self.levels = {}
+        self.analog = {}
 
     def pulse(self, start, width, charge):
         self.currents.append((start, start + width, charge / width))
@@ -32,12 +33,13 @@ class Record:
             for rise, fall in spans:
                 moments |= {rise - 1e-9, rise + 1e-9, fall - 1e-9, fall + 1e-9}
         moments = sorted(moment for moment in moments if 0 <= moment <= self.end)
-        names = ["time", "vdd", "isens", *self.pins, *self.levels]
+        names = ["time", "vdd", "isens", *self.pins, *self.levels, *self.analog]
         rows = [" ".join(names)]
         for moment in moments:
             current = sum(value for start, end, value in self.currents if start <= moment < end)
             pins = [VDD if any(rise <= moment < fall for rise, fall in spans) else 0.0 for spans in self.pins.values()]
-            rows.append(" ".join(f"{value:.12g}" for value in [moment, VDD, current, *pins, *self.levels.values()]))
+            analog = [shape(moment) for shape in self.analog.values()]
+            rows.append(" ".join(f"{value:.12g}" for value in [moment, VDD, current, *pins, *self.levels.values(), *analog]))
         path.write_text("\n".join(rows) + "\n")
         return path
 
@@ -144,22 +146,73 @@ def test_sequence_errors(tmp_path):
     assert figures["errors"] == 2
 
 
-def test_untrimmed_codes(tmp_path):
-    record = Record(8e-3)
+FEEDBACK_F = 500e-15
+
+
+def untrimmed_record(injected_fc, flood=(26.0, 52.0, 76.0), ebb=(30.0, 54.0, 80.0), plate=True):
+    """Ramps of 100 fC at codes 0, 16 and 31 on each side, then an ebb and a flood injector step."""
+    record = Record(9e-3)
     ramps = []
-    for side, sign in (("flood", 1), ("ebb", -1)):
-        for code, threshold in ((0, 26.0), (16, 52.0), (31, 76.0)):
+    for side, sign, thresholds in (("flood", 1, flood), ("ebb", -1, ebb)):
+        for code, threshold in zip((0, 16, 31), thresholds):
             ramps.append((side, sign, code, threshold))
+    spans = []
     for number, (side, sign, code, threshold) in enumerate(ramps):
         start = 200e-6 + number * 1.2e-3
         record.pulse(start, 1e-3, sign * 100e-15)
+        spans.append((start, start + 1e-3, sign * 100e-15))
         record.high(f"trip_{side}", start + threshold / 100 * 1e-3, start + 1.1e-3)
         code_pins(record, f"trim_{side}", code, start - 100e-6, start + 1.1e-3)
-    figures = measure.untrimmed(measure.read(record.write(tmp_path / "wave.txt")))
+    # the amplifier is reset at 7.8 ms, between the two steps
+    ebb_move, reset, flood_move = 7.5e-3, 7.8e-3, 8.0e-3
+    if plate:
+        record.high("plate_ctrl", 0, ebb_move)
+        record.high("plate_ctrl", flood_move)
+    else:
+        record.high("plate_ctrl", 0)
+
+    def output(moment):
+        for start, end, total in spans:
+            if start <= moment < end + 100e-6:
+                return 1.0 - total * min(moment - start, end - start) / (end - start) / FEEDBACK_F
+        if plate and ebb_move <= moment < reset:
+            return 1.0 + injected_fc * 1e-15 / FEEDBACK_F
+        if plate and moment >= flood_move:
+            return 1.0 - injected_fc * 1e-15 / FEEDBACK_F
+        return 1.0
+
+    record.analog["amp_out"] = output
+    return record
+
+
+def test_untrimmed_codes(tmp_path):
+    figures = measure.untrimmed(measure.read(untrimmed_record(49.0).write(tmp_path / "wave.txt")))
     lsb = 50 / 31
     assert figures["flood_lsb_fc"] == pytest.approx(lsb, rel=1e-3)
     assert figures["flood_spare_codes"] == pytest.approx(24 / lsb, abs=0.01)
     assert figures["flood_fc"] == pytest.approx(52, abs=0.05)
+
+
+def test_untrimmed_calibrated_known_answer(tmp_path):
+    # flood: 26 + 1.625 c <= 49 up to code 14, so 15 is loaded at 50.375 fC
+    # ebb: 30 + 1.5 c <= 49 up to code 12, so 13 is loaded at 49.5 fC
+    figures = measure.untrimmed(measure.read(untrimmed_record(49.0).write(tmp_path / "wave.txt")))
+    assert figures["flood_injector_fc"] == pytest.approx(49.0, abs=0.1)
+    assert figures["ebb_injector_fc"] == pytest.approx(49.0, abs=0.1)
+    assert (figures["flood_cal_code"], figures["ebb_cal_code"]) == (15, 13)
+    assert figures["flood_cal_fc"] == pytest.approx(50.375, abs=0.1)
+    assert figures["ebb_cal_fc"] == pytest.approx(49.5, abs=0.1)
+
+
+def test_calibrated_holds_at_the_ends():
+    points = {0: 26.0, 16: 52.0, 31: 76.0}
+    assert measure.calibrated(points, 90.0) == (31, 76.0)
+    assert measure.calibrated(points, 10.0) == (1, pytest.approx(27.625))
+
+
+def test_untrimmed_without_injector_step_fails(tmp_path):
+    with pytest.raises(measure.BadInput):
+        measure.untrimmed(measure.read(untrimmed_record(49.0, plate=False).write(tmp_path / "wave.txt")))
 
 
 def test_ambiguous_record_fails():

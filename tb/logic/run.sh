@@ -6,12 +6,12 @@ root=$(cd "$(dirname "$0")/../.." && pwd)
 build="$root/build/logic"
 mkdir -p "$build"
 
-/usr/local/bin/iverilog -g2012 -Wall -o "$build/tobex_cal_tb.vvp" \
+iverilog -g2012 -Wall -o "$build/tobex_cal_tb.vvp" \
   "$root/rtl/tobex_cal.sv" \
   "$root/tb/logic/front_end_model.sv" \
   "$root/tb/logic/tobex_cal_tb.sv"
 
-/usr/local/bin/vvp -n "$build/tobex_cal_tb.vvp" > "$build/run.log"
+vvp -n "$build/tobex_cal_tb.vvp" > "$build/run.log"
 grep -v '\$finish called' "$build/run.log"
 
 # a run that stopped early prints no figures
