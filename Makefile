@@ -17,7 +17,7 @@ build/cosim/tobex_cal.vvp: rtl/tobex_cal.sv rtl/tobex_cal_cosim.sv
 
 layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.tcl
+build/gds/%.gds: layout/%.tcl $(wildcard layout/*_common.tcl)
 	mkdir -p $(@D)
 	cd $(@D) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	test -s $@

@@ -4,7 +4,7 @@ Design review
 Review of the plan
 ------------------
 
-The plan was reviewed once before design work, by reviewers who had no part in it and who worked from the requirements and the plan alone. A second reading of the plan against the specification added three cases (13 to 15). Each case below was worked by hand, and the plan was changed where a fix exists. No limit was eased. The first circuit and the plans for the drawn core were then reviewed in the same way, which gave cases 16 to 27 in the second table.
+The plan was reviewed once before design work, by reviewers who had no part in it and who worked from the requirements and the plan alone. A second reading of the plan against the specification added three cases (13 to 15). Each case below was worked by hand, and the plan was changed where a fix exists. No limit was eased. The first circuit and the plans for the drawn core were then reviewed in the same way, which gave cases 16 to 27 in the second table. Case 28 was found in the first sign-off run of the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,7 @@ The plan was reviewed once before design work, by reviewers who had no part in i
    * - 2
      - The threshold after calibration is the injector capacitance times vref. A 4.85 um cap_mim_m3_1 unit is 57.9 fF at cap high and 42.8 fF at cap low, so slow lands at 57.9 to 60.2 fC and fast at 42.8 to 43.9 fC.
      - blocks the threshold rows at slow, by the PDK's tolerance
-     - None within the specified injector. The unit is kept at 4.85 um, and the slow rows stay pending with their measured figures (Thresholds at the slow corner, in the design notes).
+     - None within the specified injector. Two series strings were tried and recorded, and the injector stays one unit (Thresholds at the corners, in the design notes).
      - Chip bench at slow and fast (flood_fc, ebb_fc, codes).
    * - 3
      - ngspice puts gmin across every junction. A transmission-gate reset switch on elec leaks 0.2 to 0.4 pA, which 2 TOhm turns into 0.4 to 0.8 V of output offset.
@@ -126,8 +126,8 @@ Review of the first circuit and of the drawn core
    * - 20
      - The trim step in charge follows Cf, so the window holds only if the injector's spread between cap high and cap low plus one step stays under 15 fC.
      - blocks the threshold rows at slow
-     - Budget worked first, then two more attempts (series strings of four units). Neither works, and the rows stay pending with the single specified unit.
-     - Thresholds at the slow corner, in the design notes. Chip bench at slow and fast.
+     - Budget worked first, then two more attempts (series strings of four units). Neither works, and the injector stays one unit, drawn 4.69 um square so that with its extracted wiring it delivers 50 fC at typical. The ebb row stays pending at fast.
+     - Thresholds at the corners, in the design notes. Chip bench at slow and fast.
    * - 21
      - The event latch lost its state in one 1 ns step at the moment the one-shot's idle gate switched, with no input driving it. A 50 ns maximum step hid it and doubled the time of the event benches.
      - risks every event row, and the CI time
@@ -157,9 +157,14 @@ Review of the first circuit and of the drawn core
      - The threshold notes described the MIM capacitance as area alone.
      - wrong analysis
      - The notes give the model that the benches load, with figures measured in ngspice.
-     - Thresholds at the slow corner, in the design notes.
+     - Thresholds at the corners, in the design notes.
    * - 27
      - The DAC offsets and the V-to-I reference copies were m copies, which share one mismatch draw, so the mismatch run overstated their spread.
      - misleads the mismatch rows
      - Each unit is its own instance (14 offset units a DAC, 8, 16 and 16 reference units), typed by a committed script.
      - Untrimmed bench, 20 samples (spare codes and calibrated thresholds).
+   * - 28
+     - On the extracted core the chip bench's search ended one code below the code that the untrimmed bench's threshold curve gives (slow on both sides, fast on the ebb side), so the ebb threshold at fast is 41.5 fC. The comparator needs 8.1 us for 2 mV of overdrive at slow on its layout, against 15 us from the plate step to the sample.
+     - blocks the ebb threshold row at fast
+     - Open. A faster decision (more tail current in the comparators, or less load on their output) and a code-by-code threshold curve would separate the two causes.
+     - Chip bench codes and thresholds at each corner. Untrimmed bench flood_cal_code and ebb_cal_code. Comparator bench.

@@ -148,7 +148,7 @@ The gate chain of the pseudo-resistor (three steps down, two followers) was part
 Series injector strings in the simulator
 ----------------------------------------
 
-A string of MIM units in series leaves middle nodes with only capacitor plates on them. In ngspice those nodes drifted in the transient and walked the amplifier output by 292 mV over 1 s of quiet (leak testbench with a scratch amplifier, tt). Holding them at vref through PMOS switches in the vref n-well stopped the drift but forward-biased a switch junction on every flood trial. Both are recorded as attempts under Thresholds at the slow corner.
+A string of MIM units in series leaves middle nodes with only capacitor plates on them. In ngspice those nodes drifted in the transient and walked the amplifier output by 292 mV over 1 s of quiet (leak testbench with a scratch amplifier, tt). Holding them at vref through PMOS switches in the vref n-well stopped the drift but forward-biased a switch junction on every flood trial. Both are recorded as attempts under Thresholds at the corners.
 
 Layout
 ------
@@ -231,3 +231,8 @@ The three sign-off corners leave out some crossings of the specified ranges. `ma
      - 59.4, 58.8
 
 No block stopped working at a crossing, and every project row holds. The calibrated thresholds from the untrimmed testbench (the search applied to its threshold curve with the part's own injector) miss at ff, 1.98 V, 70 C with cap high for the same reason as at the slow corner, which is the MIM capacitor's spread. That case stays with the threshold rows in the pending list. The resting offset at ff, 1.62 V, 70 C comes within 2 mV of its row.
+
+Resistor model overflow at a cold operating point
+-------------------------------------------------
+
+In one mismatch sample of the steps testbench (tt, sample 3, first sign-off run of the drawn core) the operating point of a search trial stopped with "out of range for ^" in the behavioural body of an extracted DAC resistor, and ngspice went on by gmin stepping. The trial starts from a supply at zero, but the testbench held the trim, reset, plate and blank inputs at their full levels, so the first Newton step started far from any solution. These inputs now rise with the supply, as the logic's outputs would, and the same sample runs without the error (signoff sim, steps, tt, 3 samples).

@@ -1,5 +1,5 @@
-Thresholds at the slow corner
-=============================
+Thresholds at the corners
+=========================
 
 Calibration sets each threshold to the charge that the injector delivers, which is the injector capacitance times vref, plus the quantisation of the search. The search loads the largest tripping code plus one, so the threshold lies between the injected charge and one LSB above it. The comparator offset, the DAC scale and Cf drop out. The LSB is 3.2 mV on the amplifier output, so in charge it follows Cf: 1.85 fC at cap high and 1.37 fC at cap low.
 
@@ -66,4 +66,35 @@ Attempts
 
 In attempt 2 the floating middle nodes drifted in the transient. The leak testbench on the same amplifier walked the output by 292 mV in 1 s of quiet at tt, against 2 mV with one unit. In attempt 3 the ebb trials worked, but a flood trial lifts the first middle node by 0.75 V above vref, which forward-biases its hold switch's drain junction into the vref n-well and loses part of the step. The flood search then ends low (codes 4 and 10). Holding the middle nodes with NMOS switches in the substrate would keep every junction reverse-biased. It has not been simulated.
 
-After three attempts the flood_threshold and ebb_threshold rows stay pending at slow with the single specified unit, whose figures are printed by every sign-off run.
+After three attempts the injector stays the single specified unit.
+
+The drawn core
+--------------
+
+In the extracted amplifier the injector's wiring adds 3.0 fF from plate to elec, which no corner moves, and the feedback capacitance gains 33 fF. The injector unit is therefore drawn 4.69 um square, so that its whole charge is 50.1 fC at typical. The fixed wiring also narrows the spread: 57.6 fC at cap high and 43.4 fC at cap low (untrimmed bench, flood_injector_fc, from the CI run of the drawn core).
+
+The calibrated thresholds from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Injector charge (untrimmed bench)
+     - 50.1 fC
+     - 57.6 fC
+     - 43.4 fC
+   * - Search on the untrimmed bench's threshold curve, flood and ebb
+     - 50.1, 50.4 fC (codes 13, 13)
+     - 59.4, 58.3 fC (codes 14, 14)
+     - 43.4, 44.3 fC (codes 13, 13)
+   * - Chip bench with the logic cosimulated, flood and ebb
+     - 49.4, 49.4 fC (codes 13, 13)
+     - 56.6, 55.4 fC (codes 13, 13)
+     - 42.7, 41.5 fC (codes 13, 12)
+
+On the chip bench the search ended one code below the code that the threshold curve gives, at slow on both sides and at fast on the ebb side, so those thresholds lie below the injector's charge rather than above it. Two causes are open. The comparator on its extracted layout needs 8.1 us for 2 mV of overdrive at slow (comparator bench), against 15 us from the plate step to the sample, so a last trial with under about 1 mV of overdrive reads as a miss. The untrimmed bench also draws its curve straight through codes 0, 16 and 31, which ignores the DAC's own steps. Neither has been separated by a run yet.
+
+The flood_threshold row is met at every corner in that run. The ebb_threshold row misses at fast by 1.0 fC and stays pending.

@@ -5,34 +5,35 @@ Tobex steps of +-75, +-30 fC and +-3, +-6 pC after the bench's own trim search
 .param supply_ramp=50u supply_start=0 start=300u
 .param code_flood=16 code_ebb=16 plate_start=1 plate_end=1 blank_level=1
 
-* trims, as the logic would drive them
-vtf4 tf4 0 {vdd*(floor(code_flood/16)-2*floor(code_flood/32))}
-vtf3 tf3 0 {vdd*(floor(code_flood/8)-2*floor(code_flood/16))}
-vtf2 tf2 0 {vdd*(floor(code_flood/4)-2*floor(code_flood/8))}
-vtf1 tf1 0 {vdd*(floor(code_flood/2)-2*floor(code_flood/4))}
-vtf0 tf0 0 {vdd*(floor(code_flood)-2*floor(code_flood/2))}
+* trims, as the logic would drive them, rising with the supply
+vtf4 tf4 0 pwl(0 0 {supply_ramp} {vdd*(floor(code_flood/16)-2*floor(code_flood/32))})
+vtf3 tf3 0 pwl(0 0 {supply_ramp} {vdd*(floor(code_flood/8)-2*floor(code_flood/16))})
+vtf2 tf2 0 pwl(0 0 {supply_ramp} {vdd*(floor(code_flood/4)-2*floor(code_flood/8))})
+vtf1 tf1 0 pwl(0 0 {supply_ramp} {vdd*(floor(code_flood/2)-2*floor(code_flood/4))})
+vtf0 tf0 0 pwl(0 0 {supply_ramp} {vdd*(floor(code_flood)-2*floor(code_flood/2))})
 rtf4 tf4 trim_flood4 1k
 rtf3 tf3 trim_flood3 1k
 rtf2 tf2 trim_flood2 1k
 rtf1 tf1 trim_flood1 1k
 rtf0 tf0 trim_flood0 1k
-vte4 te4 0 {vdd*(floor(code_ebb/16)-2*floor(code_ebb/32))}
-vte3 te3 0 {vdd*(floor(code_ebb/8)-2*floor(code_ebb/16))}
-vte2 te2 0 {vdd*(floor(code_ebb/4)-2*floor(code_ebb/8))}
-vte1 te1 0 {vdd*(floor(code_ebb/2)-2*floor(code_ebb/4))}
-vte0 te0 0 {vdd*(floor(code_ebb)-2*floor(code_ebb/2))}
+vte4 te4 0 pwl(0 0 {supply_ramp} {vdd*(floor(code_ebb/16)-2*floor(code_ebb/32))})
+vte3 te3 0 pwl(0 0 {supply_ramp} {vdd*(floor(code_ebb/8)-2*floor(code_ebb/16))})
+vte2 te2 0 pwl(0 0 {supply_ramp} {vdd*(floor(code_ebb/4)-2*floor(code_ebb/8))})
+vte1 te1 0 pwl(0 0 {supply_ramp} {vdd*(floor(code_ebb/2)-2*floor(code_ebb/4))})
+vte0 te0 0 pwl(0 0 {supply_ramp} {vdd*(floor(code_ebb)-2*floor(code_ebb/2))})
 rte4 te4 trim_ebb4 1k
 rte3 te3 trim_ebb3 1k
 rte2 te2 trim_ebb2 1k
 rte1 te1 trim_ebb1 1k
 rte0 te0 trim_ebb0 1k
 
+* logic levels rise with the supply, so that the operating point at time zero has every source at zero
 * power-up, then the trial timing of the logic from 300 us: reset released 15 us in, plate step at 30 us, sample at 45 us
-vreset reset_src 0 pwl(0 {vdd} {start+15u} {vdd} {start+15.1u} 0)
+vreset reset_src 0 pwl(0 0 {supply_ramp} {vdd} {start+15u} {vdd} {start+15.1u} 0)
 rreset reset_src amp_reset 1k
-vplate plate_src 0 pwl(0 {vdd*plate_start} {start+30u} {vdd*plate_start} {start+30.1u} {vdd*plate_end})
+vplate plate_src 0 pwl(0 0 {supply_ramp} {vdd*plate_start} {start+30u} {vdd*plate_start} {start+30.1u} {vdd*plate_end})
 rplate plate_src plate_ctrl 1k
-vblank blank_src 0 {vdd*blank_level}
+vblank blank_src 0 pwl(0 0 {supply_ramp} {vdd*blank_level})
 rblank blank_src blank 1k
 vdone done_src 0 0
 rdone done_src done 1k

@@ -19,49 +19,58 @@ Tobex is a change-of-charge event front end on SKY130 for a wearable piezoelectr
 
 ## Results
 
-All figures below come from one run of `bash .ci/run` in a fresh clone (`signoff run signoff/tobex.toml`, verdict SIGNOFF OPEN), on the schematic netlists with estimated wire loads, at the three corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, res and cap high) and fast (ff, 1.98 V, 70 C, res and cap low). Nothing is drawn or extracted yet. The calibration logic is cosimulated in the chip and sequence testbenches. The trim spares come from 20 fixed-seed mismatch samples at tt.
+All figures below come from one run of `bash .ci/run` in a fresh clone (`signoff run` on `signoff/tobex.toml` and `signoff/tobex_core.toml`, verdict SIGNOFF OPEN for both), at the three corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, res and cap high) and fast (ff, 1.98 V, 70 C, res and cap low). The drawn core (the charge amplifier with its MIM array, both comparators and both trim DACs) is simulated from its extracted layout. The bias block, the pseudo-resistor's gate drive, the V-to-I reference, the event latch, the one-shot, the injector switches and the logic buffers are schematics with estimated wire loads. The calibration logic is cosimulated in the chip and sequence testbenches. The mismatch rows use fixed-seed samples at tt.
 
 | Row | Limit | tt | slow | fast | Unit |
 |---|---|---|---|---|---|
-| flood threshold after calibration | 42.5 to 57.5 | 51.5 | **59.4** | 43.9 | fC |
-| ebb threshold after calibration | 42.5 to 57.5 | 49.8 | **58.1** | 43.1 | fC |
-| flood trim codes to spare (mismatch) | at least 3 | 12.8 to 15.4 | | | codes |
-| ebb trim codes to spare (mismatch) | at least 3 | 13.0 to 15.5 | | | codes |
+| flood threshold after calibration | 42.5 to 57.5 | 49.4 | 56.6 | 42.7 | fC |
+| ebb threshold after calibration | 42.5 to 57.5 | 49.4 | 55.4 | **41.5** | fC |
+| flood trim codes to spare (20 samples) | at least 3 | 10.4 to 15.4 | | | codes |
+| ebb trim codes to spare (20 samples) | at least 3 | 9.9 to 15.5 | | | codes |
 | flood events for +75 fC | exactly 1 | 1 | 1 | 1 | events |
 | ebb events for -75 fC | exactly 1 | 1 | 1 | 1 | events |
 | wrong-polarity events for +-75 fC | 0 | 0 | 0 | 0 | events |
 | events for +-30 fC | 0 | 0 | 0 | 0 | events |
-| flood latency | at most 10 | 4.05 | 4.77 | 3.64 | us |
-| ebb latency | at most 10 | 3.84 | 4.54 | 3.55 | us |
+| flood latency | at most 10 | 6.01 | 7.41 | 5.20 | us |
+| ebb latency | at most 10 | 5.94 | 7.08 | 5.04 | us |
 | calibration time | at most 2000 | 1051 | 1051 | 1051 | us |
-| loop phase margin with the sensor | at least 55 | 83.7 | 83.9 | 83.6 | deg |
-| supply current | at most 1.6 (stretch 0.8) | 0.906 | 0.887 | 0.946 | uA |
+| loop phase margin with the sensor | at least 55 | 85.0 | 85.4 | 84.8 | deg |
+| the same on the drawn amplifier alone (tobex_core) | at least 55 | 85.0 | 85.4 | 84.8 | deg |
+| supply current | at most 1.6 (stretch 0.8) | 0.665 | | | uA |
 | short sequence errors | 0 | 0 | 0 | 0 | events |
 | 24-step record errors | 0 | 0 | | | events |
 | logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | |
-| input-referred noise, 1 Hz to 10 kHz (stretch, from .noise) | at most 0.5 | 0.180 | 0.174 | 0.193 | fC rms |
+| input-referred noise, 1 Hz to 10 kHz (stretch, from .noise) | at most 0.5 | 0.196 | 0.191 | 0.208 | fC rms |
 | model against transistors | within 10% | not built | | | % |
 | logic flow (routing, setup, hold) | 0 violations, no negative slack | not built | | | |
 
-The slow thresholds miss the limit by the PDK's MIM tolerance and stay in the pending list (see Thresholds at the slow corner in the design notes). The supply current is the vdd source's current in ngspice, including the 50 nA ibias. The cosimulated logic draws none there, and its leakage is not yet estimated. Trim codes loaded by the calibration were 16 and 15 at tt and fast, and 16 and 16 at slow.
+The ebb threshold at fast misses by 1.0 fC and stays in the pending list. The MIM capacitor's spread over the capacitor corners uses 14.2 fC of the 15 fC window, and on the chip bench the search ended one code low on that side (Thresholds at the corners, in the design notes). The supply current is the vdd source's current in ngspice, including the 50 nA ibias. The cosimulated logic draws none there, and its leakage is not yet estimated. Trim codes loaded by the calibration were 13 and 13 at tt and slow, and 13 and 12 at fast.
 
-The project's own rows in `signoff/tobex.toml` (the same run) hold the design in its corners:
+The drawn core passes DRC (KLayout and Magic) and LVS for every cell. Its cells are 5,973 um2 (chargeamp), 1,164 um2 (comparator), 3,353 um2 (trim_dac_flood) and 3,692 um2 (trim_dac_ebb). Both planted faults were caught: a Miller capacitor typed at a tenth of its side in the V-to-I loop (row vtoi_phase_margin) and a missing via on the comparator's tail (LVS).
+
+The project's own rows in `signoff/tobex.toml` (the same run) hold the design in its corners and over mismatch:
 
 | Row | Limit | tt | slow | fast | Unit |
 |---|---|---|---|---|---|
 | +-3 pC and +-6 pC steps, missing or extra events | 0 | 0 | 0 | 0 | events |
+| latch and one-shot, recorded trips, wrong or missing events | 0 | 0 | 0 | 0 | events |
 | V-to-I loop phase margin | at least 55 | 75.4 | 76.1 | 75.1 | deg |
-| decay time constant after +45 fC | 0.5 to 2 | 1.08 | 1.26 | 1.17 | s |
-| decay time constant after -45 fC | 0.5 to 2 | 0.95 | 1.12 | 0.98 | s |
-| comparator delay for 2 mV overdrive | at most 10 | 5.11 | 4.98 | 4.35 | us |
-| amplifier headroom (least Vds - Vdsat) | at least 0 | 50 | 55 | 42 | mV |
-| untrimmed flood threshold at code 16 | 25 to 75 | 52.0 | 59.9 | 44.5 | fC |
-| untrimmed ebb threshold at code 16 | 25 to 75 | 52.1 | 58.7 | 45.3 | fC |
-| resting output offset | -10 to 10 | -2.1 | -2.8 | -2.0 | mV |
-| drift over 1 s after a reset | -5 to 5 | -1.2 | -1.3 | -1.3 | mV |
+| decay time constant after +45 fC | 0.5 to 2 | 1.18 | 1.37 | 1.32 | s |
+| decay time constant after -45 fC | 0.5 to 2 | 1.01 | 1.17 | 1.02 | s |
+| comparator delay for 2 mV overdrive | at most 10 | 7.59 | 8.09 | 6.06 | us |
+| amplifier headroom (least Vds less 4 Ut) | at least 0 | 48 | 58 | 32 | mV |
+| untrimmed flood threshold at code 16 | 25 to 75 | 55.6 | 63.5 | 48.1 | fC |
+| untrimmed ebb threshold at code 16 | 25 to 75 | 55.8 | 62.4 | 49.1 | fC |
+| resting output offset | -10 to 10 | -3.8 | -4.2 | -7.1 | mV |
+| drift over 1 s after a reset | -5 to 5 | -2.0 | -1.9 | -3.7 | mV |
 | smallest DAC step | at least 0.5 | 0.99 | 0.97 | 0.99 | LSB |
+| calibrated flood, ebb threshold (20 samples, own injector) | 42.5 to 57.5 | 50.1 to 51.9, 50.3 to 51.9 | | | fC |
+| decay time constants (20 samples), flood, ebb | 0.5 to 2 | 0.88 to 1.53, 0.70 to 1.85 | | | s |
+| events for +-75 and +-30 fC steps (4 samples) | as the locked rows | STEPS_MC | | | events |
 
-Not yet built: the real-number model, the OpenROAD flow of the logic, the drawn core with DRC, LVS and extraction, and the planted faults. Each is listed in `signoff/pending`.
+Not yet built: the real-number model, the OpenROAD flow of the logic, and the planted faults that come with them (one in a circuit that moves a figure of the model, one in the logic). Each is listed in `signoff/pending`.
+
+`make crossings` runs each block's shortest testbench at three crossings of the ranges that the corners leave out. Its results are in the design notes (Crossings of the ranges).
 
 ## Set-up and test
 
@@ -72,13 +81,14 @@ bash .ci/run
 make test
 ```
 
-The project needs `signoff`, its sign-off tool, on the PATH, with ngspice 45 (with d_cosim and ivlng), Icarus Verilog, Yosys and the sky130A PDK under `PDK_ROOT`. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which CI prints.
+The project needs `signoff`, its sign-off tool, on the PATH, with ngspice 45 (with d_cosim and ivlng), Icarus Verilog, Yosys, Magic, Netgen, KLayout and the sky130A PDK under `PDK_ROOT`. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which CI prints.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `spice/` | One subcircuit a block, and the levels above (`tobex_core`, `tobex`) |
+| `layout/` | One Magic script a drawn cell, on the PDK's device generators, and the picture script |
 | `rtl/` | Calibration logic and its cosimulation wrapper |
 | `tb/` | ngspice testbenches, the logic testbench and the event measurement |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
