@@ -19,7 +19,7 @@ Tobex is a change-of-charge event front end on SKY130 for a wearable piezoelectr
 
 ## Results
 
-All figures below come from one run of `bash .ci/run` in a fresh clone (`signoff run` on `signoff/tobex.toml` and `signoff/tobex_core.toml`, verdict SIGNOFF OPEN for both), at the three corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, res and cap high) and fast (ff, 1.98 V, 70 C, res and cap low). The drawn core (the charge amplifier with its MIM array, both comparators and both trim DACs) is simulated from its extracted layout. The bias block, the pseudo-resistor's gate drive, the V-to-I reference, the event latch, the one-shot, the injector switches and the logic buffers are schematics with estimated wire loads. The calibration logic is cosimulated in the chip and sequence testbenches. The mismatch rows use fixed-seed samples at tt.
+All figures below come from one run of `bash .ci/run` in a fresh clone with an empty HOME (about 35 minutes on 8 cores, `signoff run` on `signoff/tobex.toml` and `signoff/tobex_core.toml`, verdicts SIGNOFF OPEN for tobex and SIGNOFF PASS for tobex_core), at the three corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, res and cap high) and fast (ff, 1.98 V, 70 C, res and cap low). The drawn core (the charge amplifier with its MIM array, both comparators and both trim DACs) is simulated from its extracted layout. The bias block, the pseudo-resistor's gate drive, the V-to-I reference, the event latch, the one-shot, the injector switches and the logic buffers are schematics with estimated wire loads. The calibration logic is cosimulated in the chip and sequence testbenches. The mismatch rows use fixed-seed samples at tt.
 
 | Row | Limit | tt | slow | fast | Unit |
 |---|---|---|---|---|---|
@@ -66,7 +66,7 @@ The project's own rows in `signoff/tobex.toml` (the same run) hold the design in
 | smallest DAC step | at least 0.5 | 0.99 | 0.97 | 0.99 | LSB |
 | calibrated flood, ebb threshold (20 samples, own injector) | 42.5 to 57.5 | 50.1 to 51.9, 50.3 to 51.9 | | | fC |
 | decay time constants (20 samples), flood, ebb | 0.5 to 2 | 0.88 to 1.53, 0.70 to 1.85 | | | s |
-| events for +-75 and +-30 fC steps (4 samples) | as the locked rows | STEPS_MC | | | events |
+| events for +-75 and +-30 fC steps (4 samples) | as the locked rows | 1, 1, 0, 0 in every sample | | | events |
 
 Not yet built: the real-number model, the OpenROAD flow of the logic, and the planted faults that come with them (one in a circuit that moves a figure of the model, one in the logic). Each is listed in `signoff/pending`.
 
