@@ -141,7 +141,7 @@ Review of the first circuit and of the drawn core
    * - 23
      - Supply was 0.906 uA at typical against the 0.8 uA stretch, with a 64-unit amplifier tail.
      - misses the stretch row
-     - The tail was cut to 40 units (0.43 uA for the amplifier). Latency at slow rose from 4.8 to 6.0 us and noise from 0.18 to 0.20 fC rms, and the phase margin rose to 85 deg.
+     - The tail was cut to 40 units (0.43 uA for the amplifier). On the schematic, latency at slow rose from 4.8 to 6.0 us and noise from 0.18 to 0.20 fC rms, and the phase margin rose to 85 deg. The drawn core gives 0.665 uA at typical and 7.4 us at slow.
      - Chip bench supply_ua. Steps bench latencies, noise bench, loop bench.
    * - 24
      - The injector's MIM unit sat in tobex_core, which is not drawn, so the drawn core did not hold every MIM capacitor.
