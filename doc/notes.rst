@@ -168,7 +168,7 @@ The following failures were met while drawing the core, each with the run that s
 Crossings of the ranges
 -----------------------
 
-The three sign-off corners leave out some crossings of the specified ranges. `make crossings` runs each block's shortest testbench once at three of them, on the extracted core with the rest schematic, outside CI (tb/crossings.toml). The figures below are from one such run:
+The three sign-off corners leave out some crossings of the specified ranges. `make crossings` runs each block's shortest testbench once at three of them, on the extracted core with the rest schematic, outside CI (tb/crossings.toml). The figures below are from one such run, made on the drawn core as committed with the first sign-off of the core:
 
 .. list-table::
    :header-rows: 1

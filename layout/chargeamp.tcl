@@ -139,64 +139,29 @@ foreach {bottom side x channel gate_channel devices} $rows {
         set right [expr {$x + $fingers * $pitch + 0.29}]
         set top [expr {$bottom + $w}]
 
-        # the generator's box is poly for nfet and nwell for pfet, so offset it from the diffusion
-        if {$pmos} {
-            set below [expr {$up ? 0.31 : 0.5}]
-            set aside 0.18
-        } else {
-            set below [expr {$up ? 0.13 : 0.44}]
-            set aside 0
-        }
-        box values [um [expr {$x - $aside}]] [um [expr {$bottom - $below}]] [um [expr {$x - $aside}]] [um [expr {$bottom - $below}]]
-        set params [sky130::sky130_fd_pr__${type}_defaults]
-        dict set params w $w
-        dict set params l $l
-        dict set params nf $fingers
-        dict set params guard 0
-        dict set params topc $up
-        dict set params botc [expr {!$up}]
-        magic::gencell sky130::sky130_fd_pr__$type $name {*}$params
+        transistor $type $name $x $bottom $w $l $fingers $up
 
         # strips leave on the side away from the gate, gates on their own side
         set outer [expr {$up ? $bottom + 0.2 : $top - 0.2}]
         set inner [expr {$up ? $top + 0.25 : $bottom - 0.25}]
         if {[string match dummy* $name]} {
-            set strap [expr {$up ? $top + 0.39 : $bottom - 0.39}]
-            rect metal1 [expr {$x + 0.03}] [expr {min($strap, $up ? $bottom : $top)}] [expr {$right - 0.03}] [expr {max($strap, $up ? $bottom : $top)}]
+            set strap [dummy_strap $x $right $bottom $top $up]
             if {[lindex $device 4] eq "outer"} {
                 drop $channel.$rail [expr {($x + $right) / 2}] $outer
             } else {
                 drop $gate_channel.$rail [expr {($x + $right) / 2}] $strap
             }
         } else {
-            for {set k 0} {$k <= $fingers} {incr k} {
-                drop $channel.[lindex $nets $k] [expr {$x + 0.145 + $k * $pitch}] $outer
-            }
-            for {set k 0} {$k < $fingers} {incr k} {
-                drop $gate_channel.$gate [expr {$x + 0.29 + $l / 2 + $k * $pitch}] $inner
-            }
+            finger_drops $x $l $nets $gate $channel $gate_channel $outer $inner
         }
         set x [expr {$right + 1.0}]
     }
 }
 
 # guard rings, rails and ties
-box values {*}[lmap value $nmos_ring {um $value}]
-sky130::subconn_guard_draw
-box values {*}[lmap value $pmos_ring {um $value}]
-sky130::nwell_draw
+rings_and_rails
 box values {*}[lmap value $vref_ring {um $value}]
 sky130::nwell_draw
-
-lassign $nmos_ring x1 y1 x2 y2
-rect metal1 [expr {$x1 + 0.3}] [expr {$y1 - 0.2}] [expr {$x2 - 0.3}] [expr {$y1 + 0.2}]
-box values [um [expr {$x1 + 0.4}]] [um [expr {$y1 - 0.085}]] [um [expr {$x2 - 0.4}]] [um [expr {$y1 + 0.085}]]
-sky130::mcon_draw
-
-lassign $pmos_ring x1 y1 x2 y2
-rect metal1 [expr {$x1 + 0.3}] [expr {$y2 - 0.2}] [expr {$x2 - 0.3}] [expr {$y2 + 0.2}]
-box values [um [expr {$x1 + 0.4}]] [um [expr {$y2 - 0.085}]] [um [expr {$x2 - 0.4}]] [um [expr {$y2 + 0.085}]]
-sky130::mcon_draw
 
 # substrate tap through the pair's gate channel, which keeps the pair within 15 um of a tap (LU.2)
 box values [um 0] [um 15.415] [um 48.8] [um 15.585]
