@@ -5,7 +5,7 @@ LAYOUT_CELLS = $(filter-out %_common,$(basename $(notdir $(wildcard layout/*.tcl
 PYTHON ?= python3
 JOBS ?= 8
 
-.PHONY: all cosim logic layout crossings test signoff clean
+.PHONY: all cosim logic records layout crossings plots test signoff clean flow flow-figures flow-png flow-libraries
 
 all: cosim layout
 
@@ -24,6 +24,46 @@ build/gds/%.gds: layout/%.tcl $(wildcard layout/*_common.tcl)
 
 logic:
 	tb/logic/run.sh
+
+# long records on the real-number model, outside all and CI
+MODEL_PARAMS ?= tests/cases/model_params_typical.txt
+LONG_RECORDS = pulse_60bpm pulse_120bpm steps drift linearity
+
+records:
+	mkdir -p build/records
+	status=0; for name in $(LONG_RECORDS); do \
+	  csv=; [ $$name = linearity ] && csv=build/records/linearity.csv; \
+	  echo "record_$$name"; \
+	  model/run.sh record tests/cases/record_$$name.txt $(MODEL_PARAMS) build/records $$csv || status=1; \
+	done; exit $$status
+
+# tobex_cal through the stock OpenROAD flow, outside all
+FLOW_INPUTS = rtl/tobex_cal.sv flow/run.sh flow/config.mk flow/tobex_cal.sdc flow/corners.tcl
+
+flow: build/flow/done
+
+build/flow/done: $(FLOW_INPUTS)
+	rm -rf build/flow
+	mkdir -p build/flow
+	flow/run.sh > build/flow/run.log 2>&1 || { tail -n 30 build/flow/run.log >&2; exit 1; }
+	touch $@
+
+flow-figures: flow
+	$(PYTHON) flow/figures.py build/flow
+
+flow-png: flow
+	$${PYTHON_EXE:-python3} flow/png.py
+
+flow-libraries: flow
+	openroad -no_init -no_splash -threads 2 -exit flow/libraries.tcl > build/flow/libraries.log 2>&1 || { tail -n 30 build/flow/libraries.log >&2; exit 1; }
+	grep -E 'library|MET|VIOLATED|^Total' build/flow/libraries.log
+
+# datasheet curves from a sign-off run folder, outside all and CI; matplotlib comes from pip
+RUNS ?= build/signoff/tobex/spec
+
+plots:
+	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots.py $(RUNS)
 
 test:
 	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install --quiet --disable-pip-version-check pytest

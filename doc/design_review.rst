@@ -63,8 +63,8 @@ The plan was reviewed once before design work, by reviewers who had no part in i
    * - 10
      - The supply figure is the current of the vdd source in ngspice, and the cosimulated logic draws none.
      - minor
-     - The flow bench will print the logic's leakage, and the datasheet adds it as an estimate.
-     - Flow bench, not built yet (listed as pending).
+     - The flow bench prints the logic's leakage and its whole power from the flow's power report (logic_leakage_nw, logic_power_nw), and the datasheet adds them to the transistors' figure as an estimate. The clock tree and flip-flops draw most of it, because the clock keeps running after calibration.
+     - Flow bench.
    * - 11
      - Whole-circuit runs fit the CI time only at about 20,000 time points each.
      - risks the CI time limit
@@ -121,8 +121,8 @@ Review of the first circuit and of the drawn core
    * - 19
      - A patch to a drawn cell's schematic never reaches the extracted netlist, and calibration cancels gain, offset and DAC scale, so a slip can move nothing that a row holds.
      - no planted fault could be caught
-     - The circuit fault sits in the V-to-I loop, which stays schematic. The layout fault is a patch to the comparator's layout script with a layout build.
-     - Faults vtoi_miller_small (tobex) and comparator_tail_via (tobex_core).
+     - The circuit faults sit in blocks that stay schematic: the V-to-I loop, and the one-shot, whose refractory time the model takes as a parameter. The layout fault is a patch to the comparator's layout script with a layout build. The model bench prints the model's own calibrated thresholds, latency and refractory time as project rows.
+     - Faults vtoi_miller_small and oneshot_ramp_small (tobex), comparator_tail_via (tobex_core). Project rows model_calibrated_flood, model_calibrated_ebb, model_latency and model_refractory.
    * - 20
      - The trim step in charge follows Cf, so the window holds only if the injector's spread between cap high and cap low plus one step stays under 15 fC.
      - blocks the threshold rows at slow

@@ -39,6 +39,9 @@ istep vref elec pwl(0 0 {flood_at} 0 {flood_at+1n} 45n {flood_at+edge} 45n {floo
 .control
 save amp_out vref
 tran 10u 8 0 5m
+set wr_singlescale
+set wr_vecnames
+wrdata leak_wave.txt v(amp_out) v(vref)
 
 * pedestal left by the reset release, and quiet drift over the next second
 meas tran rest_start find v(amp_out) at=2m

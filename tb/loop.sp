@@ -69,6 +69,9 @@ ac dec 20 1 100meg
 let loop_gain = -v(elec) / v(amp_in)
 let loop_db = db(loop_gain)
 let loop_phase = cph(loop_gain) * 180 / pi
+set wr_singlescale
+set wr_vecnames
+wrdata loop_ac.txt loop_db loop_phase
 meas ac unity_gain_hz when loop_db=0
 meas ac phase_at_unity find loop_phase when loop_db=0
 let phase_margin_deg = 180 + phase_at_unity

@@ -8,7 +8,7 @@ mkdir -p "$build"
 
 iverilog -g2012 -Wall -o "$build/tobex_cal_tb.vvp" \
   "$root/rtl/tobex_cal.sv" \
-  "$root/tb/logic/front_end_model.sv" \
+  "$root/model/tobex_model.sv" \
   "$root/tb/logic/tobex_cal_tb.sv"
 
 vvp -n "$build/tobex_cal_tb.vvp" > "$build/run.log"

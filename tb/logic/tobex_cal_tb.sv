@@ -9,13 +9,20 @@ module tobex_cal_tb;
   localparam int QuietTrials = 14;
   localparam int SideTrials = 7;
   localparam int AfterDoneCycles = 64;
+  localparam logic [1:0] FinalPhase = 2'd2;
+
+  // straight threshold curves through the injected charge at each case's point
+  localparam real InjectedFc = 50.0;
+  localparam real LsbFc = 50.0 / 31.0;
 
   logic clk = 1'b0;
   logic reset;
-  logic trip_flood, trip_ebb;
+  wire trip_flood, trip_ebb;
   logic [4:0] trim_flood, trim_ebb;
   logic plate, amp_reset, blank, cal_done;
-  logic [13:0] outputs;
+  wire flood, ebb;
+  real charge_c = 0.0;
+  logic [15:0] outputs;
 
   int failures = 0;
   int unknown_outputs = 0;
@@ -23,14 +30,21 @@ module tobex_cal_tb;
 
   int trial = 0;
   int edges = 0;
+  int blanked_trips = 0;
+  int flood_events = 0;
+  int ebb_events = 0;
 
-  // disturbance and forced levels, by trial number from 1
-  int disturb_trial;
-  real disturb_fc;
+  // disturbances and forced levels, by trial number from 1
+  int disturb_trial[2];
+  real disturb_fc[2];
   int force_ebb_trial[2];
   logic force_ebb_level;
   int force_flood_trial[2];
   logic force_flood_level;
+
+  // comparators stuck from reset release to the final reset
+  logic stuck_flood, stuck_ebb;
+  logic stuck_flood_level, stuck_ebb_level;
 
   tobex_cal dut (
       .clk(clk),
@@ -45,13 +59,17 @@ module tobex_cal_tb;
       .cal_done(cal_done)
   );
 
-  front_end_model front_end (
+  tobex_model model (
+      .charge_c(charge_c),
       .plate(plate),
       .amp_reset(amp_reset),
+      .blank(blank),
       .trim_flood(trim_flood),
       .trim_ebb(trim_ebb),
       .trip_flood(trip_flood),
-      .trip_ebb(trip_ebb)
+      .trip_ebb(trip_ebb),
+      .flood(flood),
+      .ebb(ebb)
   );
 
   always #(HalfPeriodNs) clk = !clk;
@@ -61,7 +79,7 @@ module tobex_cal_tb;
   // unknown outputs
   // outputs is a vector of its own because Icarus gives 1 for $isunknown of
   // any concatenation
-  assign outputs = {trim_flood, trim_ebb, plate, amp_reset, blank, cal_done};
+  assign outputs = {trim_flood, trim_ebb, plate, amp_reset, blank, cal_done, flood, ebb};
 
   always @(clk) begin
     if (reset === 1'b1) reset_seen = 1'b1;
@@ -83,26 +101,37 @@ module tobex_cal_tb;
     if (reset_seen) check(blank === !cal_done, "blank against cal_done");
   end
 
+  // blanking
+  always @(posedge flood or posedge ebb) check(cal_done === 1'b1, "no event before cal_done");
+  always @(posedge flood) flood_events++;
+  always @(posedge ebb) ebb_events++;
+  always @(posedge trip_flood or posedge trip_ebb) if (blank === 1'b1) blanked_trips++;
+
   // trials counted by amplifier release
   always @(negedge amp_reset) begin
     trial++;
-    front_end.force_ebb = trial == force_ebb_trial[0] || trial == force_ebb_trial[1];
-    front_end.forced_ebb_level = force_ebb_level;
-    front_end.force_flood = trial == force_flood_trial[0] || trial == force_flood_trial[1];
-    front_end.forced_flood_level = force_flood_level;
+    if (trial == force_ebb_trial[0] || trial == force_ebb_trial[1])
+      force model.trip_ebb = force_ebb_level;
+    if (trial == force_flood_trial[0] || trial == force_flood_trial[1])
+      force model.trip_flood = force_flood_level;
   end
 
   always @(posedge amp_reset) begin
-    front_end.force_ebb = 1'b0;
-    front_end.force_flood = 1'b0;
+    if (!stuck_ebb) release model.trip_ebb;
+    if (!stuck_flood) release model.trip_flood;
   end
 
-  // disturbance 5 us after the step of one trial
+  // disturbance 5 us after the step of its trial
   always @(plate) begin
     #1;
-    if (amp_reset === 1'b0 && trial == disturb_trial && !cal_done) begin
-      #5000;
-      front_end.add_charge(disturb_fc);
+    if (amp_reset === 1'b0 && !cal_done) begin
+      for (int i = 0; i < 2; i++) begin
+        if (trial == disturb_trial[i]) begin
+          #5000;
+          charge_c = charge_c + disturb_fc[i] * 1.0e-15;
+          break;
+        end
+      end
     end
   end
 
@@ -133,17 +162,48 @@ module tobex_cal_tb;
     };
   endfunction
 
+  // code at which each threshold equals the injected charge
+  task automatic set_points(input real flood_point, input real ebb_point);
+    model.flood_fc_code0 = InjectedFc - flood_point * LsbFc;
+    model.flood_fc_code16 = InjectedFc + (16.0 - flood_point) * LsbFc;
+    model.flood_fc_code31 = InjectedFc + (31.0 - flood_point) * LsbFc;
+    model.ebb_fc_code0 = InjectedFc - ebb_point * LsbFc;
+    model.ebb_fc_code16 = InjectedFc + (16.0 - ebb_point) * LsbFc;
+    model.ebb_fc_code31 = InjectedFc + (31.0 - ebb_point) * LsbFc;
+  endtask
+
   task automatic defaults();
-    front_end.flood_point = 15.5;
-    front_end.ebb_point = 15.5;
-    front_end.delay_ns = 2000.0;
-    disturb_trial = 0;
-    disturb_fc = 0.0;
+    set_points(15.5, 15.5);
+    model.injector_flood_fc = InjectedFc;
+    model.injector_ebb_fc = InjectedFc;
+    model.flood_latency_us = 6.0;
+    model.ebb_latency_us = 5.9;
+    model.refractory_us = 10.0;
+    disturb_trial = '{0, 0};
+    disturb_fc = '{0.0, 0.0};
     force_ebb_trial = '{0, 0};
     force_flood_trial = '{0, 0};
     force_ebb_level = 1'b0;
     force_flood_level = 1'b0;
+    stuck_flood = 1'b0;
+    stuck_ebb = 1'b0;
+    stuck_flood_level = 1'b0;
+    stuck_ebb_level = 1'b0;
   endtask
+
+  // largest code whose threshold is at most the injected charge, plus one, held
+  // at 31, and 0 when even code 0 does not trip
+  function automatic int expected_code(input logic flood_side);
+    int code;
+    real threshold, injected;
+    code = 0;
+    injected = flood_side ? model.injector_flood_fc : model.injector_ebb_fc;
+    for (int candidate = 0; candidate < 32; candidate++) begin
+      threshold = flood_side ? model.flood_threshold_fc(candidate) : model.ebb_threshold_fc(candidate);
+      if (threshold <= injected) code = candidate + 1;
+    end
+    return code > 31 ? 31 : code;
+  endfunction
 
   task automatic check_reset_values(input string name);
     check(amp_reset === 1'b1, {name, ": amp_reset in reset"});
@@ -151,6 +211,7 @@ module tobex_cal_tb;
     check(plate === 1'b1, {name, ": plate in reset"});
     check(trim_flood === 5'd16 && trim_ebb === 5'd16, {name, ": trims in reset"});
     check(cal_done === 1'b0, {name, ": cal_done in reset"});
+    check(flood === 1'b0 && ebb === 1'b0, {name, ": events in reset"});
   endtask
 
   // one calibration from a reset released between clock edges
@@ -158,11 +219,23 @@ module tobex_cal_tb;
                            input int cycles, input int trials);
     realtime released_at;
     int first_edge;
+    int flood_expected, ebb_expected;
     logic [63:0] settled;
+
+    // the case's curves must give its codes, unless a comparator is stuck
+    if (!stuck_flood)
+      check(expected_code(1'b1) == flood_code, $sformatf("%s: model thresholds give flood code %0d",
+                                                         name, expected_code(1'b1)));
+    if (!stuck_ebb)
+      check(expected_code(1'b0) == ebb_code, $sformatf("%s: model thresholds give ebb code %0d",
+                                                       name, expected_code(1'b0)));
 
     reset = 1'b1;
     #(7.3 * HalfPeriodNs);
     check_reset_values(name);
+    if (stuck_flood) force model.trip_flood = stuck_flood_level;
+    if (stuck_ebb) force model.trip_ebb = stuck_ebb_level;
+    blanked_trips = 0;
     reset = 1'b0;
     released_at = $realtime;
     trial = 0;
@@ -175,8 +248,16 @@ module tobex_cal_tb;
       begin
         repeat (QuietCycles + 2 * SideCycles + 8) @(posedge clk);
       end
+      begin
+        wait (dut.phase == FinalPhase);
+        release model.trip_flood;
+        release model.trip_ebb;
+        @(posedge cal_done);
+      end
     join_any
     disable fork;
+    release model.trip_flood;
+    release model.trip_ebb;
 
     check(cal_done === 1'b1, {name, ": cal_done rises"});
     if (cal_done !== 1'b1) return;
@@ -192,13 +273,17 @@ module tobex_cal_tb;
                                          trials));
     check(($realtime - released_at) / 1000.0 <= LimitUs, {name, ": within 2 ms"});
 
-    // quiet after calibration, with events of both signs on the comparators
+    // quiet after calibration, with events of both signs
     @(negedge clk);
     settled = state_bits();
+    flood_events = 0;
+    ebb_events = 0;
+    flood_expected = 75.0 >= model.flood_threshold_fc(trim_flood);
+    ebb_expected = 150.0 >= model.ebb_threshold_fc(trim_ebb);
     check(plate === 1'b1 && amp_reset === 1'b0 && blank === 1'b0, {name, ": levels when done"});
     for (int cycle = 0; cycle < AfterDoneCycles; cycle++) begin
-      if (cycle == 8) front_end.add_charge(75.0);
-      if (cycle == 24) front_end.add_charge(-150.0);
+      if (cycle == 8) charge_c = charge_c + 75.0e-15;
+      if (cycle == 24) charge_c = charge_c - 150.0e-15;
       @(posedge clk);
       #(HalfPeriodNs / 2.0);
       check(state_bits() === settled, {name, ": registers quiet after cal_done"});
@@ -206,6 +291,9 @@ module tobex_cal_tb;
       #(HalfPeriodNs / 2.0);
       check(state_bits() === settled, {name, ": registers quiet after cal_done"});
     end
+    check(flood_events == flood_expected && ebb_events == ebb_expected,
+          $sformatf("%s: %0d flood and %0d ebb events after cal_done, expected %0d and %0d",
+                    name, flood_events, ebb_events, flood_expected, ebb_expected));
   endtask
 
   initial begin
@@ -215,68 +303,68 @@ module tobex_cal_tb;
     #(3.1 * HalfPeriodNs);
 
     // search boundaries
-    front_end.flood_point = 15.5;
-    front_end.ebb_point = 15.5;
+    set_points(15.5, 15.5);
     calibrate("boundary 15 16", 16, 16, QuietCycles, QuietTrials);
 
-    front_end.flood_point = 7.3;
-    front_end.ebb_point = 21.7;
+    set_points(7.3, 21.7);
     calibrate("sides apart", 8, 22, QuietCycles, QuietTrials);
 
-    front_end.flood_point = 24.96;
-    front_end.ebb_point = 12.4;
+    set_points(24.96, 12.4);
     calibrate("flood at 24.96", 25, 13, QuietCycles, QuietTrials);
 
-    front_end.flood_point = 12.4;
-    front_end.ebb_point = 24.96;
+    set_points(12.4, 24.96);
     calibrate("ebb at 24.96", 13, 25, QuietCycles, QuietTrials);
 
     // saturation
-    front_end.flood_point = -2.0;
-    front_end.ebb_point = 0.4;
+    set_points(-2.0, 0.4);
     calibrate("flood below code 0", 0, 1, QuietCycles, QuietTrials);
 
-    front_end.flood_point = 0.4;
-    front_end.ebb_point = -2.0;
+    set_points(0.4, -2.0);
     calibrate("ebb below code 0", 1, 0, QuietCycles, QuietTrials);
 
-    front_end.flood_point = 40.0;
-    front_end.ebb_point = 30.5;
+    set_points(40.0, 30.5);
     calibrate("flood above code 31", 31, 31, QuietCycles, QuietTrials);
 
-    front_end.flood_point = 30.5;
-    front_end.ebb_point = 40.0;
+    set_points(30.5, 40.0);
     calibrate("ebb above code 31", 31, 31, QuietCycles, QuietTrials);
 
     // slow comparator
-    front_end.flood_point = 9.4;
-    front_end.ebb_point = 21.6;
-    front_end.delay_ns = 12000.0;
+    set_points(9.4, 21.6);
+    model.flood_latency_us = 12.0;
+    model.ebb_latency_us = 12.0;
     calibrate("slow comparator", 10, 22, QuietCycles, QuietTrials);
     defaults();
 
     // 30 fC disturbances, caught by the checks
-    disturb_trial = 1;
-    disturb_fc = 30.0;
+    disturb_trial = '{1, 0};
+    disturb_fc = '{30.0, 0.0};
     calibrate("flood charge in ebb msb trial", 16, 16, QuietCycles + SideCycles,
               QuietTrials + SideTrials);
 
-    disturb_trial = 4;
-    disturb_fc = 30.0;
+    disturb_trial = '{4, 0};
+    disturb_fc = '{30.0, 0.0};
     calibrate("flood charge in flood bit 3 trial", 16, 16, QuietCycles + SideCycles,
               QuietTrials + SideTrials);
 
-    disturb_trial = 3;
-    disturb_fc = -30.0;
-    front_end.flood_point = 9.4;
-    front_end.ebb_point = 21.6;
+    disturb_trial = '{3, 0};
+    disturb_fc = '{-30.0, 0.0};
+    set_points(9.4, 21.6);
     calibrate("ebb charge in ebb bit 3 trial", 10, 22, QuietCycles + SideCycles,
               QuietTrials + SideTrials);
     defaults();
 
+    // blanking, 75 fC steps that trip both comparators inside trials
+    set_points(9.4, 21.6);
+    disturb_trial = '{2, 3};
+    disturb_fc = '{75.0, -75.0};
+    calibrate("steps inside trials", 10, 22, QuietCycles + 2 * SideCycles,
+              QuietTrials + 2 * SideTrials);
+    check(blanked_trips >= 2, $sformatf("steps inside trials: %0d trips while blanked",
+                                        blanked_trips));
+    defaults();
+
     // forced check failures
-    front_end.flood_point = 9.4;
-    front_end.ebb_point = 21.6;
+    set_points(9.4, 21.6);
     force_ebb_trial = '{11, 0};
     force_ebb_level = 1'b1;
     calibrate("ebb check forced", 10, 22, QuietCycles + SideCycles, QuietTrials + SideTrials);
@@ -299,9 +387,21 @@ module tobex_cal_tb;
     calibrate("repeat stands", 10, 22, QuietCycles + SideCycles, QuietTrials + SideTrials);
     defaults();
 
+    // stuck comparators end at the rails
+    set_points(9.4, 21.6);
+    stuck_flood = 1'b1;
+    stuck_flood_level = 1'b1;
+    stuck_ebb = 1'b1;
+    stuck_ebb_level = 1'b0;
+    calibrate("flood stuck high, ebb stuck low", 31, 0, QuietCycles, QuietTrials);
+
+    stuck_flood_level = 1'b0;
+    stuck_ebb_level = 1'b1;
+    calibrate("flood stuck low, ebb stuck high", 0, 31, QuietCycles, QuietTrials);
+    defaults();
+
     // reset in the middle of a search
-    front_end.flood_point = 9.4;
-    front_end.ebb_point = 21.6;
+    set_points(9.4, 21.6);
     reset = 1'b1;
     #(5.3 * HalfPeriodNs);
     reset = 1'b0;

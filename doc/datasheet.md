@@ -1,0 +1,233 @@
+# Tobex datasheet
+
+Tobex is a change-of-charge event front end on SKY130 for a wearable piezoelectric pulse and pressure patch. A charge amplifier holds the sensor electrode at a virtual ground equal to vref (1.0 V). When 50 fC arrives at the electrode Tobex emits a flood event, and when 50 fC leaves it emits an ebb event. Tobex emits nothing while the charge is still, and it leaves the meaning of an event to the host chip. After each event the amplifier is reset for a refractory time, and charge arriving during the reset is lost. A step between one and two thresholds therefore gives one event of its own polarity and none of the other. Both thresholds are calibrated at every power-up against an on-chip 50 fF MIM capacitor. The budget is 1.6 uA from a 1.62 to 1.98 V supply over 0 to 70 C.
+
+## Block diagram
+
+```
+            +---------------------------- tobex_core (drawn) -----------------------------+
+ elec ------+--[cinj]--< plate (injector)  +------- comparator (flood) <-- vref - Vdac(f)   |
+            +--[cf, 10 units]--+           |                   trim_dac_flood              |
+            +--[pseudo-R]------+           |                                               |
+            +--[reset pmos]----+           |                                               |
+            +-- (-) chargeamp (+)-- vref   +------- comparator (ebb)   <-- vref + Vdac(e)   |
+                       |  amp_out ---------+                   trim_dac_ebb                |
+            +----------------------------------------------------------------------------+
+  comparator trips --> event_latch --> flood, ebb (blanked during calibration)
+                            |  \--> oneshot --> amplifier reset, latch clear
+  clk, reset --> tobex_cal (SystemVerilog) --> trims, plate, amplifier reset, blank, cal_done
+  ibias --> bias --> nbias, pbias, and the pseudo-resistor's gate through leak_drive
+  vref --> vtoi --> unit current of both trim DACs
+```
+
+The drawn core (`tobex_core`) contains the charge amplifier with its MIM array (ten Cf units, the injector unit and dummies), both comparators and both trim DACs with their resistors. The bias block, the pseudo-resistor's gate drive (leak_drive), the V-to-I reference, the event latch, the one-shot, the injector switches and the logic buffers are schematics. The calibration logic tobex_cal is SystemVerilog and is cosimulated with the analog circuit in ngspice.
+
+The areas of the drawn cells are those of the CI run, in which every cell passes DRC in KLayout and Magic and matches its schematic in LVS.
+
+| Cell | Area |
+|---|---|
+| chargeamp | 5,973 um2 |
+| comparator (one of two) | 1,164 um2 |
+| trim_dac_flood | 3,353 um2 |
+| trim_dac_ebb | 3,692 um2 |
+
+The layout pictures below are generated from the drawn cells' GDS by layout/png.py in KLayout.
+
+![chargeamp layout](layout_chargeamp.png)
+![comparator layout](layout_comparator.png)
+![trim_dac_flood layout](layout_trim_dac_flood.png)
+![trim_dac_ebb layout](layout_trim_dac_ebb.png)
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| elec | analog | vref, held by the amplifier | Sensor electrode, the amplifier's inverting input. The bench sensor is 10 pF in parallel with 1 TOhm, returned to vref |
+| vref | analog in | 1.0 V | Reference from the bench. Amplifier's non-inverting input and the injector's high level |
+| ibias | analog in | 50 nA into a diode-connected NMOS | Bias current for every tail and mirror. The benches draw it from vdd, so it counts in the supply current |
+| clk | digital in | 0 to vdd | 32.768 kHz clock for the calibration logic. It may keep running after calibration |
+| reset | digital in | 0 to vdd, active high | Holds the logic in its reset state. Calibration starts when reset is released |
+| flood | digital out | 0 to vdd, active high | Event pulse for charge arriving at elec, one refractory time long. Benches load it with 100 fF |
+| ebb | digital out | 0 to vdd, active high | Event pulse for charge leaving elec, one refractory time long. Benches load it with 100 fF |
+| cal_done | digital out | 0 to vdd | Low during calibration, high once both trims are loaded |
+| vdd | supply | 1.62 to 1.98 V | Supply |
+| vss | supply | 0 V | Ground |
+
+## Functions
+
+### Events
+
+Charge arriving at elec moves amp_out down by 2 mV per fC (100 mV per 50 fC with a 500 fF feedback capacitor), and charge leaving moves it up. On the extracted amplifier the feedback capacitance includes 33 fF of wiring and follows the capacitor corner, and the model bench measures 1.87, 1.63 and 2.16 mV per fC at tt, slow and fast (plot run, untrimmed deck, extracted core). The flood comparator trips when amp_out falls below vref minus the flood DAC voltage, and the ebb comparator trips when amp_out rises above vref plus the ebb DAC voltage. Each DAC is a 5-bit current DAC into a res_xhigh_po resistor returned to vref. Its unit current is vref across a replica resistor (the V-to-I reference), so the threshold voltage follows vref and not the resistor's spread. Codes 0 to 31 span nominally 25 to 75 fC with an LSB of 3.2 mV (1.6 fC nominal, 1.37 to 1.85 fC over the capacitor corners, as derived in the design notes under Thresholds at the corners). The reset code is 16.
+
+The first comparator to trip sets its event latch, which drives flood or ebb high and inhibits the other latch. The latency from a step's midpoint to the event is at most 10 us, and the electrical characteristics give the figures.
+
+![step and its event](curve_step.png)
+
+*A +75 fC step with 1 us edges and its flood event at the three corners, after each corner's own trim search. The upper panel is the charge delivered by the sensor source and the lower panel the flood and ebb pins. The legend gives the latency from the step's midpoint. Drawn by doc/plots.py from the plot run (events deck of the model bench, extracted core). That deck records neither amp_out nor the one-shot's reset, so neither is shown.*
+
+### Refractory time
+
+The event latch starts the one-shot, which holds the amplifier in reset while the latch is set. Once both comparators are idle again, the one-shot times a current-starved ramp (10 nA into 150 fF) and then clears the latch, which ends the event pulse and releases the amplifier. The refractory time is counted from that point, so a step large enough to saturate the amplifier still gives one event. Its design range is 5 to 20 us, about 10 us at typical. From the comparators going idle to the latch clearing, the latch testbench gives 9.47, 10.92 and 8.05 us at tt, slow and fast (latch run, schematic). In the whole circuit an event pulse after a 75 fC step lasts 10.8, 12.1 and 9.7 us at tt, slow and fast (plot run, events deck of the model bench, extracted core). The pulse also holds the 1.2 to 1.7 us in which the reset amplifier brings both comparators back to idle.
+
+### Leak
+
+A subthreshold PMOS pseudo-resistor across Cf restores the amplifier's operating point with a time constant near 1 s. Its gate follows amp_out through two PMOS followers biased from a replica in the bias block, so the decay is nearly the same for both signs and stays within 0.5 to 2 s at the three corners. A change of charge that is much slower than the decay leaks away and gives no event. At rest the sensor's 1 TOhm draws the amplifier's input offset through the pseudo-resistor, so amp_out drifts by a few millivolts after each reset.
+
+![decay after a step](curve_leak.png)
+
+*amp_out after a +45 fC step (flood, output falls) and a -45 fC step (ebb, output rises), from its level before the step, three corners. The legend gives the time to 1/e. Drawn by doc/plots.py from the plot run (leak testbench).*
+
+### Calibration
+
+Calibration sets each threshold to the charge that the injector moves, which is the injector capacitance times vref. The comparator offset, the DAC scale and Cf drop out. The logic runs a binary search on each trim code with 50 fC steps from the injector. The plate of the injector unit moves from vref to vss for an ebb trial and from vss to vref for a flood trial. A trial that trips means that the threshold lies below the injected charge. The code loaded is the largest code that trips plus one, held at 31, so each threshold lies between the injected charge and one LSB above it.
+
+The clock period is 30.52 us. All times below count rising clock edges after reset is released. The first edge comes up to one period after the release.
+
+| Edges | Cycles | Action |
+|---|---|---|
+| reset high | | Both trims at 16, amplifier reset, blank high, plate at vref, cal_done low |
+| 1 to 4 | 4 (122 us) | Reset synchroniser (two edges), then the bias and the amplifier settle |
+| 5 to 24 | 20 (610 us) | Ten search trials, ebb and flood alternately, from the MSB down |
+| 25 to 28 | 4 (122 us) | Two check trials, the loaded code of each side must not trip |
+| 29 to 32 | 4 (122 us) | Two check trials, the code below the loaded code of each side must trip |
+| 33 to 34 | 2 (61 us) | Loaded codes applied, plate at vref, amplifier reset once more until the falling edge after edge 33 |
+| 35 | | blank falls and cal_done rises |
+
+Each trial takes two cycles. On its first rising edge the logic asserts amplifier reset, applies the code under test and sets the plate to its starting level. Amplifier reset is released on the next falling edge. The plate steps on the second rising edge, and the trip is sampled on the falling edge after it (15.3 us after the step). The next rising edge takes the decision and starts the next trial. The amplifier holds the step, so the comparator output is a level when it is sampled.
+
+On a quiet electrode cal_done rises on the 35th rising edge, 34 cycles after the first one, which is 1,038 to 1,068 us after the release depending on where it falls in the clock period. A side whose check trials fail, for instance because the sensor moved during a trial, is searched once more (seven trials, 14 cycles, 427 us). With both sides repeated calibration takes 62 cycles, 1,910 us in the logic testbench, which is still inside the 2 ms limit. After cal_done the registers stop toggling although the clock keeps running.
+
+| Case (logic testbench) | Cycles | Reset release to cal_done |
+|---|---|---|
+| quiet electrode | 34 | 1,042.6 to 1,055.9 us |
+| one side searched again | 48 | 1,483.2 us |
+| both sides searched again | 62 | 1,910.4 us |
+| whole circuit at tt, slow and fast (chip bench) | | 1,051 us |
+
+The first three rows come from the logic run and the last from the CI run.
+
+![threshold against trim code](curve_thresholds.png)
+
+*Comparator threshold charge against trim code at the three corners, straight between codes 0, 16 and 31 where the untrimmed deck measures it (dots). The dashed lines are the injector's charge at each corner and the stars the codes that the trim search with the injector loaded (13 and 13 at tt and slow, 13 and 12 at fast). The grey band is the 42.5 to 57.5 fC window. Drawn by doc/plots.py from the plot run (model bench, untrimmed and events decks, extracted core).*
+
+Note that the loaded codes at slow (both sides) and at fast (ebb) lie one code below the crossing of the straight curve with the injector's charge, as on the chip bench in the CI run. The design notes discuss this (Thresholds at the corners).
+
+### Blanking
+
+blank is high from reset until calibration ends. While it is high both event latches are held cleared, so flood and ebb stay low and the one-shot is not started. The logic drives the amplifier reset itself during calibration. Holding the latches cleared also sets their state at power-up, when they can come up either way.
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply vdd | 1.62 to 1.98 V |
+| Temperature | 0 to 70 C |
+| vref | 1.0 V through 1 kOhm, 100 pF to ground |
+| ibias | 50 nA |
+| Clock | 32.768 kHz, 100 ns edges |
+| Sensor | 10 pF in parallel with 1 TOhm, returned to vref |
+
+The sign-off corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, resistors and capacitors high) and fast (ff, 1.98 V, 70 C, resistors and capacitors low). Mismatch rows use fixed-seed samples at tt.
+
+## Electrical characteristics
+
+Typ is the figure at tt. Min and max are the least and greatest of the tt, slow and fast figures, or of the mismatch samples where the conditions say so. The figure of each corner is in the Results section of the project overview. Every row names its sign-off row in parentheses.
+
+The source says what was simulated. Extracted core means that the drawn cells in the testbench are simulated from their extracted layout and every other block from its schematic with estimated wire loads. Schematic means that no drawn cell takes part. Model is the real-number model, RTL is the calibration logic's SystemVerilog in Icarus, and routed logic is the calibration logic after the OpenROAD flow. The run names a run from the table under Runs and the testbench that printed the figure.
+
+### Specification rows
+
+| Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Run |
+|---|---|---|---|---|---|---|---|---|
+| Flood threshold after calibration (flood_threshold) | 3 corners, logic cosimulated | 42.7 | 49.4 | 56.6 | 42.5 to 57.5 | fC | extracted core | CI, chip |
+| Ebb threshold after calibration (ebb_threshold) | 3 corners, logic cosimulated | **41.5**, unmet at fast | 49.4 | 55.4 | 42.5 to 57.5 | fC | extracted core | CI, chip |
+| Flood trim codes to spare (flood_trim_spare) | 20 samples at tt | 10.4 | | 15.4 | at least 3 | codes | extracted core | CI, untrimmed |
+| Ebb trim codes to spare (ebb_trim_spare) | 20 samples at tt | 9.9 | | 15.5 | at least 3 | codes | extracted core | CI, untrimmed |
+| Flood events for a +75 fC step (flood_step_75) | 3 corners, 1 us edges | 1 | 1 | 1 | exactly 1 | events | extracted core | CI, steps |
+| Ebb events for a -75 fC step (ebb_step_75) | 3 corners, 1 us edges | 1 | 1 | 1 | exactly 1 | events | extracted core | CI, steps |
+| Wrong-polarity events for +75 and -75 fC (wrong_polarity_75) | 3 corners | 0 | 0 | 0 | 0 | events | extracted core | CI, steps |
+| Events for +30 and -30 fC (quiet_step_30) | 3 corners | 0 | 0 | 0 | 0 | events | extracted core | CI, steps |
+| Flood latency (flood_latency) | +75 fC step midpoint to flood rising edge | 5.20 | 6.01 | 7.41 | at most 10 | us | extracted core | CI, steps |
+| Ebb latency (ebb_latency) | -75 fC step midpoint to ebb rising edge | 5.04 | 5.94 | 7.08 | at most 10 | us | extracted core | CI, steps |
+| Calibration time (calibration_time) | reset release to cal_done, 3 corners | 1051 | 1051 | 1051 | at most 2000 | us | extracted core, logic cosimulated | CI, chip |
+| Loop phase margin with the sensor (phase_margin) | 3 corners | 84.8 | 85.0 | 85.4 | at least 55 | deg | extracted core | CI, loop |
+| Loop phase margin on the drawn amplifier (core_phase_margin, drawn core configuration) | 3 corners | 84.8 | 85.0 | 85.4 | at least 55 | deg | extracted core | CI, loop |
+| Supply current (supply_current) | tt, quiet input, clock running, after calibration | | 0.665 | | at most 1.6 | uA | extracted core, logic cosimulated | CI, chip |
+| Supply current, stretch (supply_current_stretch) | as above | | 0.665 | | at most 0.8 | uA | extracted core, logic cosimulated | CI, chip |
+| Leakage of the calibration logic | tt | | not yet measured | | counts in supply_current | nA | routed logic | flow |
+| Model against transistors, flood threshold (model_flood) | 3 corners | | not yet measured | | at most 10 | % | model | model |
+| Model against transistors, ebb threshold (model_ebb) | 3 corners | | not yet measured | | at most 10 | % | model | model |
+| Short sequence, missing or extra events (function) | 3 corners, after calibration | 0 | 0 | 0 | 0 | events | extracted core, logic cosimulated | CI, chip |
+| 24-step record, missing or extra events (function_typical) | tt | | 0 | | 0 | events | extracted core, logic cosimulated | CI, sequence |
+| Logic testbench failures (logic_bench) | no corner | | 0 | | 0 | checks | RTL | CI, logic |
+| Unknown outputs after reset (logic_reset) | no corner | | 0 | | 0 | outputs | RTL | CI, logic |
+| Logic violations after routing (logic_routed) | | | not yet measured | | 0 | violations | routed logic | flow |
+| Logic setup slack (logic_setup) | slow and fast, 5% derate | | not yet measured | | at least 0 | ns | routed logic | flow |
+| Logic hold slack (logic_hold) | slow and fast, 5% derate | | not yet measured | | at least 0 | ns | routed logic | flow |
+| Input-referred noise, stretch (noise) | 1 Hz to 10 kHz, estimate from .noise | 0.191 | 0.196 | 0.208 | at most 0.5 | fC rms | extracted core | CI, noise |
+
+### Project rows
+
+| Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Run |
+|---|---|---|---|---|---|---|---|---|
+| +-3 pC and +-6 pC steps, missing or extra events (large_steps) | 3 corners | 0 | 0 | 0 | 0 | events | extracted core | CI, steps |
+| Latch and one-shot, wrong or missing events (latch_events) | 3 corners, recorded trips | 0 | 0 | 0 | 0 | events | schematic | CI, latch |
+| V-to-I loop phase margin (vtoi_phase_margin) | 3 corners | 75.1 | 75.4 | 76.1 | at least 55 | deg | extracted core | CI, vtoi_loop |
+| Decay time constant after +45 fC (leak_flood) | 3 corners | 1.18 | 1.18 | 1.37 | 0.5 to 2 | s | extracted core | CI, leak |
+| Decay time constant after -45 fC (leak_ebb) | 3 corners | 1.01 | 1.01 | 1.17 | 0.5 to 2 | s | extracted core | CI, leak |
+| Calibrated flood threshold with each sample's own injector (calibrated_flood_mismatch) | 20 samples at tt | 50.1 | | 51.9 | 42.5 to 57.5 | fC | extracted core | CI, untrimmed |
+| Calibrated ebb threshold with each sample's own injector (calibrated_ebb_mismatch) | 20 samples at tt | 50.3 | | 51.9 | 42.5 to 57.5 | fC | extracted core | CI, untrimmed |
+| Flood events for +75 fC (flood_step_75_mismatch) | 4 samples at tt | 1 | | 1 | exactly 1 | events | extracted core | CI, steps |
+| Ebb events for -75 fC (ebb_step_75_mismatch) | 4 samples at tt | 1 | | 1 | exactly 1 | events | extracted core | CI, steps |
+| Wrong-polarity events for +-75 fC (wrong_polarity_75_mismatch) | 4 samples at tt | 0 | | 0 | 0 | events | extracted core | CI, steps |
+| Events for +-30 fC (quiet_step_30_mismatch) | 4 samples at tt | 0 | | 0 | 0 | events | extracted core | CI, steps |
+| Decay time constant after +45 fC (leak_flood_mismatch) | 20 samples at tt | 0.88 | | 1.53 | 0.5 to 2 | s | extracted core | CI, leak |
+| Decay time constant after -45 fC (leak_ebb_mismatch) | 20 samples at tt | 0.70 | | 1.85 | 0.5 to 2 | s | extracted core | CI, leak |
+| Comparator delay for 2 mV overdrive (comparator_decision) | 3 corners | 6.06 | 7.59 | 8.09 | at most 10 | us | extracted core | CI, comparator |
+| Amplifier headroom, least Vds less 4 Ut (amplifier_headroom) | 3 corners, at rest | 32 | 48 | 58 | at least 0 | mV | extracted core | CI, loop |
+| Untrimmed flood threshold at code 16 (untrimmed_flood) | 3 corners | 48.1 | 55.6 | 63.5 | 25 to 75 | fC | extracted core | CI, untrimmed |
+| Untrimmed ebb threshold at code 16 (untrimmed_ebb) | 3 corners | 49.1 | 55.8 | 62.4 | 25 to 75 | fC | extracted core | CI, untrimmed |
+| Resting output offset (resting_offset) | 3 corners, sensor attached | -7.1 | -3.8 | -3.8 | -10 to 10 | mV | extracted core | CI, loop |
+| Drift over 1 s after a reset (resting_drift) | 3 corners | -3.7 | -2.0 | -1.9 | -5 to 5 | mV | extracted core | CI, leak |
+| Smallest DAC step (dac_steps) | 3 corners, either DAC | 0.97 | 0.99 | 0.99 | at least 0.5 | LSB | extracted core | CI, dac |
+| Model's calibrated flood threshold (model_calibrated_flood) | 3 corners | | not yet measured | | 42.5 to 57.5 | fC | model | model |
+| Model's calibrated ebb threshold (model_calibrated_ebb) | 3 corners | | not yet measured | | 42.5 to 57.5 | fC | model | model |
+| Model's latency after a 75 fC step (model_latency) | 3 corners, either sign | | not yet measured | | at most 10 | us | model | model |
+| Model's event width (model_refractory) | 3 corners | | not yet measured | | 5 to 20 | us | model | model |
+
+### Unmet and open rows
+
+The ebb threshold after calibration is 41.5 fC at fast, 1.0 fC under its 42.5 fC limit, and the row stays open. The injector's 50 fF MIM unit spreads from 43.4 fC at capacitors low to 57.6 fC at capacitors high, which uses 14.2 fC of the 15 fC window. On the chip bench the search at fast ended one code below the code that the untrimmed threshold curve gives, so the threshold lies under the injector's charge rather than over it. Three attempts on the injector are recorded in the design notes (Thresholds at the corners). The flood threshold meets its row with little room, 0.2 fC inside the limit at fast and 0.9 fC at slow.
+
+The supply current is the vdd source's current in ngspice, including the 50 nA of ibias. The cosimulated logic draws none there, and its leakage will be added from the flow run. The rows of the real-number model, of the logic's routed flow and the logic's leakage are not yet measured in this version.
+
+The mismatch rows are run at tt. One run of the leak testbench with 20 samples at each corner (leak mismatch run) gave ebb decay time constants above 2 s in one sample at slow (2.57 s) and in two at fast (2.13 and 2.15 s). In one further sample at fast the ebb decay did not reach 1/e within the 3.4 s that the testbench allows, so that sample gave no figure. No limit holds these corners, and they are not part of the sign-off.
+
+## Loop gain
+
+![loop gain and phase](curve_loop.png)
+
+*Loop gain and phase of the charge amplifier with the 10 pF sensor, three corners. The legend gives the unity-gain frequency and the phase margin that doc/plots.py reads from the curve, and the dots mark the phase at unity gain. Drawn by doc/plots.py from the plot run (loop testbench).*
+
+## Linearity
+
+The linearity record drives the real-number model with ramps of 10 fC to 10 pC in both signs, each over 20 ms and followed by a hold of five leak time constants. The model takes a typed-in set of tt parameters kept with the test cases. Its thresholds at code 16, latencies and leak time constants are the tt figures of the CI run, and its thresholds at codes 0 and 31 are development values that no run printed. The calibrated thresholds are then 51.0 fC for flood and 51.2 fC for ebb. Every ramp gives the events that the thresholds and the refractory time predict, and none of the other polarity. Charge that arrives during each refractory time is lost, so the fastest ramp (10 pC in 20 ms) gives 169 events rather than the 196 that the threshold alone would give.
+
+![events against charge](curve_linearity.png)
+
+*Events per ramp against the ramp's charge for flood (charge in) and ebb (charge out) ramps, with the count that the thresholds and the refractory time predict. Drawn by doc/plots.py from the records run (model, tt parameters).*
+
+The curve has not been drawn on the parameters that the model bench takes from the block runs at each corner, nor at slow or fast.
+
+## Runs
+
+| Run | Command | Notes |
+|---|---|---|
+| CI | `bash .ci/run` in a fresh clone with an empty HOME, which runs `signoff run` on the Tobex and drawn-core configurations | Verdicts SIGNOFF OPEN for tobex and SIGNOFF PASS for tobex_core. The figures are those of the Results section of the project overview |
+| plot | `signoff sim signoff/tobex.toml loop leak model --corner tt,slow,fast --samples 0 -j 2 --out build/plots/runs` | The loop and leak testbenches with their curve files, and the model bench with its block runs on the transistors. The real-number model was still being written, so the model's own figures of this run are not quoted |
+| leak mismatch | `signoff sim signoff/tobex.toml leak --corner tt,slow,fast -j 2 --out build/plots/runs` | 20 samples at each corner besides the corners themselves |
+| latch | `signoff sim signoff/tobex.toml latch --corner tt,slow,fast --samples 0 -j 2 --out build/plots/latch` | Refractory time of the latch and one-shot, no wrong or missing event |
+| records | `model/run.sh record tests/cases/record_linearity.txt tests/cases/model_params_typical.txt build/plots/records build/plots/records/linearity.csv`, the linearity part of `make records` | 1,231 events expected, none missing and none extra |
+| logic | `iverilog -g2012` and `vvp` on the sources of `make logic` (the calibration logic, the real-number model and the logic testbench) | Calibration cycles and times, no failure and no unknown output |
+
+The curves are made by `make plots`, which installs matplotlib with pip if it is missing and runs doc/plots.py on the run folder of `signoff run signoff/tobex.toml`, or on another one given as `RUNS`. The curves in this version were made with `python3 doc/plots.py build/plots/runs/spec --records build/plots/records/linearity.csv` from the plot and records runs. The linearity table is read from the output of `make records` by default. With their curve files added, the loop and leak testbenches gave the same figures in the plot run as in the CI run at every corner. The phase margins and decay times that doc/plots.py reads from the curve files agree with the testbenches' own figures.
