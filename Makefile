@@ -27,14 +27,15 @@ logic:
 
 # long records on the real-number model, outside all and CI
 MODEL_PARAMS ?= tests/cases/model_params_typical.txt
+RECORDS_DIR ?= build/records
 LONG_RECORDS = pulse_60bpm pulse_120bpm steps drift linearity
 
 records:
-	mkdir -p build/records
+	mkdir -p $(RECORDS_DIR)
 	status=0; for name in $(LONG_RECORDS); do \
-	  csv=; [ $$name = linearity ] && csv=build/records/linearity.csv; \
+	  csv=; [ $$name = linearity ] && csv=$(RECORDS_DIR)/linearity.csv; \
 	  echo "record_$$name"; \
-	  model/run.sh record tests/cases/record_$$name.txt $(MODEL_PARAMS) build/records $$csv || status=1; \
+	  model/run.sh record tests/cases/record_$$name.txt $(MODEL_PARAMS) $(RECORDS_DIR) $$csv || status=1; \
 	done; exit $$status
 
 # tobex_cal through the stock OpenROAD flow, outside all

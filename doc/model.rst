@@ -66,45 +66,63 @@ The latency parameter is the whole delay from a step's midpoint to the event, as
 Parameters
 ----------
 
+Every parameter is measured on the transistors by the model bench at the corner where the model then runs (the drawn core extracted, the other blocks schematic). The values below are those of ``signoff sim signoff/tobex.toml model --corner tt,slow,fast --samples 0``, which ``tests/cases/model_params_typical.txt``, ``model_params_slow.txt`` and ``model_params_fast.txt`` keep for ``make records``.
+
 .. list-table::
    :header-rows: 1
 
    * - Parameter
      - Unit
-     - Typical
-     - Block run in the model bench, same corner
+     - tt
+     - slow
+     - fast
+     - Block run in the model bench
    * - gain_mv_per_fc
      - mV/fC
-     - 2.0
-     - Untrimmed testbench, output swing between 10 and 40 fC delivered on its ramps
+     - 1.867
+     - 1.628
+     - 2.155
+     - Untrimmed deck, output swing between 10 and 40 fC delivered, mean over its six ramps
    * - flood_fc_code0, flood_fc_code16, flood_fc_code31
      - fC
-     - 31.0, 55.6, 80.0
-     - Untrimmed testbench, charge delivered at the flood comparator's trip on the ramps at codes 0, 16 and 31
+     - 26.7, 55.6, 82.3
+     - 30.5, 63.5, 94.3
+     - 23.2, 48.1, 71.2
+     - Untrimmed deck, charge delivered at the flood comparator's trip on the ramps at codes 0, 16 and 31
    * - ebb_fc_code0, ebb_fc_code16, ebb_fc_code31
      - fC
-     - 31.0, 55.8, 80.0
+     - 26.8, 55.8, 83.1
+     - 30.0, 62.4, 92.7
+     - 23.3, 49.1, 73.3
      - The same for the ebb comparator
    * - injector_flood_fc, injector_ebb_fc
      - fC
-     - 50.1, 50.1
-     - Untrimmed testbench, charge of the injector's step on each side
+     - 50.1, 50.2
+     - 57.6, 57.6
+     - 43.4, 43.4
+     - Untrimmed deck, charge along a ramp that moves the output as far as the injector's step on each side
    * - flood_latency_us, ebb_latency_us
      - us
-     - 6.01, 5.94
-     - Step testbench at the calibrated codes, 75 fC step midpoint to the event's rising edge
+     - 5.77, 5.94
+     - 7.14, 7.08
+     - 4.88, 5.04
+     - Events deck after the cosimulated logic's own calibration, 75 fC step midpoint to the event's rising edge
    * - refractory_us
      - us
-     - 10.0
-     - The same testbench, event width, mean of both sides
+     - 10.83
+     - 12.09
+     - 9.78
+     - The same deck, event width after the 75 fC steps, mean of both sides
    * - leak_flood_s, leak_ebb_s
      - s
      - 1.18, 1.01
-     - Leak testbench, decay time constant after +45 fC and -45 fC
+     - 1.37, 1.17
+     - 1.32, 1.02
+     - Leak deck, decay time constant after +45 fC and -45 fC
 
-The typical set is ``tests/cases/model_params_typical.txt``. Its thresholds at code 16, latencies and leak time constants are the tt figures of the CI run in the README, and its injector charge is the drawn core's at tt (Thresholds at the corners, The drawn core). The gain and the refractory time are design values. The thresholds at codes 0 and 31 are development values about 1.55 fC a code either side of code 16, which no run has printed.
+The model's own defaults, used where no parameter file is given, are round design values (2.0 mV per fC, 31, 55.6 and 80 fC at codes 0, 16 and 31, 50.1 fC injected, 6 us latency, 10 us refractory time, 1.18 s and 1.01 s of leak). The logic testbench sets its own curves.
 
-A parameter file holds one ``name value`` pair a line. ``#`` starts a comment and blank lines are allowed. The model reads the file named by the plusarg ``+params=PATH`` at time zero and stops with ``$fatal`` when the file is missing, a name is unknown or given twice, a name is missing, a line is not a name and a number, or the gain, a leak time constant or the refractory time is not positive. Without the plusarg the model keeps the typical set in its own variables, which a testbench may set directly.
+A parameter file holds one ``name value`` pair a line. ``#`` starts a comment and blank lines are allowed. The model reads the file named by the plusarg ``+params=PATH`` at time zero and stops with ``$fatal`` when the file is missing, a name is unknown or given twice, a name is missing, a line is not a name and a number, or the gain, a leak time constant or the refractory time is not positive. Without the plusarg the model keeps its defaults, which a testbench may set directly.
 
 Simulation scheme
 -----------------
@@ -132,18 +150,39 @@ Chip testbench
      - 13, 13
    * - model_flood_fc, model_ebb_fc
      - Charge delivered since the last release at the event, 100 fC ramps over 1 ms
-     - 51.601, 51.764
+     - 50.737, 51.004
    * - model_flood_latency_us, model_ebb_latency_us
      - 75 fC step midpoint to the event
-     - 6.190, 6.130
+     - 5.936, 6.122
    * - model_flood_refractory_us, model_ebb_refractory_us
      - Event width
-     - 10.000, 10.000
+     - 10.831, 10.831
    * - model_wrong_events
      - Events other than one of the right side for each of the four stimuli
      - 0
 
-The calibrated thresholds lie 0.6 fC above the threshold at the loaded code, which is the ramp's charge during the latency.
+The calibrated thresholds lie about 0.6 fC above the threshold at the loaded code, which is the ramp's charge during the latency.
+
+Model bench
+-----------
+
+The sign-off's model bench (``tb/model_bench.py``, a command bench run once a corner) makes the parameters and compares the model with the transistors in one run. It simulates three decks in ngspice through the corner's header and netlist, so the drawn core is its extracted layout and the other blocks their schematics:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - What it gives
+   * - ``tb/untrimmed.sp``
+     - Threshold charge at codes 0, 16 and 31 on 100 fC ramps, the gain, and the injector's charge on each side
+   * - ``tb/leak.sp``
+     - Decay time constant after +45 fC and -45 fC
+   * - ``tb/model_events.sp``
+     - The whole circuit from power-up with the logic cosimulated, so its own search loads the codes. Then 100 pA ramps (75 fC flood, 100 fC ebb) give the transistors' calibrated thresholds as the charge since the amplifier's last release when the event fires, a 3 pC step clears what the ramps leave, and +75 fC and -75 fC steps give the latency and the event width
+
+It writes ``model_params.txt`` in its run folder, runs the chip testbench and the short record on it, and prints the model's figures beside the transistors'. flood_error_pct and ebb_error_pct are the model's calibrated threshold against the transistors', in percent of the latter. It exits non-zero when a deck, the model or a measurement fails.
+
+Calibration cancels gain, offset and DAC scale on both sides, so the error rows cannot see a slip that moves the model and the transistors together. The bench therefore also prints figures of the model that hold on their own: its calibrated thresholds (model_flood_fc, model_ebb_fc, 42.5 to 57.5 fC), its latency (model_latency_us, the larger side, at most 10 us) and its event width (model_refractory_us, the shorter side, against the one-shot's design range of 5 to 20 us). A one-shot ramp capacitor typed too small (fault oneshot_ramp_small) shortens the event width of both and fails the last of these.
 
 Records
 -------
@@ -239,8 +278,8 @@ Running
      - Record runner and expected events, figures on stdout and in DIR
    * - ``model/run.sh record tests/cases/record_short.txt PARAMS DIR``
      - Short record for the sign-off corners, about 4 s
-   * - ``make records [MODEL_PARAMS=PATH]``
-     - Long records on the typical set or on PATH, into ``build/records/``
+   * - ``make records [MODEL_PARAMS=PATH] [RECORDS_DIR=DIR]``
+     - Long records on the tt set or on PATH, into ``build/records/`` or DIR
    * - ``python3 model/records.py [NAME ...]``
      - Regenerates the records
    * - ``make -s logic``
@@ -251,39 +290,43 @@ Running
 Results
 -------
 
-``make records`` on the typical set (1 min 41 s on one core, the records one after the other):
+``make records`` was run once on each of the three parameter sets of the model bench run above (``make records MODEL_PARAMS=tests/cases/model_params_CORNER.txt RECORDS_DIR=build/records_CORNER``, about 1 min 40 s each on one core). No record gave a missing or an extra event.
 
 .. list-table::
    :header-rows: 1
 
    * - Record
-     - Expected events
-     - Missing
-     - Extra
+     - Expected events, tt
+     - slow
+     - fast
+     - Missing and extra, every set
    * - record_pulse_60bpm
-     - 2353
-     - 0
-     - 0
+     - 2398
+     - 2045
+     - 2770
+     - 0 and 0
    * - record_pulse_120bpm
-     - 3447
-     - 0
-     - 0
+     - 3495
+     - 2954
+     - 4050
+     - 0 and 0
    * - record_steps
-     - 1203
-     - 0
-     - 0
+     - 1212
+     - 1037
+     - 1386
+     - 0 and 0
    * - record_drift
-     - 2116
-     - 0
-     - 0
+     - 2143
+     - 1810
+     - 2487
+     - 0 and 0
    * - record_linearity
-     - 1231
-     - 0
-     - 0
+     - 1244
+     - 1061
+     - 1435
+     - 0 and 0
 
-The linearity sweep from the same run gives no event up to 50 fC, one from 60 to 100 fC and one more for about every 51 fC up to 300 fC, on both sides. Above that the latency and the refractory time take a growing share of each event's charge: 1 pC gives 19 events, 3 pC 56 and 10 pC 169 against 196 at 51 fC an event, because at 0.5 fC per us each event loses about 8 fC. Model and expected counts agree in every row, and no event of the other side occurs.
-
-The events of the same run were also paired in order with the expected ones by a scratch comparison that the project does not keep. The largest time difference was 16 us, on the drift record, where the charge moved by 0.24 fC per ms, so the two differ by 0.004 fC. On the other records it stayed under 10 us.
+The loaded thresholds are 50.1 fC at tt, 59.4 fC at slow and 43.4 fC at fast (flood, code 14 at slow and 13 elsewhere), so the counts scale inversely with them. In the linearity sweep on the tt set, ramps up to 50 fC give no event, 60 to 100 fC one, and 300 fC five, on both sides. Above that the latency and the refractory time take a growing share of each event's charge: 1 pC gives 19 events, 3 pC 57 and 10 pC 171 against 199 at 50.1 fC an event, because at 0.5 fC per us each event loses about 8 fC. Model and expected counts agree in every row at every set, and no event of the other side occurs.
 
 ``model/run.sh record tests/cases/record_short.txt tests/cases/model_params_typical.txt build/model`` gives 215 expected events, none missing and none extra.
 

@@ -78,28 +78,8 @@ def read_figures(path, names):
 
 def read_sweep(path):
     """An .ac wrdata file: frequency and one column per vector, frequency rising."""
-    try:
-        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise BadInput(f"cannot read {path}: {error.strerror}")
-    if len(lines) < 3:
-        raise BadInput(f"{path} holds no sweep")
-    names = lines[0]
-    columns = {name: [] for name in names}
-    for number, row in enumerate(lines[1:], 2):
-        if len(row) != len(names):
-            raise BadInput(f"{path}:{number}: {len(row)} values under {len(names)} names")
-        try:
-            values = [float(word) for word in row]
-        except ValueError:
-            raise BadInput(f"{path}:{number}: not a number")
-        if not all(math.isfinite(value) for value in values):
-            raise BadInput(f"{path}:{number}: not a finite number")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    frequency = columns.get("frequency")
-    if frequency is None:
-        raise BadInput(f"{path} has no frequency column")
+    columns = measure.read(path, "frequency")
+    frequency = columns["frequency"]
     if any(later <= earlier for earlier, later in zip(frequency, frequency[1:])) or frequency[0] <= 0:
         raise BadInput(f"{path}: frequency does not rise from above zero")
     return columns

@@ -20,7 +20,7 @@ class BadInput(Exception):
     pass
 
 
-def read(path):
+def read(path, scale="time"):
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -41,11 +41,11 @@ def read(path):
             raise BadInput(f"{path}:{number}: not a finite number")
         for name, value in zip(names, values):
             columns[name].append(value)
-    time = columns.get("time")
-    if time is None:
-        raise BadInput(f"{path} has no time column")
-    if any(later < earlier for earlier, later in zip(time, time[1:])):
-        raise BadInput(f"{path}: time runs backwards")
+    sweep = columns.get(scale)
+    if sweep is None:
+        raise BadInput(f"{path} has no {scale} column")
+    if any(later < earlier for earlier, later in zip(sweep, sweep[1:])):
+        raise BadInput(f"{path}: {scale} runs backwards")
     return columns
 
 

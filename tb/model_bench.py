@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-"""Model bench: block runs on the transistors at one corner, the real-number model on their
-parameters with the calibration logic, and the two compared on the calibrated thresholds.
-
-Run by signoff as a command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set).
-"""
 
 import math
 import os
@@ -12,11 +7,12 @@ import subprocess
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import measure  # noqa: E402
-from measure import BadInput  # noqa: E402
-
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tb"))
+sys.path.insert(0, str(ROOT / "model"))
+import measure  # noqa: E402
+from expect import PARAMETERS  # noqa: E402
+from measure import BadInput  # noqa: E402
 
 DECKS = {
     "untrimmed": ROOT / "tb" / "untrimmed.sp",
@@ -24,25 +20,12 @@ DECKS = {
     "events": ROOT / "tb" / "model_events.sp",
 }
 
-PARAMETERS = [
-    "gain_mv_per_fc",
-    "flood_fc_code0",
-    "flood_fc_code16",
-    "flood_fc_code31",
-    "ebb_fc_code0",
-    "ebb_fc_code16",
-    "ebb_fc_code31",
-    "injector_flood_fc",
-    "injector_ebb_fc",
-    "flood_latency_us",
-    "ebb_latency_us",
-    "refractory_us",
-    "leak_flood_s",
-    "leak_ebb_s",
-]
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-SPICE_ERROR = re.compile(r"(?i)^\s*error\b|timestep too small|simulation\(s\) aborted|^\s*fatal")
+SPICE_ERROR = re.compile(r"(?i)^\s*error\b|timestep too small|simulation\(s\) aborted|^\s*fatal|unable to open|mismatched xspice")
+
+
+STEP_FC = 75.0
 
 
 class RunFailed(Exception):
@@ -59,7 +42,8 @@ def wrap(deck, header, netlist, cells):
     """The deck behind the corner's header and the cells' netlist.
 
     Includes of cells that the netlist holds are dropped, so that the extracted views are the ones
-    simulated; every other include is made absolute.
+    simulated. The bench's own fragments (.inc) are written in, with $ROOT filled, and every other
+    include is made absolute.
     """
     lines = deck.read_text().splitlines()
     if not lines:
@@ -73,8 +57,11 @@ def wrap(deck, header, netlist, cells):
             target = (deck.parent / words[1]).resolve()
             if target.suffix == ".spice" and target.stem.lower() in cells:
                 continue
+            if target.suffix == ".inc":
+                out.extend(line.replace("$ROOT", str(ROOT)) for line in target.read_text().splitlines())
+                continue
             line = f".include {target}"
-        out.append(line)
+        out.append(line.replace("$ROOT", str(ROOT)))
     return "\n".join(out) + "\n"
 
 
@@ -140,15 +127,20 @@ def releases(wave):
 
 
 def event_figures(wave):
-    """Calibrated thresholds on the ramps, latency and pulse width on the 75 fC steps."""
+    """Loaded codes, calibrated thresholds on the ramps, latency and pulse width on the 75 fC steps."""
     time, level = measure.column(wave, "time"), measure.supply_level(wave)
+    done = measure.crossings(time, measure.column(wave, "cal_done"), level)
+    if not done:
+        raise BadInput("calibration never ends")
     current = measure.column(wave, "isens")
     running = measure.charge(time, current)
     rises = {side: measure.crossings(time, measure.column(wave, side), level) for side in ("flood", "ebb")}
     falls = {side: measure.crossings(time, measure.column(wave, side), level, rising=False) for side in ("flood", "ebb")}
     free = releases(wave)
-    figures = {}
+    figures = {"flood_code": measure.code(wave, "trim_flood", time[-1]), "ebb_code": measure.code(wave, "trim_ebb", time[-1])}
     for start, end, total in measure.pulses(time, current):
+        if start < done[0]:
+            continue
         side = "flood" if total > 0 else "ebb"
         fired = [edge for edge in rises[side] if edge >= start]
         if not fired:
@@ -157,9 +149,9 @@ def event_figures(wave):
             if fired[0] > end:
                 raise BadInput(f"no {side} event during the ramp from {start * 1e6:.1f} us")
             release = max(moment for moment in free if moment <= fired[0])
-            delivered = measure.at(time, running, fired[0]) - measure.at(time, running, max(release, start))
+            delivered = measure.at(time, running, fired[0]) - measure.at(time, running, release)
             figures.setdefault(f"{side}_fc", abs(delivered) * 1e15)
-        else:
+        elif abs(abs(total) * 1e15 - STEP_FC) < 5:
             ended = [edge for edge in falls[side] if edge > fired[0]]
             if not ended:
                 raise BadInput(f"the {side} event after {start * 1e6:.1f} us never ends")
@@ -245,12 +237,12 @@ def main():
         # block runs at this corner
         curve_run, _ = simulate("untrimmed", folder, header, netlist, cells)
         _, leak = simulate("leak", folder, header, netlist, cells)
-        events_run, searched = simulate("events", folder, header, netlist, cells)
+        events_run, _ = simulate("events", folder, header, netlist, cells)
         curve_wave = measure.read(curve_run / "wave.txt")
         events = event_figures(measure.read(events_run / "wave.txt"))
-        for name in ("leak_tau_flood_s", "leak_tau_ebb_s", "flood_code", "ebb_code"):
-            if name not in {**leak, **searched}:
-                raise RunFailed(f"a block run printed no {name}")
+        for name in ("leak_tau_flood_s", "leak_tau_ebb_s"):
+            if name not in leak:
+                raise RunFailed(f"the leak run printed no {name}")
 
         values = parameters(curve_wave, leak, events)
         parameter_file = folder / "model_params.txt"
@@ -282,8 +274,8 @@ def main():
         "model_ebb_code": model["model_ebb_code"],
         "transistor_flood_fc": events["flood_fc"],
         "transistor_ebb_fc": events["ebb_fc"],
-        "transistor_flood_code": searched["flood_code"],
-        "transistor_ebb_code": searched["ebb_code"],
+        "transistor_flood_code": events["flood_code"],
+        "transistor_ebb_code": events["ebb_code"],
         "transistor_flood_refractory_us": events["flood_refractory_us"],
         "transistor_ebb_refractory_us": events["ebb_refractory_us"],
         "model_cal_time_us": model["model_cal_time_us"],

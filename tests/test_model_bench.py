@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tb"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import model_bench  # noqa: E402
-from test_measure import Record, untrimmed_record  # noqa: E402
+from test_measure import Record, code_pins, untrimmed_record  # noqa: E402
 
 
 def test_gain_known_answer(tmp_path):
@@ -24,19 +24,25 @@ def test_curve_points_known_answer(tmp_path):
 
 
 def events_record(flood_fc=50.0, ebb_fc=47.0, flood_latency=6e-6, ebb_latency=4e-6, flood_width=10e-6, ebb_width=12e-6):
-    """Ramps of 100 pA after reset pulses, then +75 and -75 fC steps, as the events deck makes them."""
-    record = Record(2.5e-3)
-    record.high("amp_reset", 0, 15e-6)
-    record.high("amp_reset", 900e-6, 915e-6)
-    record.high("amp_reset", 2050e-6, 2065e-6)
-    record.pulse(100e-6, 750e-6, 75e-15)
-    record.high("flood", 100e-6 + flood_fc * 1e-5, 100e-6 + flood_fc * 1e-5 + flood_width)
-    record.pulse(1000e-6, 1e-3, -100e-15)
-    record.high("ebb", 1000e-6 + ebb_fc * 1e-5, 1000e-6 + ebb_fc * 1e-5 + ebb_width)
-    record.pulse(2100e-6, 1e-6, 75e-15)
-    record.high("flood", 2100.5e-6 + flood_latency, 2100.5e-6 + flood_latency + flood_width)
-    record.pulse(2300e-6, 1e-6, -75e-15)
-    record.high("ebb", 2300.5e-6 + ebb_latency, 2300.5e-6 + ebb_latency + ebb_width)
+    """Calibration, ramps of 100 pA, a clearing 3 pC step, then +75 and -75 fC steps, as the events deck makes them."""
+    record = Record(3.9e-3)
+    record.high("amp_reset", 0, 1.2e-3)
+    record.high("cal_done", 1.25e-3)
+    code_pins(record, "trim_flood", 13, 1.2e-3)
+    code_pins(record, "trim_ebb", 12, 1.2e-3)
+    record.pulse(1.4e-3, 750e-6, 75e-15)
+    record.high("flood", 1.4e-3 + flood_fc * 1e-5, 1.4e-3 + flood_fc * 1e-5 + flood_width)
+    # the flood ramp goes on after its event, and that charge counts towards the ebb threshold
+    left_fc = (2.15e-3 - (1.4e-3 + flood_fc * 1e-5 + flood_width)) / 1e-5
+    record.pulse(2.3e-3, 1e-3, -100e-15)
+    record.high("ebb", 2.3e-3 + (ebb_fc + left_fc) * 1e-5, 2.3e-3 + (ebb_fc + left_fc) * 1e-5 + ebb_width)
+    # the clearing step fires sooner and for longer than the 75 fC steps
+    record.pulse(3.45e-3, 1e-6, 3000e-15)
+    record.high("flood", 3.451e-3, 3.451e-3 + 20e-6)
+    record.pulse(3.6e-3, 1e-6, 75e-15)
+    record.high("flood", 3.6005e-3 + flood_latency, 3.6005e-3 + flood_latency + flood_width)
+    record.pulse(3.75e-3, 1e-6, -75e-15)
+    record.high("ebb", 3.7505e-3 + ebb_latency, 3.7505e-3 + ebb_latency + ebb_width)
     return record
 
 
@@ -49,6 +55,7 @@ def test_event_figures_known_answer(tmp_path):
     assert figures["ebb_latency_us"] == pytest.approx(4.0, abs=0.01)
     assert figures["flood_refractory_us"] == pytest.approx(10.0, abs=0.01)
     assert figures["ebb_refractory_us"] == pytest.approx(12.0, abs=0.01)
+    assert (figures["flood_code"], figures["ebb_code"]) == (13, 12)
 
 
 def test_event_figures_in_the_other_order(tmp_path):
@@ -61,14 +68,14 @@ def test_event_figures_in_the_other_order(tmp_path):
 def test_threshold_counts_from_the_last_release(tmp_path):
     # a reset pulse 200 us into the flood ramp discards the 20 fC delivered before it
     record = events_record(flood_fc=70.0)
-    record.high("amp_reset", 300e-6, 300.1e-6)
+    record.high("amp_reset", 1.6e-3, 1.6001e-3)
     figures = model_bench.event_figures(measure.read(record.write(tmp_path / "wave.txt")))
     assert figures["flood_fc"] == pytest.approx(50.0, abs=0.05)
 
 
 def test_missing_event_fails(tmp_path):
     record = events_record()
-    record.pins["ebb"] = [span for span in record.pins["ebb"] if span[0] < 2e-3]
+    record.pins["ebb"] = [span for span in record.pins["ebb"] if span[0] < 3.7e-3]
     with pytest.raises(measure.BadInput):
         model_bench.event_figures(measure.read(record.write(tmp_path / "wave.txt")))
 
@@ -90,11 +97,26 @@ def test_figures_of_a_log():
 def test_wrap_drops_cells_of_the_netlist(tmp_path):
     deck = tmp_path / "tb" / "deck.sp"
     deck.parent.mkdir()
+    (tmp_path / "tb" / "fixture.inc").write_text("csens elec vref 10p\n")
     deck.write_text("title\n.include ../spice/chargeamp.spice\n.include ../spice/tobex.spice\n.include fixture.inc\nr1 a b 1k\n")
     text = model_bench.wrap(deck, "/h.spice", "/n.spice", {"chargeamp"})
     lines = text.splitlines()
     assert lines[:3] == ["title", ".include /h.spice", ".include /n.spice"]
     assert not any("chargeamp.spice" in line for line in lines)
     assert f".include {(tmp_path / 'spice' / 'tobex.spice').resolve()}" in lines
-    assert f".include {(tmp_path / 'tb' / 'fixture.inc').resolve()}" in lines
-    assert lines[-1] == "r1 a b 1k"
+    assert lines[-2:] == ["csens elec vref 10p", "r1 a b 1k"]
+
+
+def test_no_calibration_fails(tmp_path):
+    record = events_record()
+    record.pins["cal_done"] = []
+    with pytest.raises(measure.BadInput):
+        model_bench.event_figures(measure.read(record.write(tmp_path / "wave.txt")))
+
+
+def test_wrap_fills_in_the_root(tmp_path):
+    deck = tmp_path / "deck.sp"
+    (tmp_path / "logic.inc").write_text('.model cal d_cosim sim_args=["$ROOT/build/cosim/tobex_cal.vvp"]\n')
+    deck.write_text("title\n.include logic.inc\n")
+    text = model_bench.wrap(deck, "/h.spice", "/n.spice", set())
+    assert f'sim_args=["{model_bench.ROOT}/build/cosim/tobex_cal.vvp"]' in text

@@ -81,7 +81,7 @@ bash .ci/run
 make test
 ```
 
-The project needs `signoff`, its sign-off tool, on the PATH, with ngspice 45 (with d_cosim and ivlng), Icarus Verilog, Yosys, Magic, Netgen, KLayout and the sky130A PDK under `PDK_ROOT`. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which CI prints.
+The project needs `signoff`, its sign-off tool, on the PATH, with ngspice 45 (with d_cosim and ivlng), Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, Magic, Netgen, KLayout and the sky130A PDK under `PDK_ROOT`. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which CI prints.
 
 ## Layout of the project
 
@@ -90,7 +90,11 @@ The project needs `signoff`, its sign-off tool, on the PATH, with ngspice 45 (wi
 | `spice/` | One subcircuit a block, and the levels above (`tobex_core`, `tobex`) |
 | `layout/` | One Magic script a drawn cell, on the PDK's device generators, and the picture script |
 | `rtl/` | Calibration logic and its cosimulation wrapper |
-| `tb/` | ngspice testbenches, the logic testbench and the event measurement |
+| `model/` | Real-number model of the analog front end, its chip and record testbenches, the record generator and the expected-event counter |
+| `flow/` | OpenROAD flow of the calibration logic (sky130hd) and its report reader |
+| `tb/` | ngspice testbenches, the model bench, the logic testbench and the event measurement |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `doc/` | Datasheet, design review and design notes |
-| `tests/` | Tests of the project's own measurement code |
+| `doc/` | Datasheet with its curves and their script, model and flow manuals, design review and design notes |
+| `tests/` | Tests of the project's own measurement code, test cases (records, parameter sets) and planted faults |
+
+Targets outside CI: `make records` runs the long records on the model (`MODEL_PARAMS=FILE` picks the parameter set), `make flow` runs the OpenROAD flow alone, `make plots` draws the datasheet's curves from a sign-off run folder, and `make crossings` runs the crossings of the ranges.
