@@ -43,7 +43,7 @@ The plan was reviewed once before design work, by reviewers who had no part in i
    * - 6
      - The steps bench took fixed trims at code 16, so at slow the threshold was 3 mV below a 75 fC step, and at fast 7.5 mV above a 30 fC step.
      - risks the step and latency rows
-     - The steps bench runs the logic's search with the injector first, by alterparam and reset, and then applies the steps.
+     - The steps bench lets the cosimulated logic calibrate with the injector first, and then applies the steps. An earlier version ran the search itself by alterparam and reset (Steps search at typical, in the design notes).
      - Steps bench at every corner prints its codes.
    * - 7
      - The first synchroniser flop sampled 15 us after the plate moved, which needs 1 to 2 mV more overdrive from a slow comparator.

@@ -34,6 +34,11 @@ Clear pulse of the one-shot
 
 The one-shot cleared the event latch and discharged its ramp in one loop (latch cleared, start released, ramp discharged, clear released), so the clear pulse lasted only the few gate delays of that loop, about 1 ns. In the steps testbench at fast (signoff run from .ci/run), after a -3 pC step, the latch was set again at the end of that pulse and a second ebb followed the first. A current-starved stage (one nbias unit) now delays the ramp discharge, which stretches the clear pulse to 77 ns at tt (the same scratch deck), many gate delays. The one-shot gained an nbias pin for it. The second event was most likely the step-size artefact of the previous note, which still gave one at 50 ns with the stretched pulse. The stretch is harmless and stays.
 
+Steps search at typical
+-----------------------
+
+The steps testbench ran the logic's search itself, ten trials by alterparam and reset, each from its own 300 us power-up. At tt each run took 900 s against 261 s at slow, and the four mismatch samples at tt each took over 800 s, so these runs set the length of the whole sign-off (the first CI run with the model bench, 42 min). The testbench now lets the cosimulated logic calibrate once from power-up, which is the same search with its check trials, and then applies the same steps.
+
 Trim search from a cold supply
 ------------------------------
 
@@ -164,6 +169,17 @@ The following failures were met while drawing the core, each with the run that s
 - In the amplifier the pair's via pad and the cascode's via pad landed 0.025 um apart on drain_m (met1.2). The NMOS cascode row moved 0.4 um (DRC, chargeamp).
 - The amplifier's input pair was more than 15 um from a substrate tap (LU.2). A tap strip runs through the pair's gate channel, drawn from ring centre to ring centre because the kit's tap routine grows beyond its box (difftap.3, li.3 on the first try) (DRC, chargeamp).
 - At a 7.2 um pitch Magic's capm.11 rule (1.34 um from a capm to another unit's metal3 plate) gave 400 marks at every column boundary between different nets. The MIM columns are now at a 7.85 um pitch (Magic DRC, chargeamp).
+
+Model, model bench and flow
+---------------------------
+
+The following failures were met while building the real-number model, its bench and the logic's flow, each with the run that showed it.
+
+- The model held its amplifier in reset until both trips had fallen, and it delayed a falling trip by the latency as well as a rising one. Its event width was then the larger of the refractory time and the latency, so a one-shot ramp capacitor typed at a tenth of its size left the model at 5.95 us at tt while the transistors gave 2.8 us, and the refractory row did not catch the slip (fault run of oneshot_ramp_small, model bench). A trip now rises after the latency and falls at once, as the reset amplifier returns the comparators to idle within about 2 us, and the model's event width is the refractory time.
+- The first events deck searched the trims in ten separate trials, each from its own 300 us power-up, and took 9 min at tt. It now lets the cosimulated logic calibrate once, which is the same search with its check trials, and takes 5 min (signoff sim of the model bench at three corners).
+- With the logic in the events deck, the bench's copy of the deck named the logic's image as $ROOT, which only signoff fills in. Icarus found no file, d_cosim warned of mismatched port counts, and calibration never ended. The bench now writes the deck's fragments in with $ROOT filled, and fails on those warnings (signoff sim of the model bench, slow).
+- The transistors' ebb threshold counted the charge from the start of the ebb ramp, not from the amplifier's last release, and so left out the 25 fC that the flood ramp had delivered after its event. It read 74 fC and the ebb error 31% at tt. It now counts from the release, as the chip testbench does (same run, measured again from its waveforms).
+- The clock tree of the routed logic draws most of its 96 nW at typical (about 53 nA at 1.8 V), because the clock keeps running after calibration. The supply figure of ngspice holds none of it. The datasheet adds it as an estimate, and the logic is left as it is (make flow, make flow-libraries).
 
 Crossings of the ranges
 -----------------------

@@ -119,12 +119,13 @@ def threshold_curve(parameters, side):
     return [measure.threshold_at(points, setting) for setting in range(32)]
 
 
-def searched_codes(run_log):
-    codes = read_figures(run_log, ["flood_code", "ebb_code"])
+def searched_codes(bench_log):
+    """Codes that the logic loaded on the transistors, from the model bench's printed figures."""
+    codes = read_figures(bench_log, ["transistor_flood_code", "transistor_ebb_code"])
     for name, value in codes.items():
         if value != int(value) or not 0 <= value <= 31:
-            raise BadInput(f"{run_log}: {name} {value} is not a 5-bit code")
-    return {side: int(codes[f"{side}_code"]) for side in SIDES}
+            raise BadInput(f"{bench_log}: {name} {value} is not a 5-bit code")
+    return {side: int(codes[f"transistor_{side}_code"]) for side in SIDES}
 
 
 def loop_margin(frequency, gain_db, phase_deg):
@@ -219,7 +220,7 @@ def plot_thresholds(runs, out):
         for corner, folder in folders.items():
             parameters = read_parameters(folder / "model_params.txt")
             curve = threshold_curve(parameters, side)
-            loaded = searched_codes(folder / "events" / "run.log")[side]
+            loaded = searched_codes(folder / "command.log")[side]
             injected = parameters[f"injector_{side}_fc"]
             axis.plot(range(32), curve, color=COLORS[corner], label=corner)
             axis.plot([0, 16, 31], [curve[0], curve[16], curve[31]], "o", color=COLORS[corner], markersize=3)
@@ -280,7 +281,7 @@ def plot_leak(runs, out):
 
 def plot_step(runs, out):
     folders = corner_folders(runs, "model")
-    figure, (charge_axis, pin_axis) = new_figure((6.4, 4.2), 2, 1, sharex=True)
+    figure, (charge_axis, output_axis, pin_axis) = new_figure((6.4, 5.6), 3, 1, sharex=True)
     for corner, folder in folders.items():
         wave = measure.read(folder / "events" / "wave.txt")
         start, end, latency = step_event(wave)
@@ -288,18 +289,22 @@ def plot_step(runs, out):
         time = measure.column(wave, "time")
         running = measure.charge(time, measure.column(wave, "isens"))
         base = measure.at(time, running, start)
+        output = measure.column(wave, "amp_out")
+        rest = measure.at(time, output, start)
         shown = [index for index, when in enumerate(time) if middle - 15e-6 <= when <= middle + 30e-6]
         moments = [(time[index] - middle) * 1e6 for index in shown]
         charge_axis.plot(moments, [(running[index] - base) * 1e15 for index in shown], color=COLORS[corner])
+        output_axis.plot(moments, [(output[index] - rest) * 1e3 for index in shown], color=COLORS[corner])
         for side, style in (("flood", "-"), ("ebb", ":")):
             levels = measure.column(wave, side)
             label = f"{corner} {side}" + (f", {latency * 1e6:.1f} us" if side == "flood" else "")
             pin_axis.plot(moments, [levels[index] for index in shown], style, color=COLORS[corner], label=label)
     charge_axis.set_ylabel("charge in (fC)")
+    output_axis.set_ylabel("amp_out (mV)")
     pin_axis.set_ylabel("pin (V)")
     pin_axis.set_xlabel("time from the step's midpoint (us)")
     pin_axis.legend(fontsize=7, loc="upper left")
-    for axis in (charge_axis, pin_axis):
+    for axis in (charge_axis, output_axis, pin_axis):
         axis.grid(alpha=0.3)
     save(figure, out / "curve_step.png")
 

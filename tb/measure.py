@@ -205,11 +205,15 @@ def sequence(wave):
 
 
 def steps(wave):
-    """Counts, latencies and large-step errors, each step judged in its own window."""
-    time = column(wave, "time")
+    """Counts, latencies and large-step errors after calibration, each step judged in its own window."""
+    time, level = column(wave, "time"), supply_level(wave)
+    done = crossings(time, column(wave, "cal_done"), level)
+    if not done:
+        raise BadInput("calibration never ends")
     edges = event_edges(wave)
-    found = [pulse for pulse in pulses(time, column(wave, "isens")) if pulse[1] - pulse[0] <= STEP_MAX_S]
-    figures = {"flood_events_p75": 0, "ebb_events_m75": 0, "wrong_events_75": 0, "events_30": 0, "large_step_errors": 0}
+    found = [pulse for pulse in pulses(time, column(wave, "isens")) if pulse[1] - pulse[0] <= STEP_MAX_S and pulse[0] >= done[0]]
+    figures = {"flood_events_p75": 0, "ebb_events_m75": 0, "wrong_events_75": 0, "events_30": 0, "large_step_errors": 0,
+               "flood_code": code(wave, "trim_flood", time[-1]), "ebb_code": code(wave, "trim_ebb", time[-1])}
     latency = {"flood": [], "ebb": []}
     seen = set()
     for (start, end, total), window in zip(found, windows(found, time[-1])):

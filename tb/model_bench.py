@@ -79,17 +79,26 @@ def figures_of(log_text):
     return found
 
 
-def simulate(name, folder, header, netlist, cells):
+def launch(name, folder, header, netlist, cells):
     run = folder / name
     run.mkdir(parents=True, exist_ok=True)
     (run / "run.sp").write_text(wrap(DECKS[name], header, netlist, cells))
     with open(run / "run.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT).returncode
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
+    return name, run, process
+
+
+def finish(name, run, process):
+    status = process.wait()
     text = (run / "run.log").read_text(errors="replace")
     errors = [line.strip() for line in text.splitlines() if SPICE_ERROR.search(line)]
     if status != 0 or errors:
         raise RunFailed(f"ngspice {name} failed (exit {status}): {errors[:3]}")
     return run, figures_of(text)
+
+
+def simulate(name, folder, header, netlist, cells):
+    return finish(*launch(name, folder, header, netlist, cells))
 
 
 # transistor figures
@@ -235,9 +244,15 @@ def main():
         cells = subcircuits(Path(netlist).read_text())
 
         # block runs at this corner
-        curve_run, _ = simulate("untrimmed", folder, header, netlist, cells)
-        _, leak = simulate("leak", folder, header, netlist, cells)
-        events_run, _ = simulate("events", folder, header, netlist, cells)
+        # The events deck takes longest, so it runs beside the other two, each ngspice on one thread.
+        events_started = launch("events", folder, header, netlist, cells)
+        try:
+            curve_run, _ = simulate("untrimmed", folder, header, netlist, cells)
+            _, leak = simulate("leak", folder, header, netlist, cells)
+        except BaseException:
+            events_started[2].kill()
+            raise
+        events_run, _ = finish(*events_started)
         curve_wave = measure.read(curve_run / "wave.txt")
         events = event_figures(measure.read(events_run / "wave.txt"))
         for name in ("leak_tau_flood_s", "leak_tau_ebb_s"):

@@ -93,10 +93,13 @@ def test_chip_known_answer(tmp_path):
 
 
 def steps_record(flood_latency, ebb_latency, extra=None):
-    record = Record(3e-3)
+    record = Record(3.8e-3)
+    record.high("cal_done", 1.25e-3)
+    code_pins(record, "trim_flood", 13, 1.2e-3)
+    code_pins(record, "trim_ebb", 12, 1.2e-3)
     schedule = [75, -75, 30, -30, -30, 30, 3000, -3000]
     for number, size in enumerate(schedule):
-        start = 100e-6 + number * 300e-6
+        start = 1.3e-3 + number * 300e-6
         record.pulse(start, 1e-6, size * 1e-15)
         if size in (75, 3000):
             record.high("flood", start + 0.5e-6 + flood_latency, start + 20e-6)
@@ -117,17 +120,18 @@ def test_steps_latency_picks_the_worst_in_both_orders(tmp_path):
     assert two["flood_latency_us"] == pytest.approx(5, abs=0.01)
     assert two["ebb_latency_us"] == pytest.approx(3, abs=0.01)
     assert (one["flood_events_p75"], one["ebb_events_m75"], one["wrong_events_75"], one["events_30"], one["large_step_errors"]) == (1, 1, 0, 0, 0)
+    assert (one["flood_code"], one["ebb_code"]) == (13, 12)
 
 
 def test_steps_wrong_polarity_is_counted(tmp_path):
     # a flood event in the window of the -75 fC step
-    figures = measure.steps(measure.read(steps_record(3e-6, 3e-6, ("flood", 450e-6, 460e-6)).write(tmp_path / "wave.txt")))
+    figures = measure.steps(measure.read(steps_record(3e-6, 3e-6, ("flood", 1.65e-3, 1.66e-3)).write(tmp_path / "wave.txt")))
     assert figures["wrong_events_75"] == 1
     assert figures["ebb_events_m75"] == 1
 
 
 def test_steps_quiet_event_is_counted(tmp_path):
-    figures = measure.steps(measure.read(steps_record(3e-6, 3e-6, ("ebb", 760e-6, 770e-6)).write(tmp_path / "wave.txt")))
+    figures = measure.steps(measure.read(steps_record(3e-6, 3e-6, ("ebb", 1.96e-3, 1.97e-3)).write(tmp_path / "wave.txt")))
     assert figures["events_30"] == 1
 
 
@@ -234,6 +238,13 @@ def test_garbled_file_fails(tmp_path):
     path.write_text("time vdd isens\n0 1.8 0\n1e-6 1.8\n2e-6 1.8 0\n")
     with pytest.raises(measure.BadInput):
         measure.read(path)
+
+
+def test_steps_without_calibration_fail(tmp_path):
+    record = steps_record(3e-6, 3e-6)
+    record.pins["cal_done"] = []
+    with pytest.raises(measure.BadInput):
+        measure.steps(measure.read(record.write(tmp_path / "wave.txt")))
 
 
 def test_missing_vector_fails(tmp_path):

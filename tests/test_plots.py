@@ -73,20 +73,20 @@ def test_threshold_curve_must_rise():
 
 
 def test_searched_codes(tmp_path):
-    log = tmp_path / "run.log"
-    log.write_text("Circuit: Tobex trim search\nflood_code = 13\nebb_code = 12\n")
+    log = tmp_path / "command.log"
+    log.write_text("flood_error_pct = 1.0\ntransistor_flood_code = 13\ntransistor_ebb_code = 12\n")
     assert plots.searched_codes(log) == {"flood": 13, "ebb": 12}
 
 
 def test_searched_codes_missing_or_garbled(tmp_path):
-    log = tmp_path / "run.log"
-    log.write_text("flood_code = 13\n")
-    with pytest.raises(BadInput, match="ebb_code"):
+    log = tmp_path / "command.log"
+    log.write_text("transistor_flood_code = 13\n")
+    with pytest.raises(BadInput, match="transistor_ebb_code"):
         plots.searched_codes(log)
-    log.write_text("flood_code = 13\nebb_code = 12.5\n")
+    log.write_text("transistor_flood_code = 13\ntransistor_ebb_code = 12.5\n")
     with pytest.raises(BadInput, match="5-bit"):
         plots.searched_codes(log)
-    log.write_text("flood_code = \nebb_code = 12\n")
+    log.write_text("transistor_flood_code = \ntransistor_ebb_code = 12\n")
     with pytest.raises(BadInput, match="cannot read"):
         plots.searched_codes(log)
     with pytest.raises(BadInput, match="cannot read"):

@@ -63,7 +63,7 @@ The first comparator to trip sets its event latch, which drives flood or ebb hig
 
 ![step and its event](curve_step.png)
 
-*A +75 fC step with 1 us edges and its flood event at the three corners, after each corner's own trim search. The upper panel is the charge delivered by the sensor source and the lower panel the flood and ebb pins. The legend gives the latency from the step's midpoint. Drawn by doc/plots.py from the plot run (events deck of the model bench, extracted core). That deck records neither amp_out nor the one-shot's reset, so neither is shown.*
+*A +75 fC step with 1 us edges and its flood event at the three corners, after each corner's own calibration. The panels are the charge delivered by the sensor source, amp_out from its level before the step, and the flood and ebb pins. amp_out returns to rest when the event resets the amplifier, and the event lasts the refractory time. The legend gives the latency from the step's midpoint. Drawn by doc/plots.py from the CI run (events deck of the model bench, extracted core).*
 
 ### Refractory time
 
