@@ -53,7 +53,7 @@ flow-figures: flow
 	$(PYTHON) flow/figures.py build/flow
 
 flow-png: flow
-	$${PYTHON_EXE:-python3} flow/png.py
+	$${PYTHON_EXE:-python3} layout/png.py routed
 
 flow-libraries: flow
 	openroad -no_init -no_splash -threads 2 -exit flow/libraries.tcl > build/flow/libraries.log 2>&1 || { tail -n 30 build/flow/libraries.log >&2; exit 1; }

@@ -19,7 +19,7 @@ Commands
    * - ``make flow``
      - Runs the flow from an empty ``build/flow`` whenever the RTL or a flow file is newer than the last complete run.
    * - ``make -s flow-figures``
-     - Runs ``make flow`` when needed, then prints the four figures from the flow's reports.
+     - Runs ``make flow`` when needed, then prints the five figures from the flow's reports.
    * - ``make flow-libraries``
      - Times the routed block with five Liberty files of the PDK and prints their worst paths and power totals.
    * - ``make flow-png``

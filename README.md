@@ -19,7 +19,7 @@ Tobex is a change-of-charge event front end on SKY130 for a wearable piezoelectr
 
 ## Results
 
-All figures below come from one run of `bash .ci/run` in a fresh clone with an empty HOME (about 35 minutes on 8 cores, `signoff run` on `signoff/tobex.toml` and `signoff/tobex_core.toml`, verdicts SIGNOFF OPEN for tobex and SIGNOFF PASS for tobex_core), at the three corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, res and cap high) and fast (ff, 1.98 V, 70 C, res and cap low). The drawn core (the charge amplifier with its MIM array, both comparators and both trim DACs) is simulated from its extracted layout. The bias block, the pseudo-resistor's gate drive, the V-to-I reference, the event latch, the one-shot, the injector switches and the logic buffers are schematics with estimated wire loads. The calibration logic is cosimulated in the chip and sequence testbenches. The mismatch rows use fixed-seed samples at tt.
+All figures below come from one run of `bash .ci/run` in a fresh clone with an empty HOME (31 minutes on 8 cores, `signoff run` on `signoff/tobex.toml` and `signoff/tobex_core.toml`, verdicts SIGNOFF OPEN for tobex and SIGNOFF PASS for tobex_core), at the three corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, res and cap high) and fast (ff, 1.98 V, 70 C, res and cap low). The drawn core (the charge amplifier with its MIM array, both comparators and both trim DACs) is simulated from its extracted layout. The bias block, the pseudo-resistor's gate drive, the V-to-I reference, the event latch, the one-shot, the injector switches and the logic buffers are schematics with estimated wire loads. The calibration logic is cosimulated in the chip, sequence and steps testbenches and in the model bench's events deck. The model rows come from the real-number model on parameters that the model bench measures on the transistors at the same corner in the same run. The mismatch rows use fixed-seed samples at tt.
 
 | Row | Limit | tt | slow | fast | Unit |
 |---|---|---|---|---|---|
@@ -31,7 +31,7 @@ All figures below come from one run of `bash .ci/run` in a fresh clone with an e
 | ebb events for -75 fC | exactly 1 | 1 | 1 | 1 | events |
 | wrong-polarity events for +-75 fC | 0 | 0 | 0 | 0 | events |
 | events for +-30 fC | 0 | 0 | 0 | 0 | events |
-| flood latency | at most 10 | 6.01 | 7.41 | 5.20 | us |
+| flood latency | at most 10 | 6.02 | 7.42 | 5.21 | us |
 | ebb latency | at most 10 | 5.94 | 7.08 | 5.04 | us |
 | calibration time | at most 2000 | 1051 | 1051 | 1051 | us |
 | loop phase margin with the sensor | at least 55 | 85.0 | 85.4 | 84.8 | deg |
@@ -41,12 +41,13 @@ All figures below come from one run of `bash .ci/run` in a fresh clone with an e
 | 24-step record errors | 0 | 0 | | | events |
 | logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | |
 | input-referred noise, 1 Hz to 10 kHz (stretch, from .noise) | at most 0.5 | 0.196 | 0.191 | 0.208 | fC rms |
-| model against transistors | within 10% | not built | | | % |
-| logic flow (routing, setup, hold) | 0 violations, no negative slack | not built | | | |
+| model against transistors, flood threshold | at most 10 | 1.05 | 4.69 | 0.93 | % |
+| model against transistors, ebb threshold | at most 10 | 1.13 | 4.63 | 5.39 | % |
+| logic after routing: violations, setup slack, hold slack (slow and fast, 5% derate) | 0, at least 0, at least 0 | 0, 5256.49, 0.23 | | | -, ns, ns |
 
-The ebb threshold at fast misses by 1.0 fC and stays in the pending list. The MIM capacitor's spread over the capacitor corners uses 14.2 fC of the 15 fC window, and on the chip bench the search ended one code low on that side (Thresholds at the corners, in the design notes). The supply current is the vdd source's current in ngspice, including the 50 nA ibias. The cosimulated logic draws none there, and its leakage is not yet estimated. Trim codes loaded by the calibration were 13 and 13 at tt and slow, and 13 and 12 at fast.
+The ebb threshold at fast misses by 1.0 fC and stays in the pending list. The MIM capacitor's spread over the capacitor corners uses 14.2 fC of the 15 fC window, and on the chip bench the search ended one code low on that side (Thresholds at the corners, in the design notes). The supply current is the vdd source's current in ngspice, including the 50 nA ibias. The cosimulated logic draws none there. The flow bench's power report gives the routed logic 2.35 nW of leakage and 113 nW in all at the worse of its slow and fast Liberty files, most of it in the clock tree, which keeps running after calibration. With the typical library the flow's report gives 96 nW, about 53 nA at 1.8 V (an estimate, described in the flow manual), which would bring the supply near 0.72 uA at tt. Trim codes loaded by the calibration were 13 and 13 at tt and slow, and 13 and 12 at fast.
 
-The drawn core passes DRC (KLayout and Magic) and LVS for every cell. Its cells are 5,973 um2 (chargeamp), 1,164 um2 (comparator), 3,353 um2 (trim_dac_flood) and 3,692 um2 (trim_dac_ebb). Both planted faults were caught: a Miller capacitor typed at a tenth of its side in the V-to-I loop (row vtoi_phase_margin) and a missing via on the comparator's tail (LVS).
+The drawn core passes DRC (KLayout and Magic) and LVS for every cell. Its cells are 5,973 um2 (chargeamp), 1,164 um2 (comparator), 3,353 um2 (trim_dac_flood) and 3,692 um2 (trim_dac_ebb). All four planted faults were caught: a Miller capacitor typed at a tenth of its side in the V-to-I loop (row vtoi_phase_margin), a one-shot ramp capacitor typed at 2.6 um in place of 8.6 um (row model_refractory, 2.85 to 3.01 us), the search testing the candidate code in place of the code below it (row logic_bench, 64 failures), and a missing via on the comparator's tail (LVS).
 
 The project's own rows in `signoff/tobex.toml` (the same run) hold the design in its corners and over mismatch:
 
@@ -67,8 +68,13 @@ The project's own rows in `signoff/tobex.toml` (the same run) hold the design in
 | calibrated flood, ebb threshold (20 samples, own injector) | 42.5 to 57.5 | 50.1 to 51.9, 50.3 to 51.9 | | | fC |
 | decay time constants (20 samples), flood, ebb | 0.5 to 2 | 0.88 to 1.53, 0.70 to 1.85 | | | s |
 | events for +-75 and +-30 fC steps (4 samples) | as the locked rows | 1, 1, 0, 0 in every sample | | | events |
+| model's calibrated flood threshold | 42.5 to 57.5 | 50.7 | **60.1** | 43.9 | fC |
+| model's calibrated ebb threshold | 42.5 to 57.5 | 51.0 | **59.0** | 44.8 | fC |
+| model's latency after a 75 fC step, either sign | at most 10 | 6.12 | 7.44 | 5.14 | us |
+| model's event width (one-shot design range) | 5 to 20 | 10.8 | 12.1 | 9.8 | us |
+| short record on the model, missing and extra events (recorded, no limit) | | 0, 0 of 215 | 0, 0 of 182 | 0, 0 of 245 | events |
 
-Not yet built: the real-number model, the OpenROAD flow of the logic, and the planted faults that come with them (one in a circuit that moves a figure of the model, one in the logic). Each is listed in `signoff/pending`.
+The model's own calibrated thresholds miss at slow because the injector's MIM unit gives 57.6 fC at cap high and the model's search lands up to one LSB above it. This is the MIM spread behind the threshold rows, and both rows stay in the pending list. On the transistors the search at slow ended one code lower, as on the chip bench. The transistors' calibrated thresholds in the model bench's events deck were 50.2, 57.4 and 43.5 fC (flood) and 50.4, 56.4 and 42.5 fC (ebb) at tt, slow and fast. The long records on the model (two wrist pulses, pressure steps, a drifting pulse and a linearity sweep) gave no missing or extra event on the parameter sets of all three corners, and are in the datasheet.
 
 `make crossings` runs each block's shortest testbench at three crossings of the ranges that the corners leave out. Its results are in the design notes (Crossings of the ranges).
 

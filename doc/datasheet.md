@@ -57,7 +57,7 @@ The layout pictures below are generated from the drawn cells' GDS by layout/png.
 
 ### Events
 
-Charge arriving at elec moves amp_out down by 2 mV per fC (100 mV per 50 fC with a 500 fF feedback capacitor), and charge leaving moves it up. On the extracted amplifier the feedback capacitance includes 33 fF of wiring and follows the capacitor corner, and the model bench measures 1.87, 1.63 and 2.16 mV per fC at tt, slow and fast (plot run, untrimmed deck, extracted core). The flood comparator trips when amp_out falls below vref minus the flood DAC voltage, and the ebb comparator trips when amp_out rises above vref plus the ebb DAC voltage. Each DAC is a 5-bit current DAC into a res_xhigh_po resistor returned to vref. Its unit current is vref across a replica resistor (the V-to-I reference), so the threshold voltage follows vref and not the resistor's spread. Codes 0 to 31 span nominally 25 to 75 fC with an LSB of 3.2 mV (1.6 fC nominal, 1.37 to 1.85 fC over the capacitor corners, as derived in the design notes under Thresholds at the corners). The reset code is 16.
+Charge arriving at elec moves amp_out down by 2 mV per fC (100 mV per 50 fC with a 500 fF feedback capacitor), and charge leaving moves it up. On the extracted amplifier the feedback capacitance includes 33 fF of wiring and follows the capacitor corner, and the model bench measures 1.87, 1.63 and 2.16 mV per fC at tt, slow and fast (CI run, untrimmed deck of the model bench, extracted core). The flood comparator trips when amp_out falls below vref minus the flood DAC voltage, and the ebb comparator trips when amp_out rises above vref plus the ebb DAC voltage. Each DAC is a 5-bit current DAC into a res_xhigh_po resistor returned to vref. Its unit current is vref across a replica resistor (the V-to-I reference), so the threshold voltage follows vref and not the resistor's spread. Codes 0 to 31 span nominally 25 to 75 fC with an LSB of 3.2 mV (1.6 fC nominal, 1.37 to 1.85 fC over the capacitor corners, as derived in the design notes under Thresholds at the corners). The reset code is 16.
 
 The first comparator to trip sets its event latch, which drives flood or ebb high and inhibits the other latch. The latency from a step's midpoint to the event is at most 10 us, and the electrical characteristics give the figures.
 
@@ -67,7 +67,7 @@ The first comparator to trip sets its event latch, which drives flood or ebb hig
 
 ### Refractory time
 
-The event latch starts the one-shot, which holds the amplifier in reset while the latch is set. Once both comparators are idle again, the one-shot times a current-starved ramp (10 nA into 150 fF) and then clears the latch, which ends the event pulse and releases the amplifier. The refractory time is counted from that point, so a step large enough to saturate the amplifier still gives one event. Its design range is 5 to 20 us, about 10 us at typical. From the comparators going idle to the latch clearing, the latch testbench gives 9.47, 10.92 and 8.05 us at tt, slow and fast (latch run, schematic). In the whole circuit an event pulse after a 75 fC step lasts 10.8, 12.1 and 9.7 us at tt, slow and fast (plot run, events deck of the model bench, extracted core). The pulse also holds the 1.2 to 1.7 us in which the reset amplifier brings both comparators back to idle.
+The event latch starts the one-shot, which holds the amplifier in reset while the latch is set. Once both comparators are idle again, the one-shot times a current-starved ramp (10 nA into 150 fF) and then clears the latch, which ends the event pulse and releases the amplifier. The refractory time is counted from that point, so a step large enough to saturate the amplifier still gives one event. Its design range is 5 to 20 us, about 10 us at typical. From the comparators going idle to the latch clearing, the latch testbench gives 9.47, 10.92 and 8.05 us at tt, slow and fast (latch run, schematic). In the whole circuit an event pulse after a 75 fC step lasts 10.8, 12.1 and 9.8 us at tt, slow and fast, the mean of both signs (CI run, events deck of the model bench, extracted core). The pulse also holds the 1.2 to 1.7 us in which the reset amplifier brings both comparators back to idle.
 
 ### Leak
 
@@ -75,7 +75,7 @@ A subthreshold PMOS pseudo-resistor across Cf restores the amplifier's operating
 
 ![decay after a step](curve_leak.png)
 
-*amp_out after a +45 fC step (flood, output falls) and a -45 fC step (ebb, output rises), from its level before the step, three corners. The legend gives the time to 1/e. Drawn by doc/plots.py from the plot run (leak testbench).*
+*amp_out after a +45 fC step (flood, output falls) and a -45 fC step (ebb, output rises), from its level before the step, three corners. The legend gives the time to 1/e. Drawn by doc/plots.py from the CI run (leak testbench).*
 
 ### Calibration
 
@@ -108,7 +108,7 @@ The first three rows come from the logic run and the last from the CI run.
 
 ![threshold against trim code](curve_thresholds.png)
 
-*Comparator threshold charge against trim code at the three corners, straight between codes 0, 16 and 31 where the untrimmed deck measures it (dots). The dashed lines are the injector's charge at each corner and the stars the codes that the trim search with the injector loaded (13 and 13 at tt and slow, 13 and 12 at fast). The grey band is the 42.5 to 57.5 fC window. Drawn by doc/plots.py from the plot run (model bench, untrimmed and events decks, extracted core).*
+*Comparator threshold charge against trim code at the three corners, straight between codes 0, 16 and 31 where the untrimmed deck measures it (dots). The dashed lines are the injector's charge at each corner and the stars the codes that the cosimulated logic loaded on the transistors (13 and 13 at tt and slow, 13 and 12 at fast). The grey band is the 42.5 to 57.5 fC window. Drawn by doc/plots.py from the CI run (model bench, untrimmed and events decks, extracted core).*
 
 Note that the loaded codes at slow (both sides) and at fast (ebb) lie one code below the crossing of the straight curve with the injector's charge, as on the chip bench in the CI run. The design notes discuss this (Thresholds at the corners).
 
@@ -147,23 +147,24 @@ The source says what was simulated. Extracted core means that the drawn cells in
 | Ebb events for a -75 fC step (ebb_step_75) | 3 corners, 1 us edges | 1 | 1 | 1 | exactly 1 | events | extracted core | CI, steps |
 | Wrong-polarity events for +75 and -75 fC (wrong_polarity_75) | 3 corners | 0 | 0 | 0 | 0 | events | extracted core | CI, steps |
 | Events for +30 and -30 fC (quiet_step_30) | 3 corners | 0 | 0 | 0 | 0 | events | extracted core | CI, steps |
-| Flood latency (flood_latency) | +75 fC step midpoint to flood rising edge | 5.20 | 6.01 | 7.41 | at most 10 | us | extracted core | CI, steps |
+| Flood latency (flood_latency) | +75 fC step midpoint to flood rising edge | 5.21 | 6.02 | 7.42 | at most 10 | us | extracted core | CI, steps |
 | Ebb latency (ebb_latency) | -75 fC step midpoint to ebb rising edge | 5.04 | 5.94 | 7.08 | at most 10 | us | extracted core | CI, steps |
 | Calibration time (calibration_time) | reset release to cal_done, 3 corners | 1051 | 1051 | 1051 | at most 2000 | us | extracted core, logic cosimulated | CI, chip |
 | Loop phase margin with the sensor (phase_margin) | 3 corners | 84.8 | 85.0 | 85.4 | at least 55 | deg | extracted core | CI, loop |
 | Loop phase margin on the drawn amplifier (core_phase_margin, drawn core configuration) | 3 corners | 84.8 | 85.0 | 85.4 | at least 55 | deg | extracted core | CI, loop |
 | Supply current (supply_current) | tt, quiet input, clock running, after calibration | | 0.665 | | at most 1.6 | uA | extracted core, logic cosimulated | CI, chip |
 | Supply current, stretch (supply_current_stretch) | as above | | 0.665 | | at most 0.8 | uA | extracted core, logic cosimulated | CI, chip |
-| Leakage of the calibration logic | tt | | not yet measured | | counts in supply_current | nA | routed logic | flow |
-| Model against transistors, flood threshold (model_flood) | 3 corners | | not yet measured | | at most 10 | % | model | model |
-| Model against transistors, ebb threshold (model_ebb) | 3 corners | | not yet measured | | at most 10 | % | model | model |
+| Leakage of the calibration logic | worse of the slow and fast Liberty files (-40 C) | | 2.35 | | not part of supply_current | nW | routed logic, estimate | CI, flow |
+| Power of the calibration logic, clock running | worse of slow and fast, default activity | | 113 | | not part of supply_current | nW | routed logic, estimate | CI, flow |
+| Model against transistors, flood threshold (model_flood) | 3 corners | 0.93 | 1.05 | 4.69 | at most 10 | % | model and extracted core | CI, model |
+| Model against transistors, ebb threshold (model_ebb) | 3 corners | 1.13 | 1.13 | 5.39 | at most 10 | % | model and extracted core | CI, model |
 | Short sequence, missing or extra events (function) | 3 corners, after calibration | 0 | 0 | 0 | 0 | events | extracted core, logic cosimulated | CI, chip |
 | 24-step record, missing or extra events (function_typical) | tt | | 0 | | 0 | events | extracted core, logic cosimulated | CI, sequence |
 | Logic testbench failures (logic_bench) | no corner | | 0 | | 0 | checks | RTL | CI, logic |
 | Unknown outputs after reset (logic_reset) | no corner | | 0 | | 0 | outputs | RTL | CI, logic |
-| Logic violations after routing (logic_routed) | | | not yet measured | | 0 | violations | routed logic | flow |
-| Logic setup slack (logic_setup) | slow and fast, 5% derate | | not yet measured | | at least 0 | ns | routed logic | flow |
-| Logic hold slack (logic_hold) | slow and fast, 5% derate | | not yet measured | | at least 0 | ns | routed logic | flow |
+| Logic violations after routing (logic_routed) | | | 0 | | 0 | violations | routed logic | CI, flow |
+| Logic setup slack (logic_setup) | slow and fast, 5% derate | | 5256.49 | | at least 0 | ns | routed logic | CI, flow |
+| Logic hold slack (logic_hold) | slow and fast, 5% derate | | 0.23 | | at least 0 | ns | routed logic | CI, flow |
 | Input-referred noise, stretch (noise) | 1 Hz to 10 kHz, estimate from .noise | 0.191 | 0.196 | 0.208 | at most 0.5 | fC rms | extracted core | CI, noise |
 
 ### Project rows
@@ -190,16 +191,18 @@ The source says what was simulated. Extracted core means that the drawn cells in
 | Resting output offset (resting_offset) | 3 corners, sensor attached | -7.1 | -3.8 | -3.8 | -10 to 10 | mV | extracted core | CI, loop |
 | Drift over 1 s after a reset (resting_drift) | 3 corners | -3.7 | -2.0 | -1.9 | -5 to 5 | mV | extracted core | CI, leak |
 | Smallest DAC step (dac_steps) | 3 corners, either DAC | 0.97 | 0.99 | 0.99 | at least 0.5 | LSB | extracted core | CI, dac |
-| Model's calibrated flood threshold (model_calibrated_flood) | 3 corners | | not yet measured | | 42.5 to 57.5 | fC | model | model |
-| Model's calibrated ebb threshold (model_calibrated_ebb) | 3 corners | | not yet measured | | 42.5 to 57.5 | fC | model | model |
-| Model's latency after a 75 fC step (model_latency) | 3 corners, either sign | | not yet measured | | at most 10 | us | model | model |
-| Model's event width (model_refractory) | 3 corners | | not yet measured | | 5 to 20 | us | model | model |
+| Model's calibrated flood threshold (model_calibrated_flood) | 3 corners | 43.9 | 50.7 | **60.1**, unmet at slow | 42.5 to 57.5 | fC | model | CI, model |
+| Model's calibrated ebb threshold (model_calibrated_ebb) | 3 corners | 44.8 | 51.0 | **59.0**, unmet at slow | 42.5 to 57.5 | fC | model | CI, model |
+| Model's latency after a 75 fC step (model_latency) | 3 corners, either sign | 5.14 | 6.12 | 7.44 | at most 10 | us | model | CI, model |
+| Model's event width (model_refractory) | 3 corners | 9.78 | 10.83 | 12.09 | 5 to 20 | us | model | CI, model |
 
 ### Unmet and open rows
 
 The ebb threshold after calibration is 41.5 fC at fast, 1.0 fC under its 42.5 fC limit, and the row stays open. The injector's 50 fF MIM unit spreads from 43.4 fC at capacitors low to 57.6 fC at capacitors high, which uses 14.2 fC of the 15 fC window. On the chip bench the search at fast ended one code below the code that the untrimmed threshold curve gives, so the threshold lies under the injector's charge rather than over it. Three attempts on the injector are recorded in the design notes (Thresholds at the corners). The flood threshold meets its row with little room, 0.2 fC inside the limit at fast and 0.9 fC at slow.
 
-The supply current is the vdd source's current in ngspice, including the 50 nA of ibias. The cosimulated logic draws none there, and its leakage will be added from the flow run. The rows of the real-number model, of the logic's routed flow and the logic's leakage are not yet measured in this version.
+The model's own calibrated thresholds are 60.1 fC (flood) and 59.0 fC (ebb) at slow, over the 57.5 fC limit, and both rows stay open. The injector gives 57.6 fC at capacitors high, and the model's search loads the first code above it (code 14), while on the transistors the search at slow ended one code lower (code 13, 57.4 and 56.4 fC in the model bench's events deck). The model then lies 4.7% and 4.6% above the transistors, inside the 10% of the agreement rows.
+
+The supply current is the vdd source's current in ngspice, including the 50 nA of ibias. The cosimulated logic draws none there. The flow's power report gives the routed logic 2.35 nW of leakage and 113 nW in all at the worse of its slow and fast Liberty files, and 96 nW with the typical library, about 53 nA at 1.8 V, most of it in the clock tree, which keeps running after calibration. Added to the transistors' figure this estimate gives about 0.72 uA at tt, inside both the 1.6 uA limit and the 0.8 uA stretch. The Liberty files have no corner at 70 C, and the 100 C files give 1.7 to 3.3 uW of leakage, so the logic's draw at the hot end of the range is not estimated here (Flow, Power).
 
 The mismatch rows are run at tt. One run of the leak testbench with 20 samples at each corner (leak mismatch run) gave ebb decay time constants above 2 s in one sample at slow (2.57 s) and in two at fast (2.13 and 2.15 s). In one further sample at fast the ebb decay did not reach 1/e within the 3.4 s that the testbench allows, so that sample gave no figure. No limit holds these corners, and they are not part of the sign-off.
 
@@ -207,27 +210,34 @@ The mismatch rows are run at tt. One run of the leak testbench with 20 samples a
 
 ![loop gain and phase](curve_loop.png)
 
-*Loop gain and phase of the charge amplifier with the 10 pF sensor, three corners. The legend gives the unity-gain frequency and the phase margin that doc/plots.py reads from the curve, and the dots mark the phase at unity gain. Drawn by doc/plots.py from the plot run (loop testbench).*
+*Loop gain and phase of the charge amplifier with the 10 pF sensor, three corners. The legend gives the unity-gain frequency and the phase margin that doc/plots.py reads from the curve, and the dots mark the phase at unity gain. Drawn by doc/plots.py from the CI run (loop testbench).*
 
-## Linearity
+## Long records
 
-The linearity record drives the real-number model with ramps of 10 fC to 10 pC in both signs, each over 20 ms and followed by a hold of five leak time constants. The model takes a typed-in set of tt parameters kept with the test cases. Its thresholds at code 16, latencies and leak time constants are the tt figures of the CI run, and its thresholds at codes 0 and 31 are development values that no run printed. The calibrated thresholds are then 51.0 fC for flood and 51.2 fC for ebb. Every ramp gives the events that the thresholds and the refractory time predict, and none of the other polarity. Charge that arrives during each refractory time is lost, so the fastest ramp (10 pC in 20 ms) gives 169 events rather than the 196 that the threshold alone would give.
+The real-number model carries the records that are too long for the transistors: a wrist pulse at 60 and at 120 beats per minute for 30 s each, pressure steps of +-0.1 to +-10 pC, a pulse over a slow drift, and a linearity sweep of ramps from 10 fC to 10 pC in both signs. The records, their shapes and the model are described in the model manual (Real-number model). Each record was run on the three parameter sets that the model bench wrote from its block runs at tt, slow and fast (records run). The expected count comes from the charge, the loaded thresholds and the refractory time, with the charge that arrives during each reset lost.
+
+| Record | Expected events, tt | slow | fast | Missing and extra, every corner |
+|---|---|---|---|---|
+| record_pulse_60bpm | 2398 | 2045 | 2770 | 0 and 0 |
+| record_pulse_120bpm | 3495 | 2954 | 4050 | 0 and 0 |
+| record_steps | 1212 | 1037 | 1386 | 0 and 0 |
+| record_drift | 2143 | 1810 | 2487 | 0 and 0 |
+| record_linearity | 1244 | 1061 | 1435 | 0 and 0 |
+
+The counts follow the loaded thresholds, which are 50.1 fC at tt, 59.4 fC at slow and 43.4 fC at fast on the model. In the linearity sweep at tt, ramps up to 50 fC give no event and 300 fC gives five. Charge that arrives during each refractory time is lost, so the fastest ramp (10 pC in 20 ms) gives 171 events rather than the 199 that the threshold alone would give. No ramp gives an event of the other polarity. The short record (3 s) runs in every sign-off at every corner as a recorded figure of the model bench (record_events, record_missing_events, record_extra_events).
 
 ![events against charge](curve_linearity.png)
 
-*Events per ramp against the ramp's charge for flood (charge in) and ebb (charge out) ramps, with the count that the thresholds and the refractory time predict. Drawn by doc/plots.py from the records run (model, tt parameters).*
-
-The curve has not been drawn on the parameters that the model bench takes from the block runs at each corner, nor at slow or fast.
+*Events per ramp against the ramp's charge for flood (charge in) and ebb (charge out) ramps, with the count that the thresholds and the refractory time predict. Drawn by doc/plots.py from the records run (model, tt parameter set).*
 
 ## Runs
 
 | Run | Command | Notes |
 |---|---|---|
 | CI | `bash .ci/run` in a fresh clone with an empty HOME, which runs `signoff run` on the Tobex and drawn-core configurations | Verdicts SIGNOFF OPEN for tobex and SIGNOFF PASS for tobex_core. The figures are those of the Results section of the project overview |
-| plot | `signoff sim signoff/tobex.toml loop leak model --corner tt,slow,fast --samples 0 -j 2 --out build/plots/runs` | The loop and leak testbenches with their curve files, and the model bench with its block runs on the transistors. The real-number model was still being written, so the model's own figures of this run are not quoted |
 | leak mismatch | `signoff sim signoff/tobex.toml leak --corner tt,slow,fast -j 2 --out build/plots/runs` | 20 samples at each corner besides the corners themselves |
 | latch | `signoff sim signoff/tobex.toml latch --corner tt,slow,fast --samples 0 -j 2 --out build/plots/latch` | Refractory time of the latch and one-shot, no wrong or missing event |
-| records | `model/run.sh record tests/cases/record_linearity.txt tests/cases/model_params_typical.txt build/plots/records build/plots/records/linearity.csv`, the linearity part of `make records` | 1,231 events expected, none missing and none extra |
+| records | `make records MODEL_PARAMS=tests/cases/model_params_CORNER.txt RECORDS_DIR=build/records_CORNER` for the tt (typical), slow and fast sets | The parameter sets are those that the model bench wrote in a `signoff sim` run of the model bench at the three corners, whose figures equal those of the CI run. No missing or extra event |
 | logic | `iverilog -g2012` and `vvp` on the sources of `make logic` (the calibration logic, the real-number model and the logic testbench) | Calibration cycles and times, no failure and no unknown output |
 
-The curves are made by `make plots`, which installs matplotlib with pip if it is missing and runs doc/plots.py on the run folder of `signoff run signoff/tobex.toml`, or on another one given as `RUNS`. The curves in this version were made with `python3 doc/plots.py build/plots/runs/spec --records build/plots/records/linearity.csv` from the plot and records runs. The linearity table is read from the output of `make records` by default. With their curve files added, the loop and leak testbenches gave the same figures in the plot run as in the CI run at every corner. The phase margins and decay times that doc/plots.py reads from the curve files agree with the testbenches' own figures.
+The curves are made by `make plots`, which installs matplotlib with pip if it is missing and runs doc/plots.py on the run folder of `signoff run signoff/tobex.toml`, or on another one given as `RUNS`. The curves in this version were made with `python3 doc/plots.py RUNS --records build/records_typical/linearity.csv`, where RUNS is the run folder of the CI run (`build/signoff/tobex/spec` in its clone), and the records run. The linearity table is read from the output of `make records` by default. The phase margins and decay times that doc/plots.py reads from the curve files agree with the testbenches' own figures.
