@@ -26,31 +26,9 @@ module tobex_chip_tb;
   realtime ebb_rise = -1.0, ebb_fall = -1.0, ebb_release = 0.0;
   int flood_events = 0, ebb_events = 0;
 
-  tobex_cal calibration (
-      .clk(clk),
-      .reset(reset),
-      .trip_flood(trip_flood),
-      .trip_ebb(trip_ebb),
-      .trim_flood(trim_flood),
-      .trim_ebb(trim_ebb),
-      .plate(plate),
-      .amp_reset(amp_reset),
-      .blank(blank),
-      .cal_done(cal_done)
-  );
+  tobex_cal calibration (.*);
 
-  tobex_model model (
-      .charge_c(charge_c),
-      .plate(plate),
-      .amp_reset(amp_reset),
-      .blank(blank),
-      .trim_flood(trim_flood),
-      .trim_ebb(trim_ebb),
-      .trip_flood(trip_flood),
-      .trip_ebb(trip_ebb),
-      .flood(flood),
-      .ebb(ebb)
-  );
+  tobex_model model (.*);
 
   always #(HalfPeriodNs) clk = !clk;
 

@@ -31,31 +31,9 @@ module tobex_record_tb;
   real charges_c[$];
   int events_file;
 
-  tobex_cal calibration (
-      .clk(clk),
-      .reset(reset),
-      .trip_flood(trip_flood),
-      .trip_ebb(trip_ebb),
-      .trim_flood(trim_flood),
-      .trim_ebb(trim_ebb),
-      .plate(plate),
-      .amp_reset(amp_reset),
-      .blank(blank),
-      .cal_done(cal_done)
-  );
+  tobex_cal calibration (.*);
 
-  tobex_model model (
-      .charge_c(charge_c),
-      .plate(plate),
-      .amp_reset(amp_reset),
-      .blank(blank),
-      .trim_flood(trim_flood),
-      .trim_ebb(trim_ebb),
-      .trip_flood(trip_flood),
-      .trip_ebb(trip_ebb),
-      .flood(flood),
-      .ebb(ebb)
-  );
+  tobex_model model (.*);
 
   // The clock stops once calibration is done. The logic holds every register
   // after cal_done (checked by the logic testbench), and a clock running through

@@ -46,31 +46,9 @@ module tobex_cal_tb;
   logic stuck_flood, stuck_ebb;
   logic stuck_flood_level, stuck_ebb_level;
 
-  tobex_cal dut (
-      .clk(clk),
-      .reset(reset),
-      .trip_flood(trip_flood),
-      .trip_ebb(trip_ebb),
-      .trim_flood(trim_flood),
-      .trim_ebb(trim_ebb),
-      .plate(plate),
-      .amp_reset(amp_reset),
-      .blank(blank),
-      .cal_done(cal_done)
-  );
+  tobex_cal dut (.*);
 
-  tobex_model model (
-      .charge_c(charge_c),
-      .plate(plate),
-      .amp_reset(amp_reset),
-      .blank(blank),
-      .trim_flood(trim_flood),
-      .trim_ebb(trim_ebb),
-      .trip_flood(trip_flood),
-      .trip_ebb(trip_ebb),
-      .flood(flood),
-      .ebb(ebb)
-  );
+  tobex_model model (.*);
 
   always #(HalfPeriodNs) clk = !clk;
 
