@@ -4,7 +4,7 @@ Design review
 Review of the plan
 ------------------
 
-The plan was reviewed once before design work, by reviewers who had no part in it and who worked from the requirements and the plan alone. A second reading of the plan against the specification added three cases (13 to 15). Each case below was worked by hand, and the plan was changed where a fix exists. No limit was eased. The first circuit and the plans for the drawn core were then reviewed in the same way, which gave cases 16 to 27 in the second table. Case 28 was found in the first sign-off run of the drawn core.
+The plan was reviewed once before design work, by reviewers who had no part in it and who worked from the requirements and the plan alone. A second reading of the plan against the specification added three cases (13 to 15). Each case below was worked out from the plan's figures and the kit's model files, and the plan was changed where a fix exists. No limit was eased. The first circuit and the plans for the drawn core were then reviewed in the same way, which gave cases 16 to 27 in the second table. Case 28 was found in the first sign-off run of the drawn core.
 
 .. list-table::
    :header-rows: 1
