@@ -252,3 +252,8 @@ Resistor model overflow at a cold operating point
 -------------------------------------------------
 
 In one mismatch sample of the steps testbench (tt, sample 3, first sign-off run of the drawn core) the operating point of a search trial stopped with "out of range for ^" in the behavioural body of an extracted DAC resistor, and ngspice went on by gmin stepping. The trial starts from a supply at zero, but the testbench held the trim, reset, plate and blank inputs at their full levels, so the first Newton step started far from any solution. These inputs now rise with the supply, as the logic's outputs would, and the same sample runs without the error (signoff sim, steps, tt, 3 samples).
+
+Comparator tail for the calibration decision
+--------------------------------------------
+
+With two bias units of tail, the chain of the comparator testbench (the extracted amplifier's step in front of the extracted comparator and its logic buffer) took 28.5 us to decide at 0.8 mV of final overdrive and 35.0 us at 0.4 mV at slow, on the ebb side (signoff sim, comparator, slow, extracted core). Calibration samples each trial one period (30.5 us) after its step, so a 0.8 mV trial was decided with 2 us to spare. About 13 us of that time is the amplifier's settling to within the overdrive, and the rest is the comparator's five-transistor stage slewing its output with the small-signal current of its pair. A third tail unit, drawn in place of the bias row's inner dummy, raises that current by half and gives 23.9 us at 0.8 mV and 27.9 us at 0.4 mV in the same run, for 10 nA more in each comparator. The 2 mV delay of the comparator alone went from 8.09 to 5.57 us at slow (signoff sim, comparator, slow, extracted core).

@@ -18,13 +18,14 @@ set rings {low.vss bc.vss bc.vdd high.vdd}
 # (name w l gate, then the nets of the diffusion strips from the left, then fingers)
 # xin_p and xload_out are drawn as two fingers sharing one out drain at x = 29.595. Both inverter
 # gates sit on the same line, which keeps out short (about 4 fF of wiring) and 3 um from trip.
+# The third tail unit takes the place of the bias row's inner dummy, so nothing else moves.
 set rows {
     bias n 2.5 up 1.155 low ab {
         {dummy 1 4}
         {xtail1 1 4 nbias vss tail}
         {xtail2 1 4 nbias tail vss}
         {xpull_down 1 4 nbias vss down}
-        {dummy 1 4}
+        {xtail3 1 4 nbias vss tail}
         {xinvert_n 0.42 0.5 out down trip}
     }
     pair n 6.7 down 14.0 bc ab {
