@@ -187,20 +187,18 @@ set track(ring.vref) [lindex $vref_ring 1]
 tie ring.vref 46.0
 vertical 46.0 {c5.vref ring.vref}
 
-# capacitor array, top row first: f feedback, i injector, d dummy
-# Feedback units are point symmetric about the injector, and every dummy has both plates on vss.
+# capacitor array, top row first: f feedback, p the injector pair, d dummy
+# Feedback units are point symmetric about the pair's centre, and every dummy has both plates on vss.
 set plan {
-    {d d d d d d d}
-    {d d f f f d d}
-    {d f f i f f d}
-    {d d f f f d d}
-    {d d d d d d d}
+    {d d d d d d}
+    {d f f f f d}
+    {d d p p f d}
+    {d f p p d d}
+    {d f f f f d}
+    {d d d d d d}
 }
 # Columns are 7.85 um apart so that every capm clears the next unit's metal3 by 1.34 um
 # (Magic's capm.11), which merged plates of one net do not need.
-# the injector is drawn smaller than the feedback units because its wiring to elec adds about
-# 3 fF in extraction, and the calibrated thresholds follow the injector's whole charge
-set injector_side 4.69
 set array_x -0.555
 set array_y 76.8
 set pitch_x 7.85
@@ -223,6 +221,14 @@ proc unit_y {row} {
     return [expr {$array_y + $row * $pitch_y}]
 }
 
+proc mim {name x y w l} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    set params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    dict set params w $w
+    dict set params l $l
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$params
+}
+
 # unit from its lower left corner: bottom plate on metal3 (6.71 x 5.25 um with its contact
 # column), top plate under a 4.46 um metal4 square, bottom plate's metal4 column at x 6.21 to 6.69
 set feedback 0
@@ -234,15 +240,10 @@ for {set row 0} {$row < $rows_count} {incr row} {
         set kind [unit $row $column]
         switch $kind {
             f { set name xcf$feedback; incr feedback }
-            i { set name xcinj }
             d { set name dummy_cap[incr dummies] }
+            p { continue }
         }
-        box values [um $x] [um $y] [um $x] [um $y]
-        set params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-        set side [expr {$kind eq "i" ? $injector_side : 4.85}]
-        dict set params w $side
-        dict set params l $side
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$params
+        mim $name $x $y 4.85 4.85
 
         # dummy plates shorted
         if {$kind eq "d"} {
@@ -250,54 +251,106 @@ for {set row 0} {$row < $rows_count} {incr row} {
         }
 
         # bottom plates of one net joined on metal3, clear of the column bars
-        if {$kind ne "i" && $column + 1 < $columns_count && [unit $row [expr {$column + 1}]] eq $kind} {
+        if {$column + 1 < $columns_count && [unit $row [expr {$column + 1}]] eq $kind} {
             rect metal3 [expr {$x + 6.71}] $y [unit_x [expr {$column + 1}]] [expr {$y + 5.25}]
         }
-        if {$kind ne "i" && $row + 1 < $rows_count && [unit [expr {$row + 1}] $column] eq $kind} {
+        if {$row + 1 < $rows_count && [unit [expr {$row + 1}] $column] eq $kind} {
             rect metal3 [expr {$x + 3.6}] [expr {$y + 5.25}] [expr {$x + 6.71}] [unit_y [expr {$row + 1}]]
         }
     }
 }
 
-# elec: top plates joined by column bars and one bus between the first two active rows,
-# which leaves the array on the left and drops to the elec track
-set bus_y [expr {[unit_y 1] + 5.925}]
-rect metal4 -1.7 [expr {$bus_y - 0.3}] [expr {[unit_x 5] + 3.025}] [expr {$bus_y + 0.3}]
-foreach column {2 3 4} {
-    rect metal4 [expr {[unit_x $column] + 2.225}] [expr {[unit_y 1] + 4.7}] [expr {[unit_x $column] + 3.025}] [expr {[unit_y 3] + 0.55}]
+# injector pair in the four middle cells: the square plate below, the narrow plate lying above it,
+# both capm centred on the feedback units' centre of symmetry
+# The generator takes w along x and LVS compares w and l, so the narrow plate is w 11.84 by
+# l 2.2 here and in the schematic.
+set square 7.02
+set narrow_w 11.84
+set narrow_l 2.2
+set pair_gap 1.35
+set centre_x [expr {([unit_x 2] + [unit_x 3]) / 2 + 2.625}]
+set centre_y [expr {([unit_y 2] + [unit_y 3]) / 2 + 2.625}]
+set square_x [expr {$centre_x - $square / 2 - 0.2}]
+set square_y [expr {$centre_y - ($square + $narrow_l + 0.8 + $pair_gap) / 2}]
+set narrow_x [expr {$centre_x - $narrow_w / 2 - 0.2}]
+set narrow_y [expr {$square_y + $square + 0.4 + $pair_gap}]
+mim xcinj $square_x $square_y $square $square
+mim xcinj_b $narrow_x $narrow_y $narrow_w $narrow_l
+
+# elec: top plates joined by column bars to one bus under the first active row and one over the
+# last, and the pair through one bar across both top plates
+# Each plate's bar reaches a feedback bar through a link of the same length along its outer edge,
+# the links being point images of each other, so both plates see the same wiring to elec.
+set bus_low [expr {[unit_y 0] + 5.925}]
+set bus_high [expr {[unit_y 4] + 5.925}]
+set bus_right [expr {[unit_x 4] + 3.025}]
+set link_low [expr {[unit_y 1] + 5.925}]
+set link_high [expr {[unit_y 3] + 5.925}]
+set square_link_column 3
+set narrow_link_column 2
+rect metal4 -1.7 [expr {$bus_low - 0.3}] $bus_right [expr {$bus_low + 0.3}]
+rect metal4 [expr {[unit_x 1] + 2.225}] [expr {$bus_high - 0.3}] $bus_right [expr {$bus_high + 0.3}]
+for {set row 0} {$row < $rows_count} {incr row} {
+    for {set column 0} {$column < $columns_count} {incr column} {
+        if {[unit $row $column] ne "f"} continue
+        set x [expr {[unit_x $column] + 2.225}]
+        set y [unit_y $row]
+        if {$row < $rows_count / 2} {
+            set low [expr {$bus_low - 0.3}]
+            set high [expr {$row == 1 && $column == $square_link_column ? $link_low + 0.3 : $y + 0.55}]
+        } else {
+            set low [expr {$row == 4 && $column == $narrow_link_column ? $link_high - 0.3 : $y + 4.7}]
+            set high [expr {$bus_high + 0.3}]
+        }
+        rect metal4 $x $low [expr {$x + 0.8}] $high
+    }
 }
-foreach column {1 5} {
-    rect metal4 [expr {[unit_x $column] + 2.225}] [expr {$bus_y - 0.3}] [expr {[unit_x $column] + 3.025}] [expr {[unit_y 2] + 0.55}]
-}
+rect metal4 [expr {$centre_x - 0.4}] [expr {$link_low - 0.3}] [expr {[unit_x $square_link_column] + 3.025}] [expr {$link_low + 0.3}]
+rect metal4 [expr {[unit_x $narrow_link_column] + 2.225}] [expr {$link_high - 0.3}] [expr {$centre_x + 0.4}] [expr {$link_high + 0.3}]
+rect metal4 [expr {$centre_x - 0.4}] [expr {$link_low - 0.3}] [expr {$centre_x + 0.4}] [expr {$link_high + 0.3}]
 at -1.5 $track(e1.elec) 0.14
 sky130::via2_draw
 touch e1.elec -1.5
 at -1.5 74.7 0.16
 sky130::via3_draw
 rect metal3 -1.69 $track(e1.elec) -1.31 74.7
-rect metal4 -1.7 74.5 -1.3 [expr {$bus_y + 0.3}]
+rect metal4 -1.7 74.5 -1.3 [expr {$bus_low + 0.3}]
 
-# amp_out: from under the dummy row to a feedback unit's bottom plate, clear of its top plate
+# amp_out: from under the dummy row to a feedback unit's bottom plate, clear of its top plate,
+# and on through the dummy above it to the upper group of units
 set amp_out_x [expr {[unit_x 4] + 5.55}]
 set amp_out_y [expr {[unit_y 1] + 2.625}]
+set amp_out_top [expr {[unit_y 3] + 2.625}]
 at $amp_out_x $amp_out_y 0.14
+sky130::via2_draw
+at $amp_out_x $amp_out_top 0.14
 sky130::via2_draw
 rect metal2 38.31 $track(array.amp_out) 38.69 [expr {$amp_out_y + 0.19}]
 rect metal2 [expr {$amp_out_x - 0.19}] [expr {$amp_out_y - 0.19}] 38.69 [expr {$amp_out_y + 0.19}]
+rect metal2 [expr {$amp_out_x - 0.19}] [expr {$amp_out_y - 0.19}] [expr {$amp_out_x + 0.19}] [expr {$amp_out_top + 0.19}]
 
-# plate: from the injector down under the array, out to the right edge
+# plate and plate_b: each from its own contact column into the channel between the third and
+# fourth columns, plate down under the array and out to the right edge, plate_b up and out at the top
 set plate_x [expr {[unit_x 3] + 5.55}]
-set plate_top [expr {[unit_y 2] + 2.625}]
+set plate_via_x [expr {$square_x + $square + 0.7}]
+set plate_via_y [expr {$square_y + 1.3}]
 set plate_y 74.8
-at $plate_x $plate_top 0.14
+set plate_b_via_y [expr {$narrow_y + 1.3}]
+set plate_b_y [expr {[unit_y 5] + 5.7}]
+at $plate_via_x $plate_via_y 0.14
 sky130::via2_draw
-rect metal2 [expr {$plate_x - 0.19}] [expr {$plate_y - 0.19}] [expr {$plate_x + 0.19}] [expr {$plate_top + 0.19}]
-rect metal2 [expr {$plate_x - 0.19}] [expr {$plate_y - 0.19}] 53.2 [expr {$plate_y + 0.19}]
+rect metal2 [expr {$plate_via_x - 0.19}] [expr {$plate_via_y - 0.19}] [expr {$plate_x + 0.19}] [expr {$plate_via_y + 0.19}]
+rect metal2 [expr {$plate_x - 0.19}] [expr {$plate_y - 0.19}] [expr {$plate_x + 0.19}] [expr {$plate_via_y + 0.19}]
+rect metal2 [expr {$plate_x - 0.19}] [expr {$plate_y - 0.19}] 49.0 [expr {$plate_y + 0.19}]
+at $plate_x $plate_b_via_y 0.14
+sky130::via2_draw
+rect metal2 [expr {$plate_x - 0.19}] [expr {$plate_b_via_y - 0.19}] [expr {$plate_x + 0.19}] $plate_b_y
 
 # vss to the dummy units
 tie c7.vss 47.6
 vertical 47.6 {c7.vss}
 rect metal3 47.41 [lindex $nmos_ring 3] 47.79 [expr {[unit_y 0] + 1.0}]
+rect metal3 [expr {[unit_x 5] + 6.5}] [expr {[unit_y 0] + 0.2}] 47.79 [expr {[unit_y 0] + 1.0}]
 
 # signal ports reach the left edge on metal2
 foreach bus {c5.nbias c5.amp_in c5.vref c7.pbias e0.rst e0.rst_b e0.prgate} {
@@ -323,7 +376,8 @@ foreach {port layer x y} [list \
     pbias metal2 $inside $track(c7.pbias) \
     amp_out metal3 38.5 60.0 \
     elec metal2 21.775 $track(e1.elec) \
-    plate metal2 52.9 $plate_y \
+    plate metal2 48.7 $plate_y \
+    plate_b metal2 $plate_x [expr {$plate_b_y - 0.2}] \
     vdd metal1 0.5 [lindex $pmos_ring 3] \
     vss metal1 0.5 [lindex $nmos_ring 1]] {
     at $x $y 0.13

@@ -1,4 +1,4 @@
-.subckt chargeamp elec amp_in amp_out vref rst rst_b plate prgate nbias pbias vdd vss
+.subckt chargeamp elec amp_in amp_out vref rst rst_b plate plate_b prgate nbias pbias vdd vss
 
 * tail, 40 bias units for gm near 6 uS a side
 xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=40 ad=5.8 as=5.8 pd=51.6 ps=51.6
@@ -43,10 +43,14 @@ xcf7 elec amp_out sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcf8 elec amp_out sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcf9 elec amp_out sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
-* test charge, at the centre of the same array
-* 4.69 um rather than the feedback unit's 4.85 um, so that with the 3 fF of its extracted wiring
-* it delivers 50 fC at typical
-xcinj elec plate sky130_fd_pr__cap_mim_m3_1 w=4.69 l=4.69
+* test charge, a square and a narrow plate driven in antiphase at the centre of the same array
+* Both have the same w + l, so the perimeter and width-bias terms cancel and the charge is
+* Ca (7.02 - 2.2)^2 times vref, which moves only with the area coefficient over the cap corners.
+* square: 46.5 fF of difference at typical, and with the 2.3 fF that extraction adds inside the
+* two cells the pair moves 49.1 fC, which centres the calibrated thresholds between cap high and low
+xcinj elec plate sky130_fd_pr__cap_mim_m3_1 w=7.02 l=7.02
+* narrow: the square's w + l at 2.2 um, clear of the generator's 2 um minimum
+xcinj_b elec plate_b sky130_fd_pr__cap_mim_m3_1 w=11.84 l=2.2
 
 * Every device that touches elec is a pmos in one n-well on vref, so no
 * junction on elec is biased. A junction from elec to vss or vdd would leak

@@ -6,14 +6,14 @@
 + plate_ctrl amp_reset blank done trip_flood trip_ebb vdd vss
 
 xbias ibias nbias pbias vref prwell1 prwell2 vdd vss bias
-xcore elec amp_out vref rst rst_b plate
+xcore elec amp_out vref rst rst_b plate plate_b
 + tf4 tf3 tf2 tf1 tf0 te4 te3 te2 te1 te0
 + cmp_flood cmp_ebb nbias pbias prwell1 prwell2 vdd vss tobex_core
 
 * events
 xlatch cmp_flood cmp_ebb blank_in clear flood ebb latched vdd vss event_latch
 xshot latched cmp_flood cmp_ebb amp_reset_in clear rst rst_b nbias pbias vdd vss oneshot
-xinj plate_in plate vref vdd vss injector
+xinj plate_in plate plate_b vref vdd vss injector
 
 * calibration logic inputs
 xbtf4 trim_flood4 tf4 vdd vss logic_buffer

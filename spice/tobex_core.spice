@@ -1,10 +1,10 @@
-.subckt tobex_core elec amp_out vref rst rst_b plate
+.subckt tobex_core elec amp_out vref rst rst_b plate plate_b
 + trim_flood4 trim_flood3 trim_flood2 trim_flood1 trim_flood0
 + trim_ebb4 trim_ebb3 trim_ebb2 trim_ebb1 trim_ebb0
 + trip_flood trip_ebb nbias pbias prwell1 prwell2 vdd vss
 
 * amplifier, feedback and reset
-xamp elec elec amp_out vref rst rst_b plate prgate nbias pbias vdd vss chargeamp
+xamp elec elec amp_out vref rst rst_b plate plate_b prgate nbias pbias vdd vss chargeamp
 xleak amp_out prgate nbias pbias prwell1 prwell2 vdd vss leak_drive
 
 * thresholds

@@ -12,7 +12,7 @@ cref vref 0 100p
 ibias_src vdd ibias 50n
 
 xbias ibias nbias pbias vref prwell1 prwell2 vdd 0 bias
-xamp elec elec amp_out vref rst rst_b vref prgate nbias pbias vdd 0 chargeamp
+xamp elec elec amp_out vref rst rst_b vref vref prgate nbias pbias vdd 0 chargeamp
 xleak amp_out prgate nbias pbias prwell1 prwell2 vdd 0 leak_drive
 
 * Reset is held from the start and released at 1 ms, then pulsed for 1 ms
@@ -23,7 +23,7 @@ vrst rst 0 pwl(0 {vdd} {release} {vdd} {release+reset_edge} 0
 vrst_b rst_b 0 pwl(0 0 {release} 0 {release+reset_edge} {vdd}
 + {rearm} {vdd} {rearm+reset_edge} 0 {rearm+release} 0 {rearm+release+reset_edge} {vdd})
 
-* sensor, injector plate held at vref
+* sensor, injector plates held at vref
 csens elec vref 10p
 rsens elec vref 1T
 

@@ -14,10 +14,10 @@ cref vref 0 100p
 ibias_src vdd_bias ibias 50n
 
 xbias ibias nbias pbias vref prwell1 prwell2 vdd_bias 0 bias
-xamp elec amp_in amp_out vref 0 vdd_amp vref prgate nbias pbias vdd_amp 0 chargeamp
+xamp elec amp_in amp_out vref 0 vdd_amp vref vref prgate nbias pbias vdd_amp 0 chargeamp
 xleak amp_out prgate nbias pbias prwell1 prwell2 vdd_amp 0 leak_drive
 
-* sensor, injector plate held at vref
+* sensor, injector plates held at vref
 csens elec vref 10p
 rsens elec vref 1T
 

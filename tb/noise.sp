@@ -10,10 +10,10 @@ cref vref 0 100p
 ibias_src vdd ibias 50n
 
 xbias ibias nbias pbias vref prwell1 prwell2 vdd 0 bias
-xamp elec elec amp_out vref 0 vdd vref prgate nbias pbias vdd 0 chargeamp
+xamp elec elec amp_out vref 0 vdd vref vref prgate nbias pbias vdd 0 chargeamp
 xleak amp_out prgate nbias pbias prwell1 prwell2 vdd 0 leak_drive
 
-* sensor, injector plate held at vref
+* sensor, injector plates held at vref
 csens elec vref 10p
 rsens elec vref 1T
 
