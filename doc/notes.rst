@@ -158,9 +158,9 @@ A string of MIM units in series leaves middle nodes with only capacitor plates o
 Wiring of the injector pair
 ---------------------------
 
-In the first drawing of the injector pair one elec bus ran between the square plate and the feedback row below it, and another between the narrow plate and the row above it. plate had 5.59 fF to elec and plate_b 3.31 fF (signoff extract, chargeamp). The two cells alone gave 5.05 and 2.63 fF (scratch extraction), so 0.54 and 0.68 fF lay outside them, because the upper bus ran along the narrow plate's 14 um edge and the lower bus along the square's 9 um edge. The buses now run under the first and over the last active row, and each plate joins them through a link of the same length along its outer edge. The wiring outside the cells is then 0.41 fF on both plates (same extraction, final sizes).
+In the first drawing of the injector pair one elec bus ran between the square plate and the feedback row below it, and another between the narrow plate and the row above it. plate had 5.59 fF to elec and plate_b 3.31 fF (signoff extract, chargeamp). The two cells alone gave 5.05 and 2.63 fF (scratch extraction), so 0.54 and 0.68 fF lay outside them, because the upper bus ran along the narrow plate's 14 um edge and the lower bus along the square's 9 um edge. The buses now run under the first and over the last active row, and each plate joins them through a link of the same length along its outer edge. The wiring outside the cells was then 0.41 fF on both plates (same extraction, 7.02 um square).
 
-The difference inside the cells stays. Magic counts the metal4 over each top plate as overlap to the metal3 bottom plate (0.084 fF/um2), because the capacitor layer comes last in the extraction's plane order and does not shield it, and the contact column adds more along its side. That part follows the plates' area difference. The first sizes (a 7.15 um square and 12.1 x 2.2 um, 49.0 fF in the model) would have moved about 51.3 fC on the extracted netlist, so the sizes are now set on the extracted netlist (The drawn core, under Thresholds at the corners).
+Inside the cells plate still had 2.3 fF more than plate_b, and the pair had been sized with it. Magic keeps the capacitor layer on a plane outside metal3 to metal4, so it counts the metal4 over each top plate as overlap and fringe to the bottom plate beneath it, which the top plate shields in silicon. The square carried twice the narrow plate's metal4, so the count did not cancel in the pair, and without it the fast corner would have moved about 42 fC. The square's contact is now narrowed in x (ccov) until the count is the same on both plates, and plate and plate_b both have 3.04 fF to elec (signoff extract, chargeamp, 7.14 um square). Equal metal4 areas left 0.39 fF, because the narrowed metal draws the full fringe along its long edges. The pair is now sized on its capacitors alone (The drawn core, under Thresholds at the corners).
 
 Layout
 ------

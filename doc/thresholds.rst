@@ -6,9 +6,9 @@ Calibration sets each threshold to the charge that the injector delivers, which 
 The injector
 ------------
 
-The injector is a pair of cap_mim_m3_1 capacitors in the amplifier's MIM array, both with their top plates on elec. A 7.02 um square has its bottom plate on plate, and an 11.84 x 2.2 um plate has its bottom plate on plate_b. One control (plate_ctrl) drives both through identical switches in antiphase. While it is high, plate is at vref and plate_b at vss, and while it is low the other way round. A flood trial raises the control and an ebb trial lowers it, so each trial moves vref times the difference of the two capacitances.
+The injector is a pair of cap_mim_m3_1 capacitors in the amplifier's MIM array, both with their top plates on elec. A 7.14 um square has its bottom plate on plate, and a 12.08 x 2.2 um plate has its bottom plate on plate_b. One control (plate_ctrl) drives both through identical switches in antiphase. While it is high, plate is at vref and plate_b at vss, and while it is low the other way round. A flood trial raises the control and an ebb trial lowers it, so each trial moves vref times the difference of the two capacitances.
 
-Both plates have the same w + l (14.04 um). In the model that the benches load the difference is then Ca (w_square - l_narrow)^2 whatever dw is, and in the PDK's other model files the perimeter terms cancel as well. The test charge therefore moves only with the area coefficient over the capacitor corners.
+Both plates have the same w + l (14.28 um). In the model that the benches load the difference is then Ca (w_square - l_narrow)^2 whatever dw is, and in the PDK's other model files the perimeter terms cancel as well. The test charge therefore moves only with the area coefficient over the capacitor corners.
 
 The specification names one 50 fF MIM capacitor switched between vref and ground as the injector. The pair departs from that circuit. It moves the test charge that the specification asks for, set so that the calibrated threshold centres on 50 fC, because one capacitor spreads too far over the capacitor corners for the threshold window (Budget, below).
 
@@ -36,10 +36,10 @@ The benches load the PDK's continuous model files, where a cap_mim_m3_1 unit is 
      - 812 fF
      - 914 fF (+12.6%)
      - 716 fF (-11.8%)
-   * - the pair, 7.02 um square less 11.84 x 2.2 um
-     - 46.46 fF
-     - 51.81 fF (+11.5%)
-     - 41.35 fF (-11.0%)
+   * - the pair, 7.14 um square less 12.08 x 2.2 um
+     - 48.81 fF
+     - 54.42 fF (+11.5%)
+     - 43.44 fF (-11.0%)
 
 The slow corner therefore starts at 57.89 fC with the specified injector, above the 57.5 fC limit, before any quantisation.
 
@@ -50,7 +50,7 @@ Budget
 
 Both corners hold only if the injector's charge at cap high plus one LSB stays under 57.5 fC and its charge at cap low, less the search's allowed misread, stays over 42.5 fC. The misread is 0.8 mV on the amplifier output, 0.39 to 0.40 fC at fast. For one 4.85 um unit (+15.8%, -14.3%) no nominal charge meets both. Four units in series leave a nominal between 48.67 and 48.98 fF, about 0.15 fC of room on each side, so a nominal of 48.8 fF (four 9.73 um units) centres it. Nine units of about 14.7 um would leave 0.3 fC and take 2,000 um2.
 
-On the extracted core the pair moves 49.08 fC at tt, 54.42 fC at slow and 43.98 fC at fast on the flood side, and 49.10, 54.44 and 44.01 fC on the ebb side (untrimmed bench, flood_injector_fc and ebb_injector_fc). This is +10.9% and -10.4%, a little less than the area coefficient's spread, because 2.3 fF of the difference is fixed wiring in the extracted cells (The drawn core, below). With the extracted LSBs the budget leaves:
+On the extracted core the pair moves 49.11 fC at tt, 54.72 fC at slow and 43.76 fC at fast on the flood side, and 49.14, 54.75 and 43.79 fC on the ebb side (untrimmed bench, flood_injector_fc and ebb_injector_fc). This is +11.4% and -10.9%, the area coefficient's spread on the two capacitors with about 0.3 fC that the bench reads above them at every corner (The drawn core, below). With the extracted LSBs the budget leaves:
 
 .. list-table::
    :header-rows: 1
@@ -61,17 +61,17 @@ On the extracted core the pair moves 49.08 fC at tt, 54.42 fC at slow and 43.98 
      - fast: charge less the misread
      - room over 42.5 fC
    * - flood
-     - 54.42 + 2.06 = 56.48 fC
-     - 1.02 fC
-     - 43.98 - 0.39 = 43.59 fC
-     - 1.09 fC
+     - 54.72 + 2.06 = 56.78 fC
+     - 0.72 fC
+     - 43.76 - 0.39 = 43.37 fC
+     - 0.87 fC
    * - ebb
-     - 54.44 + 2.02 = 56.46 fC
-     - 1.04 fC
-     - 44.01 - 0.40 = 43.61 fC
-     - 1.11 fC
+     - 54.75 + 2.02 = 56.77 fC
+     - 0.73 fC
+     - 43.79 - 0.40 = 43.39 fC
+     - 0.89 fC
 
-The room on each side is equal within 0.1 fC, so the nominal is centred. Each 0.01 um on the square's side (with the narrow plate's length following) moves the charge by about 0.2 fC at tt.
+Each 0.01 um on the square's side (with the narrow plate's length following) moves the charge by about 0.2 fC at tt. One step smaller, a 7.13 um square left 0.94 fC at slow and 0.70 fC at fast (same bench on that drawing). The 7.14 um square therefore has the larger least room, and the larger share is at fast, the side on which the chip bench read one code low with the single unit (The drawn core, below).
 
 A series string leaves middle nodes that hold only MIM plates. The MIM model is linear, so their starting charge does not change the charge that a plate step moves, but the simulator needs them held.
 
@@ -106,7 +106,7 @@ Attempts
      - 25.6 fC (code 4), 42.1 fC
      - signoff sim, chip, schematic (scratch copy of the amplifier)
    * - 4
-     - A 7.02 um square and an 11.84 x 2.2 um plate driven in antiphase, equal perimeters, drawn in the amplifier's array. Search on the untrimmed bench's threshold curve with the pair's own charge
+     - A 7.14 um square and a 12.08 x 2.2 um plate driven in antiphase, equal perimeters, drawn in the amplifier's array with the same extracted wiring to elec on both plates. Search on the untrimmed bench's threshold curve with the pair's own charge
      - 50.1 fC (code 13), 50.4 fC (code 13)
      - 55.2 fC (code 12), 56.3 fC (code 13)
      - 45.0 fC (code 14), 44.3 fC (code 13)
@@ -119,11 +119,15 @@ Attempt 4 is the injector now. Its charge and thresholds on the extracted core a
 The drawn core
 --------------
 
-The pair sits in the four middle cells of a six by six array, the square below and the narrow plate lying above it, with both capacitors centred on the point about which the ten feedback units are symmetric. The dummies fill the outer ring and two cells inside it. The amplifier cell is 50.8 x 115.7 um (5,875 um2, against 5,973 um2 with the single unit). The pair's top plates reach elec through one metal4 bar across both of them, which crosses each bottom plate's edge twice, and each end of that bar joins a feedback unit's bar through a link of the same length along its plate's outer edge. Each bottom plate has its own metal2 route, plate down under the array and plate_b up and out at the top, and each crosses one elec bus.
+The pair sits in the four middle cells of a six by six array, the square below and the narrow plate lying above it, with both capacitors centred on the point about which the ten feedback units are symmetric. The dummies fill the outer ring and two cells inside it. The amplifier cell is 50.8 x 115.7 um (5,875 um2, against 5,973 um2 with the single unit). The pair's top plates reach elec through one metal4 bar across both of them, which crosses each bottom plate's edge twice, and each end of that bar joins a feedback unit's bar through a link of the same length along its plate's outer edge. Each bottom plate has its own metal2 route, plate down under the array and plate_b up and out at the top, and each crosses one elec bus. The square's top plate contact is narrowed in x to 2.46 um (ccov 36.5), centred under the elec bar, for the reason below.
 
-In the extracted amplifier plate has 5.30 fF to elec and plate_b 2.99 fF. Magic puts 4.89 fF and 2.57 fF of that inside the two generator cells (scratch extraction of the two cells alone), most of it as metal4 over metal3 under the top plates (0.084 fF/um2) and the rest along the bottom plate's contact column. The wiring outside the cells is 0.41 fF on both plates, within 0.01 fF. The 2.3 fF difference inside the cells does not cancel, because it follows the same area difference as the capacitor, and no corner moves it. The sizes are therefore set on the extracted netlist. If the capacitor's top plate shields that metal4 in silicon, the pair would move about 2 fC less at every corner than the figures below.
+Magic's sky130A technology keeps the capacitor layer (mimcap) on a plane of its own, cap1, which is not between metal3 and metal4 in the extraction's plane order. Magic therefore counts the metal4 over a top plate as coupling to the metal3 bottom plate beneath it, 84.03 aF/um2 of overlap and up to 70.52 aF/um of fringe along the metal4's edges. In silicon the top plate lies between the two and shields that field, and the MIM model already holds the plate's own fringe, so the count is a double count. The pair moves the difference of its two plates, so only the difference of the two counts reaches the test charge. With the generator's full contact the square carried 44.59 um2 of metal4 over its bottom plate and the narrow plate 21.36 um2, and plate had 5.30 fF to elec against 2.99 fF for plate_b (signoff extract, chargeamp, 7.02 um square and 11.84 x 2.2 um). The sizes of that drawing relied on the difference. Without it the pair would have moved about 2 fC less at every corner, about 42 fC at fast, under the 42.5 fC limit.
 
-The feedback capacitance on the extracted amplifier is ten units and 32.7 fF of wiring. The untrimmed bench reads the pair's charge about 0.3 fC above vref times its extracted capacitance (49.08 against 48.77 fC at tt), as it read the single unit (50.1 against 49.8 fC).
+The contact width is set where the count is the same on both plates. Equal metal4 areas are not enough. At a 3.12 um contact both plates carried 21.1 um2 of top metal, and plate still had 0.39 fF more than plate_b (3.43 against 3.04 fF, same extraction, 7.13 um square). The narrowed metal on the square has more than 2 um of bottom plate beyond each long edge and draws the full fringe there, while the narrow plate's metal stops 0.4 um from the edge of its bottom plate. The wiring around the square also gains 0.1 fF as its metal narrows (0.42 fF at the full contact, 0.52 fF at 2.46 um, extracted amplifier less a scratch extraction of the two cells alone), most likely fringe from the elec links beside it onto the plate area that the narrowed metal leaves open. With the 2.46 um contact the metal4 over the bottom plates is 17.30 um2 on the square and 21.79 um2 on the narrow plate, each including 0.63 um2 of the elec bar where it crosses its plate's edges, and plate and plate_b both have 3.04 fF to elec (3.0377 fF each, signoff extract, chargeamp). The double count then cancels in the pair whether or not silicon has it, and the sizes follow from the capacitors alone.
+
+The feedback units carry the same count, 2.3 fF each (scratch extraction of one 4.85 um unit without its contact column), in the 32.9 fF of wiring that the extracted amplifier adds to the ten units. Calibration cancels Cf, so the units are left as they are. In silicon the LSB would be about 4% smaller in charge than the figures here.
+
+The untrimmed bench reads the pair's charge about 0.3 fC above vref times its two capacitors (49.11 against 48.81 fC at tt, 54.72 against 54.42 fC at slow and 43.76 against 43.44 fC at fast, flood side), as it read the single unit (50.1 against 49.8 fC).
 
 .. list-table::
    :header-rows: 1
@@ -133,16 +137,16 @@ The feedback capacitance on the extracted amplifier is ten units and 32.7 fF of 
      - slow
      - fast
    * - Injector charge, flood and ebb
-     - 49.08, 49.10 fC
-     - 54.42, 54.44 fC
-     - 43.98, 44.01 fC
+     - 49.11, 49.14 fC
+     - 54.72, 54.75 fC
+     - 43.76, 43.79 fC
    * - LSB, flood and ebb
      - 1.79, 1.82 fC
      - 2.06, 2.02 fC
      - 1.55, 1.61 fC
    * - Search on the threshold curve, flood and ebb
-     - 50.14, 50.39 fC (codes 13, 13)
-     - 55.24, 56.30 fC (codes 12, 13)
+     - 50.14, 50.38 fC (codes 13, 13)
+     - 55.24, 56.29 fC (codes 12, 13)
      - 44.95, 44.25 fC (codes 14, 13)
 
 Each figure is from one run of signoff sim on the untrimmed bench at that corner (nominal, no mismatch). The chip bench has not been run with the pair. With the single unit it ended one code below the code that the threshold curve gives, at slow on both sides and at fast on the ebb side, so that those thresholds lay below the injector's charge rather than above it (49.4, 56.6 and 42.7 fC flood, 49.4, 55.4 and 41.5 fC ebb at tt, slow and fast, chip bench in the CI run of the drawn core). The comparator's 8.1 us for 2 mV of overdrive at slow, against 15 us from the plate step to the sample, and the untrimmed bench's straight curve through codes 0, 16 and 31 were the two open causes. The pair is therefore judged here on its charge and on the untrimmed bench's search.
@@ -156,11 +160,11 @@ Over 20 mismatch samples at tt (signoff sim, untrimmed, extracted core, fixed se
      - flood
      - ebb
    * - Injector charge
-     - 48.97 to 49.17 fC
-     - 48.99 to 49.21 fC
+     - 49.00 to 49.33 fC
+     - 49.02 to 49.35 fC
    * - Search on the threshold curve (rows calibrated_flood_mismatch, calibrated_ebb_mismatch)
-     - 49.04 to 50.60 fC
-     - 49.12 to 50.74 fC
+     - 49.34 to 51.10 fC
+     - 49.18 to 50.90 fC
    * - Codes to spare (rows flood_trim_spare, ebb_trim_spare)
-     - 10.8 to 15.3
-     - 10.5 to 15.4
+     - 10.7 to 15.4
+     - 10.6 to 15.2

@@ -221,11 +221,12 @@ proc unit_y {row} {
     return [expr {$array_y + $row * $pitch_y}]
 }
 
-proc mim {name x y w l} {
+proc mim {name x y w l {coverage 100}} {
     box values [um $x] [um $y] [um $x] [um $y]
     set params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
     dict set params w $w
     dict set params l $l
+    dict set params ccov $coverage
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$params
 }
 
@@ -262,10 +263,10 @@ for {set row 0} {$row < $rows_count} {incr row} {
 
 # injector pair in the four middle cells: the square plate below, the narrow plate lying above it,
 # both capm centred on the feedback units' centre of symmetry
-# The generator takes w along x and LVS compares w and l, so the narrow plate is w 11.84 by
+# The generator takes w along x and LVS compares w and l, so the narrow plate is w 12.08 by
 # l 2.2 here and in the schematic.
-set square 7.02
-set narrow_w 11.84
+set square 7.14
+set narrow_w 12.08
 set narrow_l 2.2
 set pair_gap 1.35
 set centre_x [expr {([unit_x 2] + [unit_x 3]) / 2 + 2.625}]
@@ -274,7 +275,13 @@ set square_x [expr {$centre_x - $square / 2 - 0.2}]
 set square_y [expr {$centre_y - ($square + $narrow_l + 0.8 + $pair_gap) / 2}]
 set narrow_x [expr {$centre_x - $narrow_w / 2 - 0.2}]
 set narrow_y [expr {$square_y + $square + 0.4 + $pair_gap}]
-mim xcinj $square_x $square_y $square $square
+# Magic counts the metal4 over a top plate, area and edges, as coupling to the bottom plate,
+# which the top plate shields in silicon. The square's contact is narrowed (ccov) until that
+# count equals the narrow plate's, so it cancels in the pair. Equal metal4 areas leave 0.39 fF
+# more on plate, because the narrowed metal draws the full fringe along its long edges.
+set square_contact 2.46
+set square_coverage [expr {100.0 * $square_contact / ($square - 0.4)}]
+mim xcinj $square_x $square_y $square $square $square_coverage
 mim xcinj_b $narrow_x $narrow_y $narrow_w $narrow_l
 
 # elec: top plates joined by column bars to one bus under the first active row and one over the

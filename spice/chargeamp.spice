@@ -45,12 +45,12 @@ xcf9 elec amp_out sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * test charge, a square and a narrow plate driven in antiphase at the centre of the same array
 * Both have the same w + l, so the perimeter and width-bias terms cancel and the charge is
-* Ca (7.02 - 2.2)^2 times vref, which moves only with the area coefficient over the cap corners.
-* square: 46.5 fF of difference at typical, and with the 2.3 fF that extraction adds inside the
-* two cells the pair moves 49.1 fC, which centres the calibrated thresholds between cap high and low
-xcinj elec plate sky130_fd_pr__cap_mim_m3_1 w=7.02 l=7.02
+* Ca (7.14 - 2.2)^2 times vref, which moves only with the area coefficient over the cap corners.
+* square: 48.8 fF of difference at typical, the size that leaves the most room to both threshold
+* limits at cap high and cap low, one LSB above the charge at slow and the misread below it at fast
+xcinj elec plate sky130_fd_pr__cap_mim_m3_1 w=7.14 l=7.14
 * narrow: the square's w + l at 2.2 um, clear of the generator's 2 um minimum
-xcinj_b elec plate_b sky130_fd_pr__cap_mim_m3_1 w=11.84 l=2.2
+xcinj_b elec plate_b sky130_fd_pr__cap_mim_m3_1 w=12.08 l=2.2
 
 * Every device that touches elec is a pmos in one n-well on vref, so no
 * junction on elec is biased. A junction from elec to vss or vdd would leak
