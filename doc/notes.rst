@@ -155,6 +155,13 @@ Series injector strings in the simulator
 
 A string of MIM units in series leaves middle nodes with only capacitor plates on them. In ngspice those nodes drifted in the transient and walked the amplifier output by 292 mV over 1 s of quiet (leak testbench with a scratch amplifier, tt). Holding them at vref through PMOS switches in the vref n-well stopped the drift but forward-biased a switch junction on every flood trial. Both are recorded as attempts under Thresholds at the corners.
 
+Wiring of the injector pair
+---------------------------
+
+In the first drawing of the injector pair one elec bus ran between the square plate and the feedback row below it, and another between the narrow plate and the row above it. plate had 5.59 fF to elec and plate_b 3.31 fF (signoff extract, chargeamp). The two cells alone gave 5.05 and 2.63 fF (scratch extraction), so 0.54 and 0.68 fF lay outside them, because the upper bus ran along the narrow plate's 14 um edge and the lower bus along the square's 9 um edge. The buses now run under the first and over the last active row, and each plate joins them through a link of the same length along its outer edge. The wiring outside the cells was then 0.41 fF on both plates (same extraction, 7.02 um square).
+
+Inside the cells plate still had 2.3 fF more than plate_b, and the pair had been sized with it. Magic keeps the capacitor layer on a plane outside metal3 to metal4, so it counts the metal4 over each top plate as overlap and fringe to the bottom plate beneath it, which the top plate shields in silicon. The square carried twice the narrow plate's metal4, so the count did not cancel in the pair, and without it the fast corner would have moved about 42 fC. The square's contact is now narrowed in x (ccov) until the count is the same on both plates, and plate and plate_b both have 3.04 fF to elec (signoff extract, chargeamp, 7.14 um square). Equal metal4 areas left 0.39 fF, because the narrowed metal draws the full fringe along its long edges. The pair is now sized on its capacitors alone (The drawn core, under Thresholds at the corners).
+
 Layout
 ------
 
