@@ -111,7 +111,7 @@ Note that the fast corner stops 30 mV short of the top of the supply range, beca
 Constraints
 -----------
 
-The clock is 32.768 kHz (period 30,517.58 ns). The sequencer runs on the rising edge, and the trip synchroniser's first stage and the amplifier reset release run on the falling edge. A 5% derate is applied to every cell and net delay (``set_timing_derate -early 0.95`` and ``-late 1.05``), and every slack on this page includes it.
+The clock is 32.768 kHz (period 30,517.58 ns). The trip synchroniser's first stage, the plate, the amplifier reset request and the flood code run on the rising edge, and the sequencer with its decision, the ebb code and the amplifier reset release on the falling edge. A 5% derate is applied to every cell and net delay (``set_timing_derate -early 0.95`` and ``-late 1.05``), and every slack on this page includes it.
 
 .. list-table::
    :header-rows: 1
@@ -121,13 +121,13 @@ The clock is 32.768 kHz (period 30,517.58 ns). The sequencer runs on the rising 
      - Reason
    * - trip_flood, trip_ebb
      - input delay 10 us (max) and 0 (min) from the rising edge
-     - The plate steps on a rising edge and the trips are sampled on the next falling edge. The comparators may take 10 us of that half cycle.
+     - The plate steps on a rising edge and the trips are sampled one period later, on the next rising edge. The 10 us input delay leaves the logic the rest of that period.
    * - reset
      - input delay of half a period, no removal check
      - Reset is released at any time and synchronised by two flip-flops inside.
    * - all outputs
      - output delay 10 us (max) and 0 (min) to the rising edge
-     - The analog blocks act on an output at the next rising edge at the earliest and keep 10 us to settle. amp_reset, released on the falling edge, then has 5.26 us.
+     - The analog blocks act on an output at the next rising edge at the earliest and keep 10 us to settle. amp_reset and trim_ebb, launched on the falling edge, then have 5.26 us.
    * - all inputs
      - driven by sky130_fd_sc_hd__inv_1
      - Comparable to the two-inverter logic buffer that drives the trips.

@@ -252,3 +252,96 @@ Resistor model overflow at a cold operating point
 -------------------------------------------------
 
 In one mismatch sample of the steps testbench (tt, sample 3, first sign-off run of the drawn core) the operating point of a search trial stopped with "out of range for ^" in the behavioural body of an extracted DAC resistor, and ngspice went on by gmin stepping. The trial starts from a supply at zero, but the testbench held the trim, reset, plate and blank inputs at their full levels, so the first Newton step started far from any solution. These inputs now rise with the supply, as the logic's outputs would, and the same sample runs without the error (signoff sim, steps, tt, 3 samples).
+
+Calibration trial timing
+------------------------
+
+While both sides are searched, a calibration trial takes two cycles of the 32.768 kHz clock (period T = 30.52 us). The trip is sampled on the rising edge one period after the plate step, and the decision is taken from that sample on the next falling edge, so the trip inputs pass two flops. A trial's edges, timed from its plate step:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Time
+     - Action
+   * - rising (sample of the trial before)
+     - -T (-30.52 us)
+     - amplifier reset asserted, plate moved to the trial's start level, code applied if the trial is a flood trial
+   * - falling
+     - -T/2 (-15.26 us)
+     - decision of the trial before, the ebb side's next code applied after an ebb decision, amplifier released
+   * - rising
+     - 0
+     - plate step
+   * - rising
+     - T (30.52 us)
+     - trip sampled, next reset asserted
+   * - falling
+     - 1.5 T (45.78 us)
+     - decision
+
+An ebb code is therefore applied 2.5 T (76.3 us) before its step and a flood code T (30.5 us) before. A flood code never changes while an ebb trial is released, because it moves the ebb reference through the shared V-to-I loop (see the first failure below). When one side is searched alone, its next code depends on the decision just taken, and the amplifier stays in reset for one more cycle, so the trial takes three cycles. The ebb code is then applied 1.5 T before the step and the flood code T before. That extra cycle also moves the plate to the flood start level before a repeated flood side starts. A repeated ebb side needs none at its start, because its first code is applied on its last check's decision edge.
+
+The logic testbench gives these counts and times from the reset release to cal_done:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Calibration
+     - Cycles
+     - Time
+   * - Quiet
+     - 34
+     - 1055.9 us
+   * - Ebb side repeated
+     - 54
+     - 1666.3 us
+   * - Flood side repeated
+     - 55
+     - 1696.8 us
+   * - Both sides repeated
+     - 62
+     - 1910.4 us
+
+A trial with 0.8 mV of overdrive at the comparator must trip within T of the step. On the settled chain (a scratch deck with fixed codes on the extracted core, the amplifier reset and the plate driven as the logic drives them, and a small sensor charge added at each step to set the overdrive) the decision times were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Decision at 0.8 mV, ebb
+     - 26.7 us
+     - 28.4 us
+     - 21.3 us
+   * - Decision at 0.8 mV, flood
+     - 24.4 us
+     - 25.9 us
+     - 21.3 us
+   * - Least overdrive read as a trip at T, ebb
+     - 0.56 mV
+     - 0.80 mV
+     - 0.27 mV (least tried)
+   * - Least overdrive read as a trip at T, flood
+     - 0.39 mV
+     - 0.58 mV
+     - 0.20 mV (least tried)
+
+At slow the ebb side keeps only 2.1 us of the period at 0.8 mV. A later sample needs more than two cycles a trial, and 2.5 cycles would take both repeated sides to 2.32 ms. The trials testbench holds the bound (rows misread_overdrive, reference_settling and trials_tripped_at_step).
+
+DAC tail at the release
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The first form of this schedule applied each trial's code at its release, T/2 before the step. The tested reference then moved by up to 3.5, 4.3 and 2.9 mV between the step and the sample at tt, slow and fast (signoff sim, trials, each corner, first form). A flood code change also moved the ebb reference by up to 9 mV, and the move decayed with a time constant of about 10 us over 60 us, while an ebb code change moved the flood reference by up to 1.5 mV for under 1 us. The ebb code now moves on its own decision edge and the flood code on the sample edge of the ebb trial before it. The remaining move comes from the flood code's change of eight codes in its second search round, which leaves 0.57, 0.75 and 0.42 mV at tt, slow and fast against 0.33 mV or less in every other trial (signoff sim, trials, each corner, extracted core). The reference_settling row stays pending for that trial.
+
+Boundary trials read as misses
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The logic used to sample each trial on the falling edge T/2 after the step. In the trials testbench the trials with +1.3 to +1.7 mV of overdrive tripped 19.7 to 21.9 us after the step at tt, and those with +8 mV after 11.5 us (signoff sim, trials, tt, extracted core), so every boundary trial would have been read as a miss and the search would have loaded one code low on both sides. This is the ebb threshold of 41.5 fC at fast (chip, fast, extracted core). Sampling one period after the step fixes it.
+
+Stop at cal_done
+~~~~~~~~~~~~~~~~
+
+The trials testbench first stopped its transient 30 us after cal_done rose (stop when, then resume). At slow the cosimulated logic was then asked to run backwards in time ("XSPICE time is behind vtime", then "time reversal in Icarus Shim VPI"), while the same deck without the stop ran through that point (scratch copy, slow). The testbench now runs to a fixed 2.2 ms, long enough for both sides repeated.

@@ -13,8 +13,8 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y [all_inputs]
 set_load 0.01 [all_outputs]
 
 # comparator trips
-# The plate steps on a rising edge and the trips are sampled on the next falling edge.
-# The comparators may take up to 10 us of that half cycle, so the logic keeps the rest.
+# The plate steps on a rising edge and the trips are sampled one period later, on the
+# next rising edge. The 10 us input delay leaves the logic the rest of that period.
 set_input_delay -max 10000 -clock clk [get_ports {trip_flood trip_ebb}]
 set_input_delay -min 0 -clock clk [get_ports {trip_flood trip_ebb}]
 
@@ -26,6 +26,6 @@ set_false_path -hold -from [get_ports reset]
 
 # analog controls
 # The analog blocks act on every output at the next rising edge at the earliest. They
-# keep 10 us to settle, which leaves the logic 5 us after a falling edge (amp_reset).
+# keep 10 us to settle, which leaves the logic 5 us after a falling edge (amp_reset, trim_ebb).
 set_output_delay -max 10000 -clock clk [all_outputs]
 set_output_delay -min 0 -clock clk [all_outputs]

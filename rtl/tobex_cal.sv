@@ -13,9 +13,10 @@ module tobex_cal (
     output logic       cal_done
 );
 
-  typedef enum logic [1:0] {
+  typedef enum logic [2:0] {
     Settle,
     Trial,
+    Wait,
     Final,
     Done
   } phase_t;
@@ -24,20 +25,21 @@ module tobex_cal (
   // 12 and 13 the codes below them. Even slots are ebb trials, odd slots flood.
   localparam logic [3:0] FirstCheck = 4'd10;
   localparam logic [3:0] FirstBelow = 4'd12;
+  localparam logic [3:0] LastEbb = 4'd12;
   localparam logic [3:0] LastSlot = 4'd13;
   localparam logic [4:0] ResetCode = 5'd16;
   localparam logic [4:0] TopCode = 5'd31;
 
-  // the synchroniser takes the first two of the four settling cycles
-  localparam logic [1:0] SettleEdges = 2'd2;
+  // falling edges after the reset synchroniser before the first release
+  localparam logic [1:0] SettleEdges = 2'd3;
 
   logic [1:0] reset_pipe;
   logic       held;
 
+  // sequencer and ebb code, falling edge
   phase_t     phase, phase_next;
   logic [1:0] settle_count, settle_count_next;
   logic [3:0] slot, slot_next;
-  logic       stepping, stepping_next;
   logic       second_pass, second_pass_next;
   logic       active_ebb, active_ebb_next;
   logic       active_flood, active_flood_next;
@@ -45,12 +47,16 @@ module tobex_cal (
   logic       failed_flood, failed_flood_next;
   logic [4:0] result_ebb, result_ebb_next;
   logic [4:0] result_flood, result_flood_next;
-  logic [4:0] trim_ebb_next, trim_flood_next;
-  logic       plate_next, request_next, blank_next, cal_done_next;
+  logic [4:0] trim_ebb_next;
+  logic       released, released_next;
 
+  // plate, reset request, trip samples and flood code, rising edge
   logic       reset_request;
-  logic       released;
   logic       sample_ebb, sample_flood;
+
+  logic       alone;
+  logic [4:0] following;
+  logic       pass_ends;
 
   function automatic logic [4:0] candidate(input logic [2:0] round, input logic [4:0] result);
     return result | (5'b10000 >> round);
@@ -74,6 +80,11 @@ module tobex_cal (
 
   assign held = reset_pipe[1];
 
+  // next slot of the pass, a side searched alone taking every second slot
+  assign alone = !(active_ebb && active_flood);
+  assign following = {1'b0, slot} + (alone ? 5'd2 : 5'd1);
+  assign pass_ends = following > {1'b0, LastSlot};
+
   // sequencer
   // always @* rather than always_comb, because Icarus warns about constant
   // selects inside always_comb
@@ -82,13 +93,11 @@ module tobex_cal (
     logic       tripped;
     logic [4:0] loaded;
     logic       check_failed;
-    logic [4:0] next_slot;
-    logic       start_trial, start_step, start_final, final_release, finish;
+    logic       start_trial, start_final;
 
     phase_next = phase;
     settle_count_next = settle_count;
     slot_next = slot;
-    stepping_next = stepping;
     second_pass_next = second_pass;
     active_ebb_next = active_ebb;
     active_flood_next = active_flood;
@@ -97,25 +106,18 @@ module tobex_cal (
     result_ebb_next = result_ebb;
     result_flood_next = result_flood;
     trim_ebb_next = trim_ebb;
-    trim_flood_next = trim_flood;
-    plate_next = plate;
-    request_next = reset_request;
-    blank_next = blank;
-    cal_done_next = cal_done;
+    released_next = 1'b0;
 
     flood_side = slot[0];
     tripped = flood_side ? sample_flood : sample_ebb;
     loaded = flood_side ? result_flood : result_ebb;
     check_failed = 1'b0;
-    next_slot = 5'd0;
     start_trial = 1'b0;
-    start_step = 1'b0;
     start_final = 1'b0;
-    final_release = 1'b0;
-    finish = 1'b0;
 
     case (phase)
       Settle: begin
+        trim_ebb_next = code_under_test(4'd0, 5'd0);
         if (settle_count == SettleEdges) begin
           slot_next = 4'd0;
           start_trial = 1'b1;
@@ -124,11 +126,10 @@ module tobex_cal (
         end
       end
 
+      // the edge after a release only ends the release
       Trial: begin
-        if (!stepping) begin
-          start_step = 1'b1;
-        end else begin
-          // decision from the sampled trip
+        if (!released) begin
+          // decision, half a cycle after the sample
           if (slot < FirstCheck) begin
             if (tripped) begin
               if (flood_side) result_flood_next = candidate(slot[3:1], result_flood);
@@ -145,78 +146,64 @@ module tobex_cal (
             else failed_ebb_next = 1'b1;
           end
 
-          // a side searched alone takes every second slot
-          next_slot = {1'b0, slot} + ((active_ebb && active_flood) ? 5'd1 : 5'd2);
-          if (next_slot <= {1'b0, LastSlot}) begin
-            slot_next = next_slot[3:0];
-            start_trial = 1'b1;
+          // The ebb code moves at once to the side's next trial, two and a half cycles
+          // ahead in the interleaved search. Its last trial of a pass loads the result,
+          // or the first code of its repeat.
+          if (!flood_side) begin
+            if (slot < LastEbb) trim_ebb_next = code_under_test(slot + 4'd2, result_ebb_next);
+            else if (!second_pass && failed_ebb_next) trim_ebb_next = code_under_test(4'd0, 5'd0);
+            else trim_ebb_next = result_ebb_next;
+          end
+
+          // A side searched alone waits one more cycle in reset for its new code.
+          if (!pass_ends) begin
+            slot_next = following[3:0];
+            if (alone) phase_next = Wait;
+            else start_trial = 1'b1;
           end else if (!second_pass && (failed_ebb_next || failed_flood_next)) begin
             second_pass_next = 1'b1;
             active_ebb_next = failed_ebb_next;
             active_flood_next = failed_flood_next;
             if (failed_ebb_next) result_ebb_next = 5'd0;
             if (failed_flood_next) result_flood_next = 5'd0;
-            slot_next = failed_ebb_next ? 4'd0 : 4'd1;
-            start_trial = 1'b1;
+            if (failed_ebb_next) begin
+              slot_next = 4'd0;
+              start_trial = 1'b1;
+            end else begin
+              slot_next = 4'd1;
+              phase_next = Wait;
+            end
           end else begin
             start_final = 1'b1;
           end
         end
       end
 
+      Wait: start_trial = 1'b1;
+
       Final: begin
-        if (!stepping) final_release = 1'b1;
-        else finish = 1'b1;
+        if (released) phase_next = Done;
       end
 
       default: ;
     endcase
 
-    // first trial cycle: amplifier in reset, plate at the start level
     if (start_trial) begin
       phase_next = Trial;
-      stepping_next = 1'b0;
-      request_next = 1'b1;
-      plate_next = !slot_next[0];
-      if (slot_next[0]) trim_flood_next = code_under_test(slot_next, result_flood_next);
-      else trim_ebb_next = code_under_test(slot_next, result_ebb_next);
+      released_next = 1'b1;
     end
 
-    // second trial cycle: the step
-    if (start_step) begin
-      stepping_next = 1'b1;
-      request_next = 1'b0;
-      plate_next = slot[0];
-    end
-
-    // loaded codes, plate at rest, one more amplifier reset
     if (start_final) begin
       phase_next = Final;
-      stepping_next = 1'b0;
-      request_next = 1'b1;
-      plate_next = 1'b1;
-      trim_ebb_next = result_ebb_next;
-      trim_flood_next = result_flood_next;
-    end
-
-    if (final_release) begin
-      stepping_next = 1'b1;
-      request_next = 1'b0;
-    end
-
-    if (finish) begin
-      phase_next = Done;
-      blank_next = 1'b0;
-      cal_done_next = 1'b1;
+      released_next = 1'b1;
     end
   end
 
-  always_ff @(posedge clk or posedge held) begin
+  always_ff @(negedge clk or posedge held) begin
     if (held) begin
       phase <= Settle;
       settle_count <= 2'd0;
       slot <= 4'd0;
-      stepping <= 1'b0;
       second_pass <= 1'b0;
       active_ebb <= 1'b1;
       active_flood <= 1'b1;
@@ -225,16 +212,11 @@ module tobex_cal (
       result_ebb <= 5'd0;
       result_flood <= 5'd0;
       trim_ebb <= ResetCode;
-      trim_flood <= ResetCode;
-      plate <= 1'b1;
-      reset_request <= 1'b1;
-      blank <= 1'b1;
-      cal_done <= 1'b0;
+      released <= 1'b0;
     end else begin
       phase <= phase_next;
       settle_count <= settle_count_next;
       slot <= slot_next;
-      stepping <= stepping_next;
       second_pass <= second_pass_next;
       active_ebb <= active_ebb_next;
       active_flood <= active_flood_next;
@@ -243,32 +225,62 @@ module tobex_cal (
       result_ebb <= result_ebb_next;
       result_flood <= result_flood_next;
       trim_ebb <= trim_ebb_next;
-      trim_flood <= trim_flood_next;
-      plate <= plate_next;
-      reset_request <= request_next;
-      blank <= blank_next;
-      cal_done <= cal_done_next;
+      released <= released_next;
     end
   end
 
-  // amplifier reset release, half a cycle after each request
-  always_ff @(negedge clk or posedge held) begin
-    if (held) released <= 1'b0;
-    else released <= reset_request && (phase == Trial || phase == Final);
+  // Step on the rising edge after a release. One period later the trips are sampled,
+  // the amplifier goes into reset and the plate takes the next trial's start level.
+  // A flood code changing while the ebb side is under test would move the ebb
+  // reference through the shared V-to-I loop, so the flood code changes only on
+  // rising edges in reset, one period before its step.
+  always_ff @(posedge clk or posedge held) begin
+    if (held) begin
+      reset_request <= 1'b1;
+      plate <= 1'b1;
+      sample_ebb <= 1'b0;
+      sample_flood <= 1'b0;
+      trim_flood <= ResetCode;
+      blank <= 1'b1;
+      cal_done <= 1'b0;
+    end else begin
+      case (phase)
+        Settle: trim_flood <= code_under_test(4'd1, 5'd0);
+
+        Trial: begin
+          if (released) begin
+            reset_request <= 1'b0;
+            plate <= slot[0];
+          end else begin
+            sample_ebb <= trip_ebb;
+            sample_flood <= trip_flood;
+            reset_request <= 1'b1;
+            plate <= pass_ends || !following[0];
+            if (pass_ends) trim_flood <= result_flood;
+            else if (!alone && !slot[0]) trim_flood <= code_under_test(following[3:0], result_flood);
+          end
+        end
+
+        Wait: begin
+          plate <= !slot[0];
+          if (slot[0]) trim_flood <= code_under_test(slot, result_flood);
+        end
+
+        Final: begin
+          if (released) reset_request <= 1'b0;
+        end
+
+        Done: begin
+          blank <= 1'b0;
+          cal_done <= 1'b1;
+        end
+
+        default: ;
+      endcase
+    end
   end
 
   // both terms come from flops on opposite clock edges, so the gate cannot glitch
   assign amp_reset = reset_request && !released;
-
-  // first synchroniser stage, half a cycle after the step
-  always_ff @(negedge clk or posedge held) begin
-    if (held) begin
-      sample_ebb <= 1'b0;
-      sample_flood <= 1'b0;
-    end else if (phase == Trial && stepping) begin
-      sample_ebb <= trip_ebb;
-      sample_flood <= trip_flood;
-    end
-  end
 
 endmodule

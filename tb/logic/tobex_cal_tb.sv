@@ -5,11 +5,14 @@ module tobex_cal_tb;
   localparam real HalfPeriodNs = 1.0e9 / 32768.0 / 2.0;
   localparam real LimitUs = 2000.0;
   localparam int QuietCycles = 34;
-  localparam int SideCycles = 14;
+  localparam int BothCycles = 28;
+  localparam int EbbCycles = 20;
+  localparam int FloodCycles = 21;
   localparam int QuietTrials = 14;
   localparam int SideTrials = 7;
   localparam int AfterDoneCycles = 64;
-  localparam logic [1:0] FinalPhase = 2'd2;
+  localparam logic [2:0] FinalPhase = 3'd3;
+  localparam real TimedTripUs = 28.0;
 
   // straight threshold curves through the injected charge at each case's point
   localparam real InjectedFc = 50.0;
@@ -46,6 +49,23 @@ module tobex_cal_tb;
   logic stuck_flood, stuck_ebb;
   logic stuck_flood_level, stuck_ebb_level;
 
+  // one trip forced from its trial's release, changing level TimedTripUs after the step
+  int timed_trial;
+  logic timed_flood;
+  logic timed_before, timed_after;
+
+  // schedule, from the outputs
+  int rises = 0;
+  realtime rise_at = 0.0;
+  realtime fall_at = 0.0;
+  logic scheduled = 1'b0;
+  logic stepped = 1'b0;
+  int step_rise = 0;
+  realtime release_at = 0.0;
+  realtime request_at = 0.0;
+  realtime flood_code_at = 0.0;
+  realtime ebb_code_at = 0.0;
+
   tobex_cal dut (.*);
 
   tobex_model model (.*);
@@ -53,6 +73,13 @@ module tobex_cal_tb;
   always #(HalfPeriodNs) clk = !clk;
 
   always @(posedge clk) edges++;
+
+  always @(posedge clk) begin
+    rises++;
+    rise_at = $realtime;
+  end
+
+  always @(negedge clk) fall_at = $realtime;
 
   // unknown outputs
   // outputs is a vector of its own because Icarus gives 1 for $isunknown of
@@ -92,11 +119,88 @@ module tobex_cal_tb;
       force model.trip_ebb = force_ebb_level;
     if (trial == force_flood_trial[0] || trial == force_flood_trial[1])
       force model.trip_flood = force_flood_level;
+    if (trial == timed_trial) begin
+      if (timed_flood) force model.trip_flood = timed_before;
+      else force model.trip_ebb = timed_before;
+    end
+  end
+
+  always @(plate) begin
+    #1;
+    if (amp_reset === 1'b0 && !cal_done && trial == timed_trial) begin
+      #(TimedTripUs * 1.0e3 - 1.0);
+      if (amp_reset === 1'b0) begin
+        if (timed_flood) force model.trip_flood = timed_after;
+        else force model.trip_ebb = timed_after;
+      end
+    end
   end
 
   always @(posedge amp_reset) begin
     if (!stuck_ebb) release model.trip_ebb;
     if (!stuck_flood) release model.trip_flood;
+  end
+
+  // The amplifier is released on a falling edge after at least half a cycle in reset,
+  // and the plate steps on the next rising edge. The trips are sampled one period after
+  // the step, on the rising edge that asserts the next reset. The code under test is
+  // applied at least one period before the step, and no code moves during a trial.
+  // The flood code moves only on rising edges in reset, and the ebb code only on
+  // falling edges.
+  always @(negedge amp_reset) begin
+    if (scheduled) begin
+      check($realtime == fall_at, "schedule: release on a falling edge");
+      check($realtime - request_at >= HalfPeriodNs - 0.01, "schedule: half a cycle in reset");
+    end
+    release_at = $realtime;
+    stepped = 1'b0;
+  end
+
+  always @(posedge amp_reset) begin
+    if (scheduled) begin
+      check($realtime == rise_at, "schedule: reset on a rising edge");
+      check(stepped && rises == step_rise + 1, "schedule: reset one period after the step");
+    end
+    request_at = $realtime;
+  end
+
+  always @(plate) begin
+    realtime moved;
+    moved = $realtime;
+    #1;
+    if (scheduled) begin
+      check(moved == rise_at, "schedule: plate on a rising edge");
+      if (amp_reset === 1'b0) begin
+        check(!stepped, "schedule: one step a trial");
+        check(moved - release_at > 0.0 && moved - release_at < HalfPeriodNs + 0.01,
+              "schedule: step on the rising edge after the release");
+        check(moved - (plate ? flood_code_at : ebb_code_at) >= 2.0 * HalfPeriodNs - 0.01,
+              "schedule: code applied a period before the step");
+        stepped = 1'b1;
+        step_rise = rises;
+      end
+    end
+  end
+
+  always @(trim_flood) begin
+    realtime changed;
+    changed = $realtime;
+    flood_code_at = changed;
+    #1;
+    if (scheduled) begin
+      check(changed == rise_at && amp_reset === 1'b1, "schedule: flood code on a rising edge in reset");
+    end
+  end
+
+  always @(trim_ebb) begin
+    realtime changed;
+    changed = $realtime;
+    ebb_code_at = changed;
+    #1;
+    if (scheduled) begin
+      check(changed == fall_at, "schedule: ebb code on a falling edge");
+      check(!(amp_reset === 1'b0 && stepped), "schedule: ebb code steady during a trial");
+    end
   end
 
   // disturbance 5 us after the step of its trial
@@ -125,7 +229,6 @@ module tobex_cal_tb;
       dut.phase,
       dut.settle_count,
       dut.slot,
-      dut.stepping,
       dut.second_pass,
       dut.active_ebb,
       dut.active_flood,
@@ -167,6 +270,10 @@ module tobex_cal_tb;
     stuck_ebb = 1'b0;
     stuck_flood_level = 1'b0;
     stuck_ebb_level = 1'b0;
+    timed_trial = 0;
+    timed_flood = 1'b0;
+    timed_before = 1'b0;
+    timed_after = 1'b0;
   endtask
 
   // largest code whose threshold is at most the injected charge, plus one, held
@@ -218,13 +325,14 @@ module tobex_cal_tb;
     released_at = $realtime;
     trial = 0;
     first_edge = edges + 1;
+    scheduled = 1'b1;
 
     fork
       begin
         @(posedge cal_done);
       end
       begin
-        repeat (QuietCycles + 2 * SideCycles + 8) @(posedge clk);
+        repeat (QuietCycles + BothCycles + 8) @(posedge clk);
       end
       begin
         wait (dut.phase == FinalPhase);
@@ -234,6 +342,7 @@ module tobex_cal_tb;
       end
     join_any
     disable fork;
+    scheduled = 1'b0;
     release model.trip_flood;
     release model.trip_ebb;
 
@@ -316,18 +425,18 @@ module tobex_cal_tb;
     // 30 fC disturbances, caught by the checks
     disturb_trial = '{1, 0};
     disturb_fc = '{30.0, 0.0};
-    calibrate("flood charge in ebb msb trial", 16, 16, QuietCycles + SideCycles,
+    calibrate("flood charge in ebb msb trial", 16, 16, QuietCycles + EbbCycles,
               QuietTrials + SideTrials);
 
     disturb_trial = '{4, 0};
     disturb_fc = '{30.0, 0.0};
-    calibrate("flood charge in flood bit 3 trial", 16, 16, QuietCycles + SideCycles,
+    calibrate("flood charge in flood bit 3 trial", 16, 16, QuietCycles + FloodCycles,
               QuietTrials + SideTrials);
 
     disturb_trial = '{3, 0};
     disturb_fc = '{-30.0, 0.0};
     set_points(9.4, 21.6);
-    calibrate("ebb charge in ebb bit 3 trial", 10, 22, QuietCycles + SideCycles,
+    calibrate("ebb charge in ebb bit 3 trial", 10, 22, QuietCycles + EbbCycles,
               QuietTrials + SideTrials);
     defaults();
 
@@ -335,7 +444,7 @@ module tobex_cal_tb;
     set_points(9.4, 21.6);
     disturb_trial = '{2, 3};
     disturb_fc = '{75.0, -75.0};
-    calibrate("steps inside trials", 10, 22, QuietCycles + 2 * SideCycles,
+    calibrate("steps inside trials", 10, 22, QuietCycles + BothCycles,
               QuietTrials + 2 * SideTrials);
     check(blanked_trips >= 2, $sformatf("steps inside trials: %0d trips while blanked",
                                         blanked_trips));
@@ -345,24 +454,48 @@ module tobex_cal_tb;
     set_points(9.4, 21.6);
     force_ebb_trial = '{11, 0};
     force_ebb_level = 1'b1;
-    calibrate("ebb check forced", 10, 22, QuietCycles + SideCycles, QuietTrials + SideTrials);
+    calibrate("ebb check forced", 10, 22, QuietCycles + EbbCycles, QuietTrials + SideTrials);
 
     force_ebb_trial = '{0, 0};
     force_flood_trial = '{14, 0};
     force_flood_level = 1'b0;
-    calibrate("flood check forced", 10, 22, QuietCycles + SideCycles, QuietTrials + SideTrials);
+    calibrate("flood check forced", 10, 22, QuietCycles + FloodCycles,
+              QuietTrials + SideTrials);
+
+    // flood side alone, its loaded code tripping on its check
+    set_points(24.96, 7.3);
+    force_flood_trial = '{12, 0};
+    force_flood_level = 1'b1;
+    calibrate("flood repeated alone", 25, 8, QuietCycles + FloodCycles,
+              QuietTrials + SideTrials);
+    set_points(9.4, 21.6);
 
     force_ebb_trial = '{11, 0};
     force_ebb_level = 1'b1;
     force_flood_trial = '{12, 0};
     force_flood_level = 1'b1;
-    calibrate("both checks forced", 10, 22, QuietCycles + 2 * SideCycles,
+    calibrate("both checks forced", 10, 22, QuietCycles + BothCycles,
               QuietTrials + 2 * SideTrials);
 
     force_ebb_trial = '{11, 20};
     force_ebb_level = 1'b1;
     force_flood_trial = '{0, 0};
-    calibrate("repeat stands", 10, 22, QuietCycles + SideCycles, QuietTrials + SideTrials);
+    calibrate("repeat stands", 10, 22, QuietCycles + EbbCycles, QuietTrials + SideTrials);
+    defaults();
+
+    // sample time, trips that change 28 us after the step
+    set_points(9.4, 21.6);
+    timed_trial = 14;
+    timed_flood = 1'b1;
+    timed_before = 1'b0;
+    timed_after = 1'b1;
+    calibrate("flood below-code trip 28 us after the step", 10, 22, QuietCycles, QuietTrials);
+
+    timed_trial = 11;
+    timed_flood = 1'b0;
+    timed_before = 1'b1;
+    timed_after = 1'b0;
+    calibrate("ebb check trip falling 28 us after the step", 10, 22, QuietCycles, QuietTrials);
     defaults();
 
     // stuck comparators end at the rails
