@@ -56,7 +56,7 @@ Settings
    * - ``POST_FINAL_REPORT_TCL``
      - ``flow/corners.tcl``, which writes the worst paths of each corner to ``6_corners.rpt``
 
-The clock tree is limited to small buffers. With the flow's default choice (``make flow`` without ``CTS_BUF_LIST``, five sky130_fd_sc_hd__clkbuf_16) the clock group of the power report was 47.0 nW at slow and 69.6 nW at fast, against 24.9 nW and 36.9 nW now, with the same slack within 0.01 ns.
+The clock tree is limited to small buffers. With the flow's default choice (``make flow`` without ``CTS_BUF_LIST``, five sky130_fd_sc_hd__clkbuf_16) the clock group of the power report was 47.0 nW at slow and 69.6 nW at fast, against 24.9 nW and 36.9 nW with the small buffers, with the same slack within 0.01 ns. Both figures are from the logic before its trial timing changed (Calibration trial timing, in the design notes), and the present logic gives 21.5 nW and 32.3 nW with the small buffers.
 
 Corners
 -------
@@ -86,25 +86,25 @@ The choice between the two temperatures was made on the routed block itself (``m
      - Worst hold slack
      - Leakage
    * - ss_n40C_1v60
-     - 5256.49 ns
-     - 0.73 ns
-     - 0.246 nW
+     - 5255.95 ns
+     - 0.13 ns
+     - 0.295 nW
    * - ss_100C_1v60
-     - 5256.61 ns
-     - 0.71 ns
-     - 1730 nW
-   * - ff_n40C_1v95
-     - 5258.04 ns
-     - 0.23 ns
-     - 2.35 nW
-   * - ff_100C_1v95
-     - 5257.99 ns
+     - 5256.11 ns
      - 0.24 ns
-     - 3290 nW
+     - 1980 nW
+   * - ff_n40C_1v95
+     - 5257.87 ns
+     - 0.11 ns
+     - 2.65 nW
+   * - ff_100C_1v95
+     - 5257.82 ns
+     - 0.13 ns
+     - 3770 nW
    * - tt_025C_1v80
-     - 5257.65 ns
-     - 0.35 ns
-     - 1.25 nW
+     - 5257.38 ns
+     - 0.14 ns
+     - 1.49 nW
 
 Note that the fast corner stops 30 mV short of the top of the supply range, because the PDK has no faster file. The flow extracts one set of parasitics (OpenRCX, the platform's rules), so both corners see the same wires.
 
@@ -152,23 +152,23 @@ From ``make -s flow-figures`` on the settings above:
      -
      - drc_violations = 0
    * - Worst setup slack
-     - 5256.49 ns
-     - 5258.04 ns
-     - setup_slack_ns = 5256.49
+     - 5255.95 ns
+     - 5257.87 ns
+     - setup_slack_ns = 5255.95
    * - Worst hold slack
-     - 0.73 ns
-     - 0.23 ns
-     - hold_slack_ns = 0.23
+     - 0.13 ns
+     - 0.11 ns
+     - hold_slack_ns = 0.11
    * - Leakage
-     - 0.246 nW
-     - 2.35 nW
-     - logic_leakage_nw = 2.35
+     - 0.295 nW
+     - 2.65 nW
+     - logic_leakage_nw = 2.65
    * - Total power
-     - 73.1 nW
-     - 113 nW
-     - logic_power_nw = 113
+     - 69.4 nW
+     - 108 nW
+     - logic_power_nw = 108
 
-The worst setup path ends at amp_reset, launched on the falling edge. The worst hold path is the reset synchroniser's second flip-flop. ``check_setup`` reports no unconstrained path.
+The worst setup path ends at amp_reset, launched on the falling edge. The worst hold path is the removal check of a trip sample flip-flop, which takes its reset from the synchroniser's rising-edge flip-flop on the same edge. The worst hold path between data flip-flops is still the reset synchroniser's second flip-flop (0.23 ns at fast). ``check_setup`` reports no unconstrained path.
 
 ``flow/figures.py`` reads the flow's reports in ``build/flow/reports/sky130hd/tobex_cal/base``:
 
@@ -193,9 +193,9 @@ It exits non-zero when a report is missing, a corner or a section is absent, a l
 Power
 -----
 
-logic_leakage_nw is the estimate that the datasheet adds to the analog supply current at typical. Both corners are at -40 C, and the fast one leaks more than the typical library (1.25 nW), so the figure bounds the typical leakage from above. Leakage rises steeply with temperature, and the 100 C files give 1.73 uW and 3.29 uW. The figure therefore does not cover the hot end of the range.
+logic_leakage_nw is the estimate that the datasheet adds to the analog supply current at typical. Both corners are at -40 C, and the fast one leaks more than the typical library (1.49 nW), so the figure bounds the typical leakage from above. Leakage rises steeply with temperature, and the 100 C files give 1.98 uW and 3.77 uW. The figure therefore does not cover the hot end of the range.
 
-The same power report gives 73.1 nW (slow) and 113 nW (fast) in total (logic_power_nw), and 96.1 nW with the typical library (``make flow-libraries``), about 53 nA at 1.8 V. Data nets carry the tool's default activity, but the flip-flops and the clock tree make up over 90% of it, and they draw whenever the clock runs, after calibration too.
+The same power report gives 69.4 nW (slow) and 108 nW (fast) in total (logic_power_nw), and 91.5 nW with the typical library (``make flow-libraries``), about 51 nA at 1.8 V. Data nets carry the tool's default activity, but the flip-flops and the clock tree make up over 90% of it, and they draw whenever the clock runs, after calibration too.
 
 Not covered
 -----------

@@ -280,7 +280,7 @@ While both sides are searched, a calibration trial takes two cycles of the 32.76
      - 1.5 T (45.78 us)
      - decision
 
-An ebb code is therefore applied 2.5 T (76.3 us) before its step and a flood code T (30.5 us) before. A flood code never changes while an ebb trial is released, because it moves the ebb reference through the shared V-to-I loop (see the first failure below). When one side is searched alone, its next code depends on the decision just taken, and the amplifier stays in reset for one more cycle, so the trial takes three cycles. The ebb code is then applied 1.5 T before the step and the flood code T before. That extra cycle also moves the plate to the flood start level before a repeated flood side starts. A repeated ebb side needs none at its start, because its first code is applied on its last check's decision edge.
+An ebb code is therefore applied 2.5 T (76.3 us) before its step and a flood code T (30.5 us) before. A flood code never changes while an ebb trial is released, because it moves the ebb reference through the shared V-to-I loop (DAC tail at the release, below). When one side is searched alone, its next code depends on the decision just taken, and the amplifier stays in reset for one more cycle, so the trial takes three cycles. The ebb code is then applied 1.5 T before the step and the flood code T before. That extra cycle also moves the plate to the flood start level before a repeated flood side starts. A repeated ebb side needs none at its start, because its first code is applied on its last check's decision edge.
 
 The logic testbench gives these counts and times from the reset release to cal_done:
 
@@ -303,7 +303,7 @@ The logic testbench gives these counts and times from the reset release to cal_d
      - 62
      - 1910.4 us
 
-A trial with 0.8 mV of overdrive at the comparator must trip within T of the step. On the settled chain (a scratch deck with fixed codes on the extracted core, the amplifier reset and the plate driven as the logic drives them, and a small sensor charge added at each step to set the overdrive) the decision times were:
+A trial with 0.8 mV of overdrive at the comparator must trip within T of the step. The decision times below are from the settled chain, in a scratch deck with fixed codes on the extracted core, the amplifier reset and the plate driven as the logic drives them, and a small sensor charge added at each step to set the overdrive (signoff sim of the scratch deck at each corner). The times at 0.8 mV are interpolated between the overdrives tried.
 
 .. list-table::
    :header-rows: 1
@@ -329,7 +329,7 @@ A trial with 0.8 mV of overdrive at the comparator must trip within T of the ste
      - 0.58 mV
      - 0.20 mV (least tried)
 
-At slow the ebb side keeps only 2.1 us of the period at 0.8 mV. A later sample needs more than two cycles a trial, and 2.5 cycles would take both repeated sides to 2.32 ms. The trials testbench holds the bound (rows misread_overdrive, reference_settling and trials_tripped_at_step).
+At slow the ebb side keeps only 2.1 us of the period at 0.8 mV. A later sample needs more than two cycles a trial, and 2.5 cycles would take both repeated sides to 2.32 ms. The trials testbench holds the bound (rows misread_overdrive, reference_settling and trials_tripped_at_step). In its run at slow the ebb trials at code 14 had +0.63 mV and read as misses, inside the bound, so the ebb side loaded code 14 in place of 15.
 
 DAC tail at the release
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -339,7 +339,7 @@ The first form of this schedule applied each trial's code at its release, T/2 be
 Boundary trials read as misses
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The logic used to sample each trial on the falling edge T/2 after the step. In the trials testbench the trials with +1.3 to +1.7 mV of overdrive tripped 19.7 to 21.9 us after the step at tt, and those with +8 mV after 11.5 us (signoff sim, trials, tt, extracted core), so every boundary trial would have been read as a miss and the search would have loaded one code low on both sides. This is the ebb threshold of 41.5 fC at fast (chip, fast, extracted core). Sampling one period after the step fixes it.
+The logic used to sample each trial on the falling edge T/2 after the step. In the trials testbench the trials with +1.3 to +1.7 mV of overdrive tripped 19.7 to 21.9 us after the step at tt, and those with +8 mV 11.5 to 11.7 us after it (signoff sim, trials, tt, extracted core), so every boundary trial would have been read as a miss and the search would have loaded one code low on both sides. That gave the ebb threshold of 41.5 fC at fast on the chip testbench. Sampling one period after the step fixes it: the same testbench now loads codes 14 and 13 at fast and gives 44.3 fC (flood) and 43.1 fC (ebb), with no sequence error (signoff sim, chip, fast, extracted core). At slow it loads codes 14 and 14 and gives 58.6 fC and 57.4 fC (signoff sim, chip, slow, extracted core), so the flood threshold now misses at slow by the injector's spread over the capacitor corners (Thresholds at the corners), and the ebb threshold meets it only through the misread at +0.63 mV above.
 
 Stop at cal_done
 ~~~~~~~~~~~~~~~~
