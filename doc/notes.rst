@@ -339,7 +339,7 @@ The first form of this schedule applied each trial's code at its release, T/2 be
 Boundary trials read as misses
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The logic used to sample each trial on the falling edge T/2 after the step. In the trials testbench the trials with +1.3 to +1.7 mV of overdrive tripped 19.7 to 21.9 us after the step at tt, and those with +8 mV 11.5 to 11.7 us after it (signoff sim, trials, tt, extracted core), so every boundary trial would have been read as a miss and the search would have loaded one code low on both sides. That gave the ebb threshold of 41.5 fC at fast on the chip testbench. Sampling one period after the step fixes it: the same testbench now loads codes 14 and 13 at fast and gives 44.3 fC (flood) and 43.1 fC (ebb), with no sequence error (signoff sim, chip, fast, extracted core). At slow it loads codes 14 and 14 and gives 58.6 fC and 57.4 fC (signoff sim, chip, slow, extracted core), so the flood threshold now misses at slow by the injector's spread over the capacitor corners (Thresholds at the corners), and the ebb threshold meets it only through the misread at +0.63 mV above.
+The logic used to sample each trial on the falling edge T/2 after the step. In the trials testbench the trials with +1.3 to +1.7 mV of overdrive tripped 19.7 to 21.9 us after the step at tt, and those with +8 mV 11.5 to 11.7 us after it (signoff sim, trials, tt, extracted core), so every boundary trial would have been read as a miss and the search would have loaded one code low on both sides. That gave the ebb threshold of 41.5 fC at fast on the chip testbench. Sampling one period after the step fixes it: the same testbench now loads codes 14 and 13 at fast and gives 44.3 fC (flood) and 43.1 fC (ebb), with no sequence error (signoff sim, chip, fast, extracted core). At tt it loads codes 14 and 14 and gives 51.2 fC on both sides (signoff sim, chip, tt, extracted core). At slow it loads codes 14 and 14 and gives 58.6 fC and 57.4 fC (signoff sim, chip, slow, extracted core), so the flood threshold now misses at slow by the injector's spread over the capacitor corners (Thresholds at the corners), and the ebb threshold meets it only through the misread at +0.63 mV above.
 
 Stop at cal_done
 ~~~~~~~~~~~~~~~~
