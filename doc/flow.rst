@@ -6,7 +6,7 @@ The calibration logic (tobex_cal) is synthesised, placed and routed by the PDK's
 .. image:: flow_tobex_cal.png
    :width: 400
 
-The routed block (``make flow``, drawn by ``make flow-png``) holds 463 instances, of which 111 are tap cells and 44 are flip-flops. Its cells take 3,229 um2 of a die 100.4 um square.
+The routed block (``make flow``, drawn by ``make flow-png``) holds 505 instances, of which 133 are tap cells and 45 are flip-flops. Its cells take 3,441 um2 of a die 104.7 um square.
 
 Commands
 --------
@@ -56,7 +56,7 @@ Settings
    * - ``POST_FINAL_REPORT_TCL``
      - ``flow/corners.tcl``, which writes the worst paths of each corner to ``6_corners.rpt``
 
-The clock tree is limited to small buffers. With the flow's default choice (``make flow`` without ``CTS_BUF_LIST``, five sky130_fd_sc_hd__clkbuf_16) the clock group of the power report was 47.0 nW at slow and 69.6 nW at fast, against 24.9 nW and 36.9 nW with the small buffers, with the same slack within 0.01 ns. Both figures are from the logic before its trial timing changed (Calibration trial timing, in the design notes), and the present logic gives 21.5 nW and 32.3 nW with the small buffers.
+The clock tree is limited to small buffers. With the flow's default choice (``make flow`` without ``CTS_BUF_LIST``, five sky130_fd_sc_hd__clkbuf_16) the clock group of the power report was 47.0 nW at slow and 69.6 nW at fast, against 24.9 nW and 36.9 nW with the small buffers, with the same slack within 0.01 ns. Both figures are from the logic before its trial timing changed (Calibration trial timing, in the design notes), and the present logic gives 20.7 nW and 30.9 nW with the small buffers.
 
 Corners
 -------
@@ -86,32 +86,32 @@ The choice between the two temperatures was made on the routed block itself (``m
      - Worst hold slack
      - Leakage
    * - ss_n40C_1v60
-     - 5255.95 ns
+     - 5255.97 ns
      - 0.13 ns
-     - 0.295 nW
+     - 0.250 nW
    * - ss_100C_1v60
-     - 5256.11 ns
-     - 0.24 ns
-     - 1980 nW
+     - 5256.23 ns
+     - 0.25 ns
+     - 1850 nW
    * - ff_n40C_1v95
-     - 5257.87 ns
+     - 5257.92 ns
      - 0.11 ns
-     - 2.65 nW
+     - 2.47 nW
    * - ff_100C_1v95
-     - 5257.82 ns
+     - 5257.87 ns
      - 0.13 ns
-     - 3770 nW
+     - 3530 nW
    * - tt_025C_1v80
-     - 5257.38 ns
-     - 0.14 ns
-     - 1.49 nW
+     - 5257.45 ns
+     - 0.15 ns
+     - 1.34 nW
 
 Note that the fast corner stops 30 mV short of the top of the supply range, because the PDK has no faster file. The flow extracts one set of parasitics (OpenRCX, the platform's rules), so both corners see the same wires.
 
 Constraints
 -----------
 
-The clock is 32.768 kHz (period 30,517.58 ns). The trip synchroniser's first stage, the plate, the amplifier reset request and the flood code run on the rising edge, and the sequencer with its decision, the ebb code and the amplifier reset release on the falling edge. A 5% derate is applied to every cell and net delay (``set_timing_derate -early 0.95`` and ``-late 1.05``), and every slack on this page includes it.
+The clock is 32.768 kHz (period 30,517.58 ns). The trip synchroniser's first stage, the plate and the amplifier reset request run on the rising edge, and the sequencer with its decision, both codes and the amplifier reset release on the falling edge. A 5% derate is applied to every cell and net delay (``set_timing_derate -early 0.95`` and ``-late 1.05``), and every slack on this page includes it.
 
 .. list-table::
    :header-rows: 1
@@ -127,7 +127,7 @@ The clock is 32.768 kHz (period 30,517.58 ns). The trip synchroniser's first sta
      - Reset is released at any time and synchronised by two flip-flops inside.
    * - all outputs
      - output delay 10 us (max) and 0 (min) to the rising edge
-     - The analog blocks act on an output at the next rising edge at the earliest and keep 10 us to settle. amp_reset and trim_ebb, launched on the falling edge, then have 5.26 us.
+     - The analog blocks act on an output at the next rising edge at the earliest and keep 10 us to settle. amp_reset, trim_flood and trim_ebb, launched on the falling edge, then have 5.26 us.
    * - all inputs
      - driven by sky130_fd_sc_hd__inv_1
      - Comparable to the two-inverter logic buffer that drives the trips.
@@ -152,23 +152,23 @@ From ``make -s flow-figures`` on the settings above:
      -
      - drc_violations = 0
    * - Worst setup slack
-     - 5255.95 ns
-     - 5257.87 ns
-     - setup_slack_ns = 5255.95
+     - 5255.97 ns
+     - 5257.92 ns
+     - setup_slack_ns = 5255.97
    * - Worst hold slack
      - 0.13 ns
      - 0.11 ns
      - hold_slack_ns = 0.11
    * - Leakage
-     - 0.295 nW
-     - 2.65 nW
-     - logic_leakage_nw = 2.65
+     - 0.250 nW
+     - 2.47 nW
+     - logic_leakage_nw = 2.47
    * - Total power
-     - 69.4 nW
-     - 108 nW
-     - logic_power_nw = 108
+     - 68.7 nW
+     - 106 nW
+     - logic_power_nw = 106
 
-The worst setup path ends at amp_reset, launched on the falling edge. The worst hold path is the removal check of a trip sample flip-flop, which takes its reset from the synchroniser's rising-edge flip-flop on the same edge. The worst hold path between data flip-flops is still the reset synchroniser's second flip-flop (0.23 ns at fast). ``check_setup`` reports no unconstrained path.
+The worst setup path ends at trim_flood[4], launched on the falling edge (amp_reset at fast). The worst hold path is the removal check of the cal_done flip-flop, which takes its reset from the synchroniser's rising-edge flip-flop on the same edge. The worst hold path of the clock group ends at the ebb trip sample flip-flop, from its input (0.15 ns at fast). ``check_setup`` reports no unconstrained path.
 
 ``flow/figures.py`` reads the flow's reports in ``build/flow/reports/sky130hd/tobex_cal/base``:
 
@@ -193,9 +193,9 @@ It exits non-zero when a report is missing, a corner or a section is absent, a l
 Power
 -----
 
-logic_leakage_nw is the estimate that the datasheet adds to the analog supply current at typical. Both corners are at -40 C, and the fast one leaks more than the typical library (1.49 nW), so the figure bounds the typical leakage from above. Leakage rises steeply with temperature, and the 100 C files give 1.98 uW and 3.77 uW. The figure therefore does not cover the hot end of the range.
+logic_leakage_nw is the estimate that the datasheet adds to the analog supply current at typical. Both corners are at -40 C, and the fast one leaks more than the typical library (1.34 nW), so the figure bounds the typical leakage from above. Leakage rises steeply with temperature, and the 100 C files give 1.85 uW and 3.53 uW. The figure therefore does not cover the hot end of the range.
 
-The same power report gives 69.4 nW (slow) and 108 nW (fast) in total (logic_power_nw), and 91.5 nW with the typical library (``make flow-libraries``), about 51 nA at 1.8 V. Data nets carry the tool's default activity, but the flip-flops and the clock tree make up over 90% of it, and they draw whenever the clock runs, after calibration too.
+The same power report gives 68.7 nW (slow) and 106 nW (fast) in total (logic_power_nw), and 90.3 nW with the typical library (``make flow-libraries``), about 50 nA at 1.8 V. Data nets carry the tool's default activity, but the flip-flops and the clock tree make up over 90% of it, and they draw whenever the clock runs, after calibration too.
 
 Not covered
 -----------

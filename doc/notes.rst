@@ -99,7 +99,7 @@ The code for 100 mV first sat at 13.5 in place of 15.5 (DAC testbench, tt), beca
 Ebb reference slow after power-up
 ---------------------------------
 
-At slow the ebb reference was only 19 mV of its 99 mV 200 us after power-up (DAC testbench, slow), because dacp is pulled towards vdd during the supply ramp and then slews down at 12.5 nA. The source-reference branch now carries 25 nA, and the reference settles at 188 us in the same testbench, well before the first trial at about 320 us.
+At slow the ebb reference was only 19 mV of its 99 mV 200 us after power-up (DAC testbench, slow), because dacp is pulled towards vdd during the supply ramp and then slews down at 12.5 nA. The source-reference branch now carries 25 nA, and the reference settles at 188 us in the same testbench, well before the first trial at about 320 us. Since the copy rows took a diode of their own (DAC tail at the release) it settles at 165 us.
 
 Measures with param in a mixed deck
 -----------------------------------
@@ -256,7 +256,7 @@ In one mismatch sample of the steps testbench (tt, sample 3, first sign-off run 
 Calibration trial timing
 ------------------------
 
-While both sides are searched, a calibration trial takes two cycles of the 32.768 kHz clock (period T = 30.52 us). The trip is sampled on the rising edge one period after the plate step, and the decision is taken from that sample on the next falling edge, so the trip inputs pass two flops. A trial's edges, timed from its plate step:
+While both sides are searched, a calibration trial takes two cycles of the 32.768 kHz clock (period T = 30.52 us). The trip is sampled on the rising edge one period after the plate step, and the decision is taken from that sample on the next falling edge, so the trip inputs pass two flops. The code of the side's next trial is applied on that decision edge. A trial's edges, timed from its plate step:
 
 .. list-table::
    :header-rows: 1
@@ -264,12 +264,15 @@ While both sides are searched, a calibration trial takes two cycles of the 32.76
    * - Edge
      - Time
      - Action
+   * - falling (decision of the same side's trial before)
+     - -2.5 T (-76.29 us)
+     - code applied
    * - rising (sample of the trial before)
      - -T (-30.52 us)
-     - amplifier reset asserted, plate moved to the trial's start level, code applied if the trial is a flood trial
+     - amplifier reset asserted, plate moved to the trial's start level
    * - falling
      - -T/2 (-15.26 us)
-     - decision of the trial before, the ebb side's next code applied after an ebb decision, amplifier released
+     - decision of the other side's trial before and that side's next code applied, amplifier released
    * - rising
      - 0
      - plate step
@@ -278,11 +281,13 @@ While both sides are searched, a calibration trial takes two cycles of the 32.76
      - trip sampled, next reset asserted
    * - falling
      - 1.5 T (45.78 us)
-     - decision
+     - decision, code of the side's next trial applied
 
-An ebb code is therefore applied 2.5 T (76.3 us) before its step and a flood code T (30.5 us) before. A flood code never changes while an ebb trial is released, because it moves the ebb reference through the shared V-to-I loop (DAC tail at the release, below). When one side is searched alone, its next code depends on the decision just taken, and the amplifier stays in reset for one more cycle, so the trial takes three cycles. The ebb code is then applied 1.5 T before the step and the flood code T before. That extra cycle also moves the plate to the flood start level before a repeated flood side starts. A repeated ebb side needs none at its start, because its first code is applied on its last check's decision edge.
+Each code is therefore applied 2.5 T (76.3 us) before its step, and it changes while the other side's trial is released. The two DACs take their currents from separate diodes in the V-to-I block, so that change does not move the other side's reference (DAC tail at the release, below).
 
-The logic testbench gives these counts and times from the reset release to cal_done:
+When one side is searched alone, its next code depends on the decision just taken, and the amplifier stays in reset for one more cycle, so the trial takes three cycles and the code is applied 1.5 T before the step. Without that cycle the code would change T/2 before the step, while the flood reference is still recovering from it. The extra cycle also moves the plate to the flood start level before a repeated flood side starts. A repeated ebb side needs none at its start, because its first code is applied on its last check's decision edge.
+
+The logic testbench gives these counts and times from the reset release to cal_done (make logic):
 
 .. list-table::
    :header-rows: 1
@@ -303,7 +308,7 @@ The logic testbench gives these counts and times from the reset release to cal_d
      - 62
      - 1910.4 us
 
-A trial with 0.8 mV of overdrive at the comparator must trip within T of the step. The decision times below are from the settled chain, in a scratch deck with fixed codes on the extracted core, the amplifier reset and the plate driven as the logic drives them, and a small sensor charge added at each step to set the overdrive (signoff sim of the scratch deck at each corner). The times at 0.8 mV are interpolated between the overdrives tried.
+A trial with 0.8 mV of overdrive at the comparator must trip within T of the step. The decision times below are from the settled chain, in a scratch deck with fixed codes on the extracted core, the amplifier reset and the plate driven as the logic drives them, and a small sensor charge added at each step to set the overdrive (signoff sim of the scratch deck at each corner, with the V-to-I block of DAC tail at the release, below). The times at 0.8 mV are interpolated between the overdrives tried. At slow two more decks tried overdrives from 0.1 to 0.75 mV in steps of about 0.04 mV.
 
 .. list-table::
    :header-rows: 1
@@ -313,33 +318,41 @@ A trial with 0.8 mV of overdrive at the comparator must trip within T of the ste
      - slow
      - fast
    * - Decision at 0.8 mV, ebb
-     - 26.7 us
-     - 28.4 us
+     - 26.8 us
+     - 28.3 us
      - 21.3 us
    * - Decision at 0.8 mV, flood
      - 24.4 us
-     - 25.9 us
+     - 26.0 us
      - 21.3 us
    * - Least overdrive read as a trip at T, ebb
-     - 0.56 mV
-     - 0.80 mV
+     - 0.56 mV (0.36 mV read as a miss)
+     - 0.68 mV (0.61 mV read as a miss)
      - 0.27 mV (least tried)
    * - Least overdrive read as a trip at T, flood
-     - 0.39 mV
-     - 0.58 mV
+     - 0.40 mV (0.22 mV read as a miss)
+     - 0.48 mV (0.45 mV read as a miss)
      - 0.20 mV (least tried)
 
-At slow the ebb side keeps only 2.1 us of the period at 0.8 mV. A later sample needs more than two cycles a trial, and 2.5 cycles would take both repeated sides to 2.32 ms. The trials testbench holds the bound (rows misread_overdrive, reference_settling and trials_tripped_at_step). In its run at slow the ebb trials at code 14 had +0.63 mV and read as misses, inside the bound, so the ebb side loaded code 14 in place of 15.
+At slow the ebb side keeps 2.2 us of the period at 0.8 mV, and the overdrive below which a trial reads as a miss lies between 0.61 and 0.68 mV there, under the 0.8 mV of the misread_overdrive row. The V-to-I change moved none of these decision times by more than 0.2 us, and the first form of this table gave 0.80 mV for the ebb side at slow only because its steps were coarser. A later sample needs more than two cycles a trial, and 2.5 cycles would take both repeated sides to 2.32 ms. The trials testbench holds the bound (rows misread_overdrive, reference_settling and trials_tripped_at_step).
 
 DAC tail at the release
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The first form of this schedule applied each trial's code at its release, T/2 before the step. The tested reference then moved by up to 3.5, 4.3 and 2.9 mV between the step and the sample at tt, slow and fast (signoff sim, trials, each corner, first form). A flood code change also moved the ebb reference by up to 9 mV, and the move decayed with a time constant of about 10 us over 60 us, while an ebb code change moved the flood reference by up to 1.5 mV for under 1 us. The ebb code now moves on its own decision edge and the flood code on the sample edge of the ebb trial before it. The remaining move comes from the flood code's change of eight codes in its second search round, which leaves 0.57, 0.75 and 0.42 mV at tt, slow and fast against 0.33 mV or less in every other trial (signoff sim, trials, each corner, extracted core). The reference_settling row stays pending for that trial.
+The first form of this schedule applied each trial's code at its release, T/2 before the step. The tested reference then moved by up to 3.5, 4.3 and 2.9 mV between the step and the sample at tt, slow and fast (signoff sim, trials, each corner, first form). A flood code change also moved the ebb reference by up to 9 mV, and the move decayed with a time constant of about 10 us over 60 us, while an ebb code change moved the flood reference by up to 1.5 mV for under 1 us.
+
+The cause was in the V-to-I block. The flood DAC's unit sinks take their gates from dacn, the node of an eight-unit diode that carries half the replica current. When a flood bit switches, the drains of its units swing and kick dacn through their gate-drain capacitance. dacn holds the gates of every flood DAC unit and recovers through a subthreshold diode with a transconductance near 0.4 uS, hence the time constant. The ebb DAC's source diode (dacp) was fed by copy rows whose gates were also on dacn, so every kick on dacn moved the ebb DAC's current as well.
+
+A second form moved the ebb code on its own decision edge and held the flood code back to the sample edge of the ebb trial before it, T before its step, so that it never changed while an ebb trial was released. The flood reference's own tail then remained. After the eight-code change of the flood side's second search round it moved by 0.57, 0.75 and 0.42 mV at tt, slow and fast, against 0.33 mV or less in every other trial and the 0.4 mV of the reference_settling row (signoff sim, trials, each corner, second form).
+
+The copy rows now take their gates from a diode of their own (copyn, eight units), which a second copy of one pass unit feeds from the loop's drive at half the replica current, as xcopy feeds dacn. The currents and ratios are unchanged, and the DAC testbench gives the same transfer at tt (least step 0.99 LSB, LSBs of 3.35 and 3.39 mV, 100 mV at codes 15.58 and 15.44). The flood code now moves on its own decision edge, as the ebb code does. The tested reference moves by at most 0.036, 0.089 and 0.055 mV between the step and the sample at tt, slow and fast (signoff sim, trials, each corner, extracted core). The largest flood figure is 0.055 mV, and the ebb figure at slow comes from its trials at code 14, which trip less than 0.6 us before the sample. During the ebb trial in which the flood code makes that eight-code change, the flood reference still moves by up to 4.2 mV and the ebb reference by 0.002 mV or less.
+
+The second copy draws 12.8 nA more from the supply (V-to-I block 75.1 to 87.9 nA at tt, DAC testbench), and the chip draws 0.680 uA at tt in place of 0.667 uA (signoff sim, chip, tt, extracted core). Its gate on drive lowers the V-to-I loop's phase margin from 75.4, 76.1 and 75.1 deg to 73.0, 73.6 and 72.7 deg at tt, slow and fast (vtoi_loop testbench). dacn now carries fewer gates and copyn only 24, so both references settle sooner after power-up. Within half an LSB the ebb reference settles at 140 us at tt and 165 us at slow in place of 173 us and 206 us, and the flood reference at 96 us and 106 us in place of 113 us and 125 us (DAC testbench, tt and slow, supply ramp from 0 to 50 us).
 
 Boundary trials read as misses
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The logic used to sample each trial on the falling edge T/2 after the step. In the trials testbench the trials with +1.3 to +1.7 mV of overdrive tripped 19.7 to 21.9 us after the step at tt, and those with +8 mV 11.5 to 11.7 us after it (signoff sim, trials, tt, extracted core), so every boundary trial would have been read as a miss and the search would have loaded one code low on both sides. That gave the ebb threshold of 41.5 fC at fast on the chip testbench. Sampling one period after the step fixes it: the same testbench now loads codes 14 and 13 at fast and gives 44.3 fC (flood) and 43.1 fC (ebb), with no sequence error (signoff sim, chip, fast, extracted core). At tt it loads codes 14 and 14 and gives 51.2 fC on both sides (signoff sim, chip, tt, extracted core). At slow it loads codes 14 and 14 and gives 58.6 fC and 57.4 fC (signoff sim, chip, slow, extracted core), so the flood threshold now misses at slow by the injector's spread over the capacitor corners (Thresholds at the corners), and the ebb threshold meets it only through the misread at +0.63 mV above.
+The logic used to sample each trial on the falling edge T/2 after the step. In the trials testbench the trials with +1.3 to +1.7 mV of overdrive tripped 19.7 to 21.9 us after the step at tt, and those with +8 mV 11.5 to 11.7 us after it (signoff sim, trials, tt, extracted core), so every boundary trial would have been read as a miss and the search would have loaded one code low on both sides. That gave the ebb threshold of 41.5 fC at fast on the chip testbench. Sampling one period after the step fixes it: the same testbench now loads codes 14 and 13 at fast and gives 44.3 fC (flood) and 43.1 fC (ebb), with no sequence error (signoff sim, chip, fast, extracted core). At tt it loads codes 14 and 14 and gives 51.2 fC on both sides (signoff sim, chip, tt, extracted core). At slow it loaded codes 14 and 14 and gave 58.6 fC and 57.4 fC (signoff sim, chip, slow, extracted core, second form of the schedule), so the flood threshold missed at slow by the injector's spread over the capacitor corners (Thresholds at the corners), and the ebb threshold met it only because its trials at code 14 had +0.63 mV and read as misses. With the V-to-I block and schedule of the previous note those trials have +0.68 and +0.69 mV and trip 29.9 and 30.2 us after the step (signoff sim, trials, slow, extracted core). In the ebb trials whose release turns a flood bit on, the amplifier output at the step now sits 0.05 to 0.13 mV higher than before (0.07 mV in the first trial at code 14), while the ebb reference stays within 0.02 mV of its former level. The ebb side therefore loads code 15, and both thresholds miss at slow for the same reason, at 58.7 fC and 59.4 fC (signoff sim, chip, slow, extracted core).
 
 Stop at cal_done
 ~~~~~~~~~~~~~~~~

@@ -26,6 +26,7 @@ set_false_path -hold -from [get_ports reset]
 
 # analog controls
 # The analog blocks act on every output at the next rising edge at the earliest. They
-# keep 10 us to settle, which leaves the logic 5 us after a falling edge (amp_reset, trim_ebb).
+# keep 10 us to settle, which leaves the logic 5 us after a falling edge (amp_reset and
+# both trims).
 set_output_delay -max 10000 -clock clk [all_outputs]
 set_output_delay -min 0 -clock clk [all_outputs]

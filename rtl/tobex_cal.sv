@@ -36,7 +36,7 @@ module tobex_cal (
   logic [1:0] reset_pipe;
   logic       held;
 
-  // sequencer and ebb code, falling edge
+  // sequencer and codes, falling edge
   phase_t     phase, phase_next;
   logic [1:0] settle_count, settle_count_next;
   logic [3:0] slot, slot_next;
@@ -47,10 +47,10 @@ module tobex_cal (
   logic       failed_flood, failed_flood_next;
   logic [4:0] result_ebb, result_ebb_next;
   logic [4:0] result_flood, result_flood_next;
-  logic [4:0] trim_ebb_next;
+  logic [4:0] trim_ebb_next, trim_flood_next;
   logic       released, released_next;
 
-  // plate, reset request, trip samples and flood code, rising edge
+  // plate, reset request and trip samples, rising edge
   logic       reset_request;
   logic       sample_ebb, sample_flood;
 
@@ -106,6 +106,7 @@ module tobex_cal (
     result_ebb_next = result_ebb;
     result_flood_next = result_flood;
     trim_ebb_next = trim_ebb;
+    trim_flood_next = trim_flood;
     released_next = 1'b0;
 
     flood_side = slot[0];
@@ -118,6 +119,7 @@ module tobex_cal (
     case (phase)
       Settle: begin
         trim_ebb_next = code_under_test(4'd0, 5'd0);
+        trim_flood_next = code_under_test(4'd1, 5'd0);
         if (settle_count == SettleEdges) begin
           slot_next = 4'd0;
           start_trial = 1'b1;
@@ -146,13 +148,18 @@ module tobex_cal (
             else failed_ebb_next = 1'b1;
           end
 
-          // The ebb code moves at once to the side's next trial, two and a half cycles
-          // ahead in the interleaved search. Its last trial of a pass loads the result,
-          // or the first code of its repeat.
+          // The side's code moves at once to its next trial, two and a half cycles ahead
+          // in the interleaved search. It changes while the other side's trial is released,
+          // which relies on the separate DAC references in vtoi. The last trial of a pass
+          // loads the result, or the first code of its repeat.
           if (!flood_side) begin
             if (slot < LastEbb) trim_ebb_next = code_under_test(slot + 4'd2, result_ebb_next);
             else if (!second_pass && failed_ebb_next) trim_ebb_next = code_under_test(4'd0, 5'd0);
             else trim_ebb_next = result_ebb_next;
+          end else begin
+            if (slot < LastSlot) trim_flood_next = code_under_test(slot + 4'd2, result_flood_next);
+            else if (!second_pass && failed_flood_next) trim_flood_next = code_under_test(4'd1, 5'd0);
+            else trim_flood_next = result_flood_next;
           end
 
           // A side searched alone waits one more cycle in reset for its new code.
@@ -212,6 +219,7 @@ module tobex_cal (
       result_ebb <= 5'd0;
       result_flood <= 5'd0;
       trim_ebb <= ResetCode;
+      trim_flood <= ResetCode;
       released <= 1'b0;
     end else begin
       phase <= phase_next;
@@ -225,28 +233,23 @@ module tobex_cal (
       result_ebb <= result_ebb_next;
       result_flood <= result_flood_next;
       trim_ebb <= trim_ebb_next;
+      trim_flood <= trim_flood_next;
       released <= released_next;
     end
   end
 
   // Step on the rising edge after a release. One period later the trips are sampled,
   // the amplifier goes into reset and the plate takes the next trial's start level.
-  // A flood code changing while the ebb side is under test would move the ebb
-  // reference through the shared V-to-I loop, so the flood code changes only on
-  // rising edges in reset, one period before its step.
   always_ff @(posedge clk or posedge held) begin
     if (held) begin
       reset_request <= 1'b1;
       plate <= 1'b1;
       sample_ebb <= 1'b0;
       sample_flood <= 1'b0;
-      trim_flood <= ResetCode;
       blank <= 1'b1;
       cal_done <= 1'b0;
     end else begin
       case (phase)
-        Settle: trim_flood <= code_under_test(4'd1, 5'd0);
-
         Trial: begin
           if (released) begin
             reset_request <= 1'b0;
@@ -256,15 +259,10 @@ module tobex_cal (
             sample_flood <= trip_flood;
             reset_request <= 1'b1;
             plate <= pass_ends || !following[0];
-            if (pass_ends) trim_flood <= result_flood;
-            else if (!alone && !slot[0]) trim_flood <= code_under_test(following[3:0], result_flood);
           end
         end
 
-        Wait: begin
-          plate <= !slot[0];
-          if (slot[0]) trim_flood <= code_under_test(slot, result_flood);
-        end
+        Wait: plate <= !slot[0];
 
         Final: begin
           if (released) reset_request <= 1'b0;

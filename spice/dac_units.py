@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Types the repeated unit rows of trim_dac_flood.spice, trim_dac_ebb.spice and vtoi.spice.
 
-The rows under each bit and the fourteen offset rows of the DACs, and the reference diode and copy
-rows of vtoi.spice, were pasted from this script's output once. The switches, the inverters, the
-resistor segments, the rest of vtoi.spice and the comments around them are hand-written.
+The rows under each bit and the fourteen offset rows of the DACs, and the diode and copy rows of
+both references in vtoi.spice, are pasted from this script's output. The switches, the inverters,
+the resistor segments, the rest of vtoi.spice and the comments around them are hand-written.
 """
 
 WEIGHTS = [(4, 16), (3, 8), (2, 4), (1, 2), (0, 1)]
@@ -26,7 +26,8 @@ def offset(device, gate, rail, width):
 
 def references():
     groups = [("xsink_diode", "dacn", "dacn", "vss", "sky130_fd_pr__nfet_01v8", 1, 8),
-              ("xsink_copy", "dacp", "dacn", "vss", "sky130_fd_pr__nfet_01v8", 1, 16),
+              ("xcopy_diode", "copyn", "copyn", "vss", "sky130_fd_pr__nfet_01v8", 1, 8),
+              ("xsink_copy", "dacp", "copyn", "vss", "sky130_fd_pr__nfet_01v8", 1, 16),
               ("xsource_diode", "dacp", "dacp", "vdd", "sky130_fd_pr__pfet_01v8", 2, 16)]
     return [row(f"{name}_{index}", drain, gate, rail, device, width)
             for name, drain, gate, rail, device, width, count in groups for index in range(1, count + 1)]

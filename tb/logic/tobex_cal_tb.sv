@@ -143,10 +143,10 @@ module tobex_cal_tb;
 
   // The amplifier is released on a falling edge after at least half a cycle in reset,
   // and the plate steps on the next rising edge. The trips are sampled one period after
-  // the step, on the rising edge that asserts the next reset. The code under test is
-  // applied at least one period before the step, and no code moves during a trial.
-  // The flood code moves only on rising edges in reset, and the ebb code only on
-  // falling edges.
+  // the step, on the rising edge that asserts the next reset. Both codes move only on
+  // falling edges and never during a trial. The code under test is applied two and a
+  // half cycles before the step while both sides are searched, and one and a half
+  // cycles before it when one side is searched alone.
   always @(negedge amp_reset) begin
     if (scheduled) begin
       check($realtime == fall_at, "schedule: release on a falling edge");
@@ -166,16 +166,18 @@ module tobex_cal_tb;
 
   always @(plate) begin
     realtime moved;
+    realtime lead;
     moved = $realtime;
     #1;
     if (scheduled) begin
       check(moved == rise_at, "schedule: plate on a rising edge");
       if (amp_reset === 1'b0) begin
+        lead = (dut.active_ebb && dut.active_flood) ? 5.0 * HalfPeriodNs : 3.0 * HalfPeriodNs;
         check(!stepped, "schedule: one step a trial");
         check(moved - release_at > 0.0 && moved - release_at < HalfPeriodNs + 0.01,
               "schedule: step on the rising edge after the release");
-        check(moved - (plate ? flood_code_at : ebb_code_at) >= 2.0 * HalfPeriodNs - 0.01,
-              "schedule: code applied a period before the step");
+        check(moved - (plate ? flood_code_at : ebb_code_at) >= lead - 0.01,
+              "schedule: code applied ahead of the step");
         stepped = 1'b1;
         step_rise = rises;
       end
@@ -188,7 +190,8 @@ module tobex_cal_tb;
     flood_code_at = changed;
     #1;
     if (scheduled) begin
-      check(changed == rise_at && amp_reset === 1'b1, "schedule: flood code on a rising edge in reset");
+      check(changed == fall_at, "schedule: flood code on a falling edge");
+      check(!(amp_reset === 1'b0 && stepped), "schedule: flood code steady during a trial");
     end
   end
 
