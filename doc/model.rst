@@ -39,34 +39,45 @@ The four outputs are nets, so that a testbench can force and release a comparato
 Equations
 ---------
 
-The amplifier holds the charge q that has arrived since its last release. Out of reset it follows the sensor current i and leaks towards zero with the time constant of its own sign:
+The amplifier holds the charge q that has arrived since its last release. Out of reset it follows the sensor current i and leaks towards zero with the time constant of its own sign, and its output u follows G q through a first-order lag with the time constant tau_a:
 
 .. math::
 
    \frac{dq}{dt} = i(t) - \frac{q}{\tau}, \qquad
-   \tau = \begin{cases} \tau_{flood} & q > 0 \\ \tau_{ebb} & q < 0 \end{cases}
+   \tau = \begin{cases} \tau_{flood} & q > 0 \\ \tau_{ebb} & q < 0 \end{cases}, \qquad
+   \frac{du}{dt} = \frac{G q - u}{\tau_a}
 
-In reset q is zero, and charge arriving meanwhile is lost. The amplifier is in reset while amp_reset is high and during the refractory time after an event. A falling plate subtracts the ebb injector charge from q and a rising plate adds the flood injector charge, both only out of reset. The output moves from vref by v = G q, with G in mV per fC.
-
-The threshold charge of each comparator is straight between its values at codes 0, 16 and 31:
+G is in mV per fC, and u is the output's move from its rest level, positive in the flood direction. The amplifier is in reset while amp_reset is high and during the refractory time after an event. Entering reset empties q and u. In reset u stays at zero and q relaxes with the reset time constant tau_r, which is the input's own settling in the reset loop:
 
 .. math::
 
-   Q(c) = \begin{cases}
-   Q_0 + (Q_{16} - Q_0)\, c / 16 & c \le 16 \\
-   Q_{16} + (Q_{31} - Q_{16})(c - 16) / 15 & c > 16
-   \end{cases}
+   \frac{dq}{dt} = i(t) - \frac{q}{\tau_r}
 
-The flood comparison is v >= G Q_flood(trim_flood) and the ebb comparison is -v >= G Q_ebb(trim_ebb). A comparator output rises once its comparison has held for the latency of its side, so a comparison shorter than the latency leaves no trip. It falls as soon as the comparison does, which after an event is the moment the amplifier is reset. On the transistors the reset amplifier brings both comparators back to idle within about 2 us, and the measured event width that sets the refractory time already holds that interval.
+Charge arriving in reset is therefore lost, except that a steady current leaves i tau_r on the amplifier at the release. A falling plate subtracts the ebb injector charge from q and a rising plate adds the flood injector charge, both only out of reset, and u then follows through the lag.
 
-With blank low and no event running, the first trip raises its event pin and puts the amplifier in reset. The pin falls and the amplifier is released once the refractory time has passed and both comparator outputs are low again. Charge that arrived between the threshold crossing and the event is lost with the reset, and so is the charge of the refractory time. While blank is high both pins stay low and no refractory time starts, because the logic drives amp_reset itself during calibration.
+The threshold charge at trim code c lies between the thresholds measured at codes 0, 16 and 31 in proportion to the DAC's own voltage D(c) at that code:
 
-The latency parameter is the whole delay from a step's midpoint to the event, as measured on the transistors, and the model counts it from the moment of the comparison. On a 75 fC step with a 1 us edge the comparison flips (Q / 75 - 0.5) us after the midpoint, so the model's latency figure lies about 0.18 us above its parameter at 51 fC. The event lasts the refractory time whatever the latency, so a slip in the one-shot shows in the model's event width.
+.. math::
+
+   Q(c) = Q_a + (Q_b - Q_a)\,\frac{D(c) - D(a)}{D(b) - D(a)}, \qquad
+   (a, b) = \begin{cases} (0, 16) & c \le 16 \\ (16, 31) & c > 16 \end{cases}
+
+Each comparator sees its overdrive, x = u - G Q_flood(trim_flood) on the flood side and x = -u - G Q_ebb(trim_ebb) on the ebb side. From the moment that x last became positive the comparator integrates it, and its output rises a latency t_d after the integral reaches the side's constant K:
+
+.. math::
+
+   \int_{t_0}^{t_K} x\,dt = K, \qquad t_{trip} = t_K + t_d
+
+A trip is only made while x stays positive. If x falls to zero or below before the trip, the integral starts again from zero at the next positive crossing. The output falls as soon as x does, which after an event is the moment the amplifier is reset. On the transistors the reset amplifier brings both comparators back to idle within about 2 us, and the measured event width that sets the refractory time already holds that interval.
+
+After a step of output swing S that ends V beyond the threshold, the lagged output crosses the threshold about tau_a ln(S / V) after the step, which grows with ln(1/V), and the integral then adds about K / V + tau_a before the latency. Near the boundary the lag's share sets the decision time, which an integrator alone cannot follow.
+
+With blank low and no event running, the first trip raises its event pin and puts the amplifier in reset. The pin falls and the amplifier is released once the refractory time has passed and both comparator outputs are low again. Charge that arrived between the threshold crossing and the event is lost with the reset. While blank is high both pins stay low and no refractory time starts, because the logic drives amp_reset itself during calibration. The event lasts the refractory time whatever the decision time, so a slip in the one-shot shows in the model's event width.
 
 Parameters
 ----------
 
-Every parameter is measured on the transistors by the model bench at the corner where the model then runs (the drawn core extracted, the other blocks schematic). The values below are those of ``signoff sim signoff/tobex.toml model --corner tt,slow,fast --samples 0``, which ``tests/cases/model_params_typical.txt``, ``model_params_slow.txt`` and ``model_params_fast.txt`` keep for ``make records``.
+Every parameter is measured on the transistors by the model bench at the corner where the model then runs (the drawn core extracted, the other blocks schematic). The values below are those of ``signoff sim signoff/tobex.toml model`` at each corner, with the calibration logic sampling each trial one clock period after the plate step. ``tests/cases/model_params_typical.txt``, ``model_params_slow.txt`` and ``model_params_fast.txt`` keep them for ``make records``.
 
 .. list-table::
    :header-rows: 1
@@ -85,34 +96,64 @@ Every parameter is measured on the transistors by the model bench at the corner 
      - Untrimmed deck, output swing between 10 and 40 fC delivered, mean over its six ramps
    * - flood_fc_code0, flood_fc_code16, flood_fc_code31
      - fC
-     - 26.7, 55.6, 82.3
-     - 30.5, 63.5, 94.3
-     - 23.2, 48.1, 71.2
-     - Untrimmed deck, charge delivered at the flood comparator's trip on the ramps at codes 0, 16 and 31
+     - 25.2, 54.1, 80.8
+     - 28.9, 61.9, 92.7
+     - 21.8, 46.7, 69.9
+     - Untrimmed deck, charge delivered at the flood comparator's trip on the ramps at codes 0, 16 and 31, less the fitted comparator's excess on that ramp
    * - ebb_fc_code0, ebb_fc_code16, ebb_fc_code31
      - fC
-     - 26.8, 55.8, 83.1
-     - 30.0, 62.4, 92.7
-     - 23.3, 49.1, 73.3
+     - 25.3, 54.3, 81.6
+     - 28.4, 60.8, 91.1
+     - 22.0, 47.8, 71.9
      - The same for the ebb comparator
+   * - flood_dac_mv_code0 to flood_dac_mv_code31 (codes 0, 16, 31 shown)
+     - mV
+     - 47.61, 101.42, 151.32
+     - 47.77, 101.50, 151.54
+     - 47.40, 101.03, 150.84
+     - DAC deck, vref less the flood reference at every code
+   * - ebb_dac_mv_code0 to ebb_dac_mv_code31 (codes 0, 16, 31 shown)
+     - mV
+     - 47.60, 101.91, 152.78
+     - 46.25, 99.00, 148.39
+     - 48.70, 104.28, 156.34
+     - DAC deck, the ebb reference less vref at every code
    * - injector_flood_fc, injector_ebb_fc
      - fC
-     - 50.1, 50.2
-     - 57.6, 57.6
-     - 43.4, 43.4
-     - Untrimmed deck, charge along a ramp that moves the output as far as the injector's step on each side
+     - 49.9, 49.9
+     - 57.3, 57.4
+     - 43.1, 43.1
+     - Untrimmed deck, charge along a ramp that moves the output as far as the injector's step on each side, less the lag's share
+   * - amp_lag_us
+     - us
+     - 2.60
+     - 2.53
+     - 2.86
+     - Comparator deck's chain, settling from 2.4 to 0.4 mV of error, mean of both sides
+   * - reset_us
+     - us
+     - 2.17
+     - 2.20
+     - 2.25
+     - Comparator deck's chain, charge kept through a release from 5 nA in reset, per fC/us, mean of both sides
+   * - flood_integral_mv_us, ebb_integral_mv_us
+     - mV us
+     - 9.24, 9.41
+     - 8.43, 9.13
+     - 8.22, 6.97
+     - Fit on the chain's decision times at 20 and 0.8 mV
    * - flood_latency_us, ebb_latency_us
      - us
-     - 5.77, 5.94
-     - 7.14, 7.08
-     - 4.88, 5.04
-     - Events deck after the cosimulated logic's own calibration, 75 fC step midpoint to the event's rising edge
+     - 2.36, 2.28
+     - 2.83, 2.65
+     - 1.80, 1.96
+     - The same fit
    * - refractory_us
      - us
-     - 10.83
-     - 12.09
-     - 9.78
-     - The same deck, event width after the 75 fC steps, mean of both sides
+     - 10.77
+     - 12.01
+     - 9.73
+     - Events deck, event width after the 75 fC steps, mean of both sides
    * - leak_flood_s, leak_ebb_s
      - s
      - 1.18, 1.01
@@ -120,21 +161,29 @@ Every parameter is measured on the transistors by the model bench at the corner 
      - 1.32, 1.02
      - Leak deck, decay time constant after +45 fC and -45 fC
 
-The model's own defaults, used where no parameter file is given, are round design values (2.0 mV per fC, 31, 55.6 and 80 fC at codes 0, 16 and 31, 50.1 fC injected, 6 us latency, 10 us refractory time, 1.18 s and 1.01 s of leak). The logic testbench sets its own curves.
+The model's own defaults, used where no parameter file is given, are round design values (2.0 mV per fC, 31, 55.6 and 80 fC at codes 0, 16 and 31 with a straight DAC of 3.3 mV a code, 50.1 fC injected, 6 us latency, 10 us refractory time, 1.18 s and 1.01 s of leak). The lag, the reset time constant and both integral constants default to zero, so that without a parameter file charge arriving in reset is lost and a comparator trips exactly its latency after its comparison. The logic testbench sets its own curves and latencies on these defaults.
 
-A parameter file holds one ``name value`` pair a line. ``#`` starts a comment and blank lines are allowed. The model reads the file named by the plusarg ``+params=PATH`` at time zero and stops with ``$fatal`` when the file is missing, a name is unknown or given twice, a name is missing, a line is not a name and a number, or the gain, a leak time constant or the refractory time is not positive. Without the plusarg the model keeps its defaults, which a testbench may set directly.
+A parameter file holds one ``name value`` pair a line. ``#`` starts a comment and blank lines are allowed. The model reads the file named by the plusarg ``+params=PATH`` at time zero and stops with ``$fatal`` when the file is missing, a name is unknown or given twice, a name is missing, a line is not a name and a number, the gain, a leak time constant or the refractory time is not positive, a latency, time constant or integral constant is negative, or a DAC voltage does not rise with the code. Without the plusarg the model keeps its defaults, which a testbench may set directly.
 
 Simulation scheme
 -----------------
 
-Every input change and every wake-up runs one task, which brings q forward by its exponential decay, adds any increment, compares, and updates the events. It then schedules the next wake-up at the earliest of the pending comparator latencies, the end of the refractory time and the moment at which the leak carries q across a threshold, which it solves as t = tau ln(q / Q). Deadlines are rounded up to the 1 ps grid of the timescale. Nothing runs between those moments, so a quiet hold costs nothing.
+Every input change and every wake-up runs one task, which brings q and u forward, adds any increment, compares, and updates the events. Out of reset, between two such moments, with the current i that the model carries (zero unless a testbench gives a slope) and the leak's tau of q's sign, q and u have closed forms:
 
-An increment of charge_c is added when it is written. For the leak it counts as having arrived evenly since the previous write, over at most 20 us, so a source written at least every 20 us leaks exactly as a smooth one, and a lone step keeps all but about 1e-5 of itself.
+.. math::
+
+   q(s) = i\tau + (q_0 - i\tau)\, e^{-s/\tau}, \qquad
+   u(s) = G i\tau + A\, e^{-s/\tau} + (u_0 - G i\tau - A)\, e^{-s/\tau_a}, \qquad
+   A = \frac{G (q_0 - i\tau)\, \tau}{\tau - \tau_a}
+
+so each overdrive is a constant plus two exponentials, and its integral has a closed form too. An overdrive has at most one extremum, so the task splits the time ahead at that extremum and at 70 lag time constants, bisects the first interval in which the overdrive changes sign to 10 fs, and takes the leak's own crossing in closed form beyond. It bisects the time at which a running integral reaches its constant in the same way. It then schedules the next wake-up at the earliest of those moments, the moment at which q crosses zero (where the leak's time constant changes), the pending trips and the end of the refractory time. Deadlines are rounded up to the 1 ps grid of the timescale. The lag and the integrals are evaluated only at these moments, and an overdrive that its bounds keep below zero costs one comparison, so a quiet hold costs nothing.
+
+A testbench that plays a piecewise linear charge can set ``charge_rate`` (fC/ns) to the slope of the piece ahead each time it writes charge_c, as the record runner does. The model then carries that current exactly, and a write adds only the charge that the slope did not bring. Otherwise an increment of charge_c counts as having arrived evenly since the previous write, over at most 20 us. For the leak (and the reset time constant) it keeps tau / Delta (1 - e^(-Delta / tau)) of itself, and u takes the share 1 - tau_a / Delta (1 - e^(-Delta / tau_a)) of its move at once, which is where a lag that had followed a smooth ramp over Delta would stand. A lone step keeps all but about 1e-5 of itself.
 
 Chip testbench
 --------------
 
-``model/tobex_chip_tb.sv`` connects tobex_cal and the model with a 32.768 kHz clock and releases reset at 200 us. After cal_done and 300 us of quiet it applies a flood ramp of 100 fC over 1 ms (100 pA) and takes the charge delivered since the amplifier's last release when the flood event fires. The ramp stops at the event, so the ebb ramp that follows starts from a fresh release with nothing held. Then +75 fC and -75 fC steps with 1 us edges give the latency from the step's midpoint to the event's rising edge and the event width. Every figure is printed as ``name = value``, and a missing event or calibration stops the run with ``$fatal``. On the typical set (``model/run.sh chip tests/cases/model_params_typical.txt build/model``):
+``model/tobex_chip_tb.sv`` connects tobex_cal and the model with a 32.768 kHz clock and releases reset at 200 us. After cal_done and 300 us of quiet it applies a flood ramp of 100 fC over 1 ms (100 pA) and takes the charge delivered since the amplifier's last release when the flood event fires. The ramp stops at the event, so the ebb ramp that follows starts from a fresh release with nothing held. Then +75 fC and -75 fC steps with 1 us edges give the latency from the step's midpoint to the event's rising edge and the event width, and 600 fC ramps over 120 us (5 fC/us) each way give the latency on fast charge. Every figure is printed as ``name = value``, and a missing event or calibration stops the run with ``$fatal``. On the typical set (``model/run.sh chip tests/cases/model_params_typical.txt build/model``):
 
 .. list-table::
    :header-rows: 1
@@ -147,26 +196,31 @@ Chip testbench
      - 1097.00
    * - model_flood_code, model_ebb_code
      - Trim codes loaded
-     - 13, 13
+     - 14, 14
    * - model_flood_fc, model_ebb_fc
      - Charge delivered since the last release at the event, 100 fC ramps over 1 ms
-     - 50.737, 51.004
+     - 51.971, 52.211
    * - model_flood_latency_us, model_ebb_latency_us
      - 75 fC step midpoint to the event
-     - 5.936, 6.122
+     - 6.354, 6.312
    * - model_flood_refractory_us, model_ebb_refractory_us
      - Event width
-     - 10.831, 10.831
+     - 10.773, 10.773
+   * - model_flood_ramp_latency_us, model_ebb_ramp_latency_us
+     - Latency on 5 fC/us ramps, as defined below
+     - 4.333, 4.272
    * - model_wrong_events
-     - Events other than one of the right side for each of the four stimuli
+     - Events other than one of the right side for each of the slow ramps and the steps, and events of the other side on the fast ramps
      - 0
 
-The calibrated thresholds lie about 0.6 fC above the threshold at the loaded code, which is the ramp's charge during the latency.
+The calibrated thresholds lie about 1.5 fC above the threshold at the loaded code, which is the ramp's charge during the lag, the integral and the latency. The codes and thresholds above are those with the logic sampling each trial one clock period after the plate step.
+
+The ramp latency is the mean over the events on the fast ramp of the time from the amplifier's release (the ramp's start for the first event) to the event, less the time that the ramp takes to bring the threshold measured on the 100 fC ramp. It holds the lag, the integral, the latency and the charge kept through each reset, which together set the dead time of each event on fast charge.
 
 Model bench
 -----------
 
-The sign-off's model bench (``tb/model_bench.py``, a command bench run once a corner) makes the parameters and compares the model with the transistors in one run. It simulates three decks in ngspice through the corner's header and netlist, so the drawn core is its extracted layout and the other blocks their schematics:
+The sign-off's model bench (``tb/model_bench.py``, a command bench run once a corner) makes the parameters and compares the model with the transistors in one run. It simulates five decks in ngspice through the corner's header and netlist, so the drawn core is its extracted layout and the other blocks their schematics. Each runs on one thread, the events deck beside the other four, two at a time:
 
 .. list-table::
    :header-rows: 1
@@ -175,14 +229,153 @@ The sign-off's model bench (``tb/model_bench.py``, a command bench run once a co
      - What it gives
    * - ``tb/untrimmed.sp``
      - Threshold charge at codes 0, 16 and 31 on 100 fC ramps, the gain, and the injector's charge on each side
+   * - ``tb/dac.sp``
+     - Both DACs' threshold voltage at every code
+   * - ``tb/comparator.sp``
+     - The chain (described below): decision times at four overdrives on each side, the amplifier's settling time constant, the charge kept through a reset, and the comparators' static trip points
    * - ``tb/leak.sp``
      - Decay time constant after +45 fC and -45 fC
    * - ``tb/model_events.sp``
-     - The whole circuit from power-up with the logic cosimulated, so its own search loads the codes. Then 100 pA ramps (75 fC flood, 100 fC ebb) give the transistors' calibrated thresholds as the charge since the amplifier's last release when the event fires, a 3 pC step clears what the ramps leave, and +75 fC and -75 fC steps give the latency and the event width
+     - The whole circuit from power-up with the logic cosimulated, so its own search loads the codes. Then 100 pA ramps (75 fC flood, 100 fC ebb) give the transistors' calibrated thresholds as the charge since the amplifier's last release when the event fires, a 3 pC step clears what the ramps leave, +75 fC and -75 fC steps give the latency and the event width, and 5 fC/us ramps give the latency on fast charge as the chip testbench reads it
 
-It writes ``model_params.txt`` in its run folder, runs the chip testbench and the short record on it, and prints the model's figures beside the transistors'. flood_error_pct and ebb_error_pct are the model's calibrated threshold against the transistors', in percent of the latter. It exits non-zero when a deck, the model or a measurement fails.
+The chain in the comparator deck is the charge amplifier with its bias block and leak drive, the sensor (10 pF and 1 TOhm to vref), both comparators on the amplifier's output with their references from bench sources through 1.5 MOhm (the DAC's output resistance), and each trip loaded by the event latch's and the one-shot's input gates and the logic buffer, whose output sees the logic's 5 fF. It powers up from zero, then runs ten 130 us windows. Each holds the amplifier in reset for 15 us and releases it, as a calibration trial does. In windows 0 to 7 a 75 fC step with 1 us edges follows 15 us later, flood in the even windows and ebb in the odd ones. A first transient finds the settled output of every window 95 us after its step, with both references out of reach. The second places each reference at the settled output plus or minus the window's overdrive (20, 2.4, 0.8 and 0.4 mV) and reads the time from the step's midpoint to the trip at the logic buffer's output. Windows 8 and 9 drive 5 nA into and out of the amplifier while it is in reset, and the output 15 us after the release, against a window without that current, gives the charge kept. The amplifier's settling time constant is read from the first transient as the time between the output coming within 2.4 mV and within 0.4 mV of its settled value, divided by ln 6. Last, a dc sweep of each reference against the amplifier at rest gives each comparator's static trip point.
+
+The bench turns these runs into the parameters. The lag is the chain's settling time constant (mean of both sides) and the reset time constant the kept charge divided by the 5 fC/us that brought it. Each side's integral constant and latency are those for which the model, given the chain's step and swing, decides at the chain's times at 20 mV and 0.8 mV of overdrive. The overdrive is counted from the comparator's own static trip point, so the chain's offset is taken off the overdrive given. The 2.4 mV and 0.4 mV points check the fit (figures fit_flood_error_2p4mv_us and so on, model less chain). The untrimmed deck reads its thresholds and the injector's charge on 100 pA ramps, so the fitted comparator's own excess on such a ramp is taken off each threshold, and the lag's share off the injector's charge. The DAC voltages come from the DAC deck as they are.
+
+It writes ``model_params.txt`` in its run folder, runs the chip testbench and the short record on it, and prints the model's figures beside the transistors'. flood_error_pct and ebb_error_pct are the model's calibrated threshold against the transistors', in percent of the latter. ramp_latency_error_us is the larger difference of the two sides' latencies on the 5 fC/us ramps. It exits non-zero when a deck, the model or a measurement fails.
+
+The code comparison (code_disagreements) takes the transistors' calibration trials, each with its side, code, overdrive at the sample (reference less output on the flood side, output less reference on the ebb side) and outcome. On each side the boundary trial is the last trial at the transistors' loaded code when the model loaded a higher code, the last at the code below it when the model loaded a lower one, and the closer of the two when they agree. The bench prints its number, code and overdrive (flood_boundary_trial, flood_boundary_code, flood_boundary_overdrive_mv and the same for ebb). A side whose codes differ counts as a disagreement unless that trial had under 0.8 mV of overdrive, because such a trial turns on fractions of a millivolt of offset and settling.
 
 Calibration cancels gain, offset and DAC scale on both sides, so the error rows cannot see a slip that moves the model and the transistors together. The bench therefore also prints figures of the model that hold on their own: its calibrated thresholds (model_flood_fc, model_ebb_fc, 42.5 to 57.5 fC), its latency (model_latency_us, the larger side, at most 10 us) and its event width (model_refractory_us, the shorter side, against the one-shot's design range of 5 to 20 us). A one-shot ramp capacitor typed too small (fault oneshot_ramp_small) shortens the event width of both and fails the last of these.
+
+The chain's figures and the fit's check at each corner (``signoff sim signoff/tobex.toml model``, extracted core, the comparator deck in the model bench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - chain_flood_delay_20mv_us, flood decision at 20 mV (us)
+     - 9.11
+     - 9.04
+     - 9.34
+   * - chain_flood_delay_2p4mv_us, flood decision at 2.4 mV (us)
+     - 18.69
+     - 19.36
+     - 17.94
+   * - chain_flood_delay_0p8mv_us, flood decision at 0.8 mV (us)
+     - 26.69
+     - 27.88
+     - 23.55
+   * - chain_flood_delay_0p4mv_us, flood decision at 0.4 mV (us)
+     - 33.26
+     - 35.75
+     - 26.81
+   * - chain_ebb_delay_20mv_us, ebb decision at 20 mV (us)
+     - 9.04
+     - 8.93
+     - 9.36
+   * - chain_ebb_delay_2p4mv_us, ebb decision at 2.4 mV (us)
+     - 19.26
+     - 19.82
+     - 18.14
+   * - chain_ebb_delay_0p8mv_us, ebb decision at 0.8 mV (us)
+     - 26.78
+     - 28.53
+     - 22.78
+   * - chain_ebb_delay_0p4mv_us, ebb decision at 0.4 mV (us)
+     - 31.77
+     - 34.97
+     - 25.09
+   * - fit_flood_error_2p4mv_us, the model less the chain at 2.4 mV (us)
+     - -0.15
+     - -0.90
+     - +0.24
+   * - fit_flood_error_0p4mv_us, the model less the chain at 0.4 mV (us)
+     - +0.47
+     - +2.64
+     - -0.17
+   * - fit_ebb_error_2p4mv_us, the model less the chain at 2.4 mV (us)
+     - -0.73
+     - -1.23
+     - -0.30
+   * - fit_ebb_error_0p4mv_us, the model less the chain at 0.4 mV (us)
+     - +2.16
+     - +4.81
+     - +0.47
+   * - chain_amp_tau_us, settling time constant (us)
+     - 2.60
+     - 2.53
+     - 2.86
+   * - chain_reset_us, reset time constant (us)
+     - 2.17
+     - 2.20
+     - 2.25
+   * - chain_flood_offset_mv, chain_ebb_offset_mv, static trip point less reference (mV)
+     - -0.23, -0.23
+     - -0.05, -0.05
+     - -0.67, -0.67
+   * - chain_flood_swing_mv, chain_ebb_swing_mv, output swing of the 75 fC step (mV)
+     - 140.2, 140.2
+     - 122.2, 122.2
+     - 161.8, 161.8
+
+The figures of the same runs against the transistors:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - flood_error_pct, ebb_error_pct
+     - 0.09, 0.08
+     - 0.05, 3.25
+     - 0.19, 0.39
+   * - model_flood_fc, model_ebb_fc (fC)
+     - 51.97, 52.21
+     - 59.45, 60.36
+     - 44.97, 44.26
+   * - transistor_flood_fc, transistor_ebb_fc (fC)
+     - 52.02, 52.25
+     - 59.48, 58.46
+     - 45.06, 44.09
+   * - model_flood_code, model_ebb_code
+     - 14, 14
+     - 14, 15
+     - 14, 13
+   * - transistor_flood_code, transistor_ebb_code
+     - 14, 14
+     - 14, 14
+     - 14, 13
+   * - model_flood_latency_us, model_ebb_latency_us
+     - 6.35, 6.31
+     - 7.92, 7.97
+     - 5.16, 5.18
+   * - transistor_flood_latency_us, transistor_ebb_latency_us
+     - 5.97, 6.19
+     - 7.53, 7.47
+     - 5.01, 5.20
+   * - model_flood_ramp_latency_us, model_ebb_ramp_latency_us
+     - 4.33, 4.27
+     - 4.85, 6.52
+     - 3.82, 3.89
+   * - transistor_flood_ramp_latency_us, transistor_ebb_ramp_latency_us
+     - 4.16, 4.05
+     - 4.50, 6.38
+     - 3.95, 3.87
+   * - ramp_latency_error_us
+     - 0.22
+     - 0.34
+     - 0.14
+   * - model_refractory_us
+     - 10.77
+     - 12.01
+     - 9.73
+
 
 Records
 -------
@@ -228,7 +421,7 @@ The 5 s holds of the linearity record are about five leak time constants, so eac
 Record runner
 -------------
 
-``model/tobex_record_tb.sv`` calibrates like the chip testbench, stops the clock four cycles after cal_done, and plays the record (``+record=PATH``) from 5 ms of simulated time, which is time zero of the record. The logic holds every register after cal_done, which the logic testbench checks, so the stopped clock changes nothing and saves most of the run time. The player writes charge_c at the moments at which the charge reaches a threshold or zero (0.1 aC past the level, with the leak), just before each release, every 0.5 us while a trip is pending and at least every 20 us in between. It writes the events to ``+events=PATH``:
+``model/tobex_record_tb.sv`` calibrates like the chip testbench, stops the clock four cycles after cal_done, and plays the record (``+record=PATH``) from 5 ms of simulated time, which is time zero of the record. The logic holds every register after cal_done, which the logic testbench checks, so the stopped clock changes nothing and saves most of the run time. The player writes charge_c at each breakpoint and sets the model's charge_rate to the slope of the piece ahead, so that the model carries the piecewise linear charge exactly and schedules its own crossings, decisions and releases. It writes the events to ``+events=PATH``:
 
 .. code-block:: text
 
@@ -242,7 +435,7 @@ Times are in seconds of record time. The run goes on for 50 ms after the last br
 Expected events
 ---------------
 
-``model/expect.py RECORD PARAMS EVENTS`` counts the events that the record and the parameters predict and matches them with the model's. It reproduces the logic's search on the threshold curves to find the codes, and a loaded code that differs from the events file's is an error. It then solves the amplifier's equation exactly on each linear piece of the record: q holds the charge since the last release with the leak of its sign, a comparison that holds for its latency fires an event at its threshold, and the event empties the amplifier and keeps it in reset for the refractory time, so that charge arriving meanwhile is lost. An event of the model matches an expected event of the same side within 50 us.
+``model/expect.py RECORD PARAMS EVENTS`` counts the events that the record and the parameters predict and matches them with the model's. It reproduces the logic's search to find the codes: each trial starts from a fresh release with the injector's charge arriving at once, and trips when the comparator's trip has risen by the sample, one clock period (30.5 us) after the plate step, and is still up. A loaded code that differs from the events file's is an error. It then solves the model's equations exactly on each linear piece of the record, with the same closed forms: q and u with the leak of q's sign and the lag, each side's overdrive and its integral, the latency after the integral reaches its constant, and the reset that follows each event for the refractory time, in which q relaxes with the reset time constant. The same solver gives the model bench its decision times on the chain's steps and its excess on the untrimmed deck's ramps. An event of the model matches an expected event of the same side within 50 us.
 
 It prints ``record_events`` (expected events), ``record_missing_events`` (expected events without a match) and ``record_extra_events`` (model events without a match). A missing or garbled record, parameter file or events file, an events file without its end line, or codes that differ make it exit with status 1 and print no figures. With ``--ramps CSV`` it also writes one row for every run of the record in one direction, counting the events from the run's start to the next run's start, with these columns:
 
@@ -290,7 +483,7 @@ Running
 Results
 -------
 
-``make records`` was run once on each of the three parameter sets of the model bench run above (``make records MODEL_PARAMS=tests/cases/model_params_CORNER.txt RECORDS_DIR=build/records_CORNER``, about 1 min 40 s each on one core). No record gave a missing or an extra event.
+``make records`` was run once on each of the three parameter sets of the model bench runs above (``make records MODEL_PARAMS=tests/cases/model_params_CORNER.txt RECORDS_DIR=build/records_CORNER``, with the calibration logic sampling each trial one clock period after the plate step). The typical and slow sets take about 12 s each on one core and the fast set about 3 min. No record gave a missing or an extra event.
 
 .. list-table::
    :header-rows: 1
@@ -301,39 +494,39 @@ Results
      - fast
      - Missing and extra, every set
    * - record_pulse_60bpm
-     - 2398
-     - 2045
-     - 2770
+     - 2372
+     - 2038
+     - 2790
      - 0 and 0
    * - record_pulse_120bpm
-     - 3495
-     - 2954
-     - 4050
+     - 3455
+     - 2959
+     - 4076
      - 0 and 0
    * - record_steps
-     - 1212
-     - 1037
-     - 1386
+     - 1197
+     - 1045
+     - 1392
      - 0 and 0
    * - record_drift
-     - 2143
-     - 1810
-     - 2487
+     - 2134
+     - 1824
+     - 2510
      - 0 and 0
    * - record_linearity
-     - 1244
-     - 1061
-     - 1435
+     - 1222
+     - 1065
+     - 1433
      - 0 and 0
 
-The loaded thresholds are 50.1 fC at tt, 59.4 fC at slow and 43.4 fC at fast (flood, code 14 at slow and 13 elsewhere), so the counts scale inversely with them. In the linearity sweep on the tt set, ramps up to 50 fC give no event, 60 to 100 fC one, and 300 fC five, on both sides. Above that the latency and the refractory time take a growing share of each event's charge: 1 pC gives 19 events, 3 pC 57 and 10 pC 171 against 199 at 50.1 fC an event, because at 0.5 fC per us each event loses about 8 fC. Model and expected counts agree in every row at every set, and no event of the other side occurs.
+The loaded thresholds are 50.5 fC at tt, 57.9 fC at slow and 43.6 fC at fast (flood, code 14 at every corner), so the counts scale inversely with them. In the linearity sweep on the tt set, ramps up to 50 fC give no event, 60 to 100 fC one, and 300 fC five, on both sides. Above that the lag, the integral, the latency and the refractory time take a growing share of each event's charge: 1 pC gives 19 events, 3 pC 55 and 10 pC 168 against 198 at 50.5 fC an event, because at 0.5 fC per us each event loses about 9 fC. Model and expected counts agree in every row at every set, and no event of the other side occurs.
 
-``model/run.sh record tests/cases/record_short.txt tests/cases/model_params_typical.txt build/model`` gives 215 expected events, none missing and none extra.
+``model/run.sh record tests/cases/record_short.txt tests/cases/model_params_typical.txt build/model`` gives 209 expected events, none missing and none extra.
 
 Logic testbench
 ---------------
 
-``tb/logic/tobex_cal_tb.sv`` drives ``rtl/tobex_cal.sv`` with the model as its front end and prints ``failures`` and ``unknown_outputs``. Each case sets straight threshold curves through 50 fC at the code where the case puts its point, 50/31 fC a code, with 50 fC injected. The codes found must be the case's codes, and the model's own curves must give the same codes (largest code whose threshold is at most the injected charge, plus one, held at 31, and 0 when even code 0 does not trip). Every case also checks the cycle and trial counts, cal_done within 2 ms, blank against cal_done at every edge, no event before cal_done, quiet registers after cal_done while +75 fC and -150 fC steps fire the events that the loaded thresholds give, and unknown outputs from the first reset on.
+``tb/logic/tobex_cal_tb.sv`` drives ``rtl/tobex_cal.sv`` with the model as its front end and prints ``failures`` and ``unknown_outputs``. It runs the model on its defaults, so the comparators trip their latency after their comparison. Each case sets straight threshold curves through 50 fC at the code where the case puts its point, 50/31 fC a code, with 50 fC injected. The codes found must be the case's codes, and the model's own curves must give the same codes (largest code whose threshold is at most the injected charge, plus one, held at 31, and 0 when even code 0 does not trip). Every case also checks the cycle and trial counts, cal_done within 2 ms, blank against cal_done at every edge, no event before cal_done, quiet registers after cal_done while +75 fC and -150 fC steps fire the events that the loaded thresholds give, and unknown outputs from the first reset on.
 
 .. list-table::
    :header-rows: 1
@@ -392,4 +585,4 @@ Logic testbench
 Tests
 -----
 
-``tests/test_model.py`` compiles both testbenches and checks the chip figures against known answers on ``tests/cases/model_params_plain.txt``, the event width when the latency outlasts the refractory time, the event times of ``tests/cases/record_ramps.txt``, and that broken parameter files and a garbled record stop the run. ``tests/test_expect.py`` checks the counter's codes, event times, leak of each sign, reset losses, matching and failures on broken inputs. ``tests/test_records.py`` regenerates every record and compares it with the committed file.
+``tests/test_model.py`` compiles both testbenches and checks the chip figures against known answers: on ``tests/cases/model_params_plain.txt`` (no lag, no integral), on ``model_params_integral.txt`` (3 and 4 mV us, no lag), on ``model_params_lag.txt`` (1 us lag, no integral) and on ``model_params_dac.txt``, whose DAC steps move both loaded codes down by one. It also checks the event width when the latency outlasts the refractory time, the event times of ``tests/cases/record_ramps.txt``, the model against the counter on ``model_params_decision.txt`` (lag and integral together), and that broken parameter files and a garbled record stop the run. ``tests/test_expect.py`` checks the counter's codes, per-code thresholds, decision times of the lag and of the integral in closed form, trials decided after the sample, ramp excess and lag, event times, leak of each sign, reset losses, matching and failures on broken inputs. ``tests/test_model_bench.py`` checks the bench's readers of the chain, the DAC and the events deck, the fit, the ramp latency and the code comparison. ``tests/test_records.py`` regenerates every record and compares it with the committed file.

@@ -181,6 +181,68 @@ The following failures were met while building the real-number model, its bench 
 - The transistors' ebb threshold counted the charge from the start of the ebb ramp, not from the amplifier's last release, and so left out the 25 fC that the flood ramp had delivered after its event. It read 74 fC and the ebb error 31% at tt. It now counts from the release, as the chip testbench does (same run, measured again from its waveforms).
 - The clock tree of the routed logic draws most of its 96 nW at typical (about 53 nA at 1.8 V), because the clock keeps running after calibration. The supply figure of ngspice holds none of it. The datasheet adds it as an estimate, and the logic is left as it is (make flow, make flow-libraries).
 
+Model thresholds straight between three codes
+---------------------------------------------
+
+The model drew each threshold straight through its values at codes 0, 16 and 31, while the search lands where the DAC's own steps put the boundary. The model now places the threshold at every code by the DAC's own voltage at that code (DAC deck, every code printed) between the untrimmed deck's thresholds at codes 0, 16 and 31. On the extracted DACs at the three corners the difference at the landing codes is at most 0.12 mV (flood, slow) and 0.06 mV elsewhere (signoff sim, model, each corner), so no code of these runs changes, but a DAC with a larger step would move the code. The untrimmed thresholds are read on 100 pA ramps, on which the comparator trips about 1.5 fC late, so that excess, as the fitted comparator gives it on the same ramp, is now taken off each of them. At tt the threshold at code 16 so found (54.05 fC) lies within 0.07 fC of the one that the DAC deck's voltage, the chain's resting output and the comparator's static trip point give (54.12 fC).
+
+Comparator with a fixed latency
+-------------------------------
+
+The model's amplifier output followed the charge at once and each comparator tripped a fixed latency after its threshold, that latency being the transistors' delay after a 75 fC step. The transistors decide later than that near the boundary and sooner on fast charge. The comparator deck now runs the whole decision chain (the charge amplifier with its bias and leak drive, the sensor, a 75 fC step with 1 us edges, both comparators, the trips loaded as in the circuit), and the model takes a first-order lag of the amplifier and an integrating comparator from it. The amplifier's tail is a single pole from 20 mV down to 0.4 mV of error (2.60 us at tt), so near the boundary the decision time grows with ln(1/V), which an integrator alone (t = t0 + K / V) cannot follow. Each side's integral constant and latency are fitted on the chain at 20 mV and 0.8 mV and checked at 2.4 mV and 0.4 mV (signoff sim, model, extracted core, comparator deck in the model bench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check, model less chain
+     - tt
+     - slow
+     - fast
+   * - flood at 2.4 mV, 0.4 mV
+     - -0.15, +0.47 us
+     - -0.90, +2.64 us
+     - +0.24, -0.17 us
+   * - ebb at 2.4 mV, 0.4 mV
+     - -0.73, +2.16 us
+     - -1.23, +4.81 us
+     - -0.30, +0.47 us
+   * - chain at 2.4 mV, 0.4 mV (flood, ebb)
+     - 18.69, 33.26; 19.26, 31.77 us
+     - 19.36, 35.75; 19.82, 34.97 us
+     - 17.94, 26.81; 18.14, 25.09 us
+
+The model is within 1.3 us at 2.4 mV. At 0.4 mV it decides up to 4.8 us late at slow, where the chain itself needs 35 us, beyond the 30.5 us sample, so both leave such a trial untripped. In the calibration trials of the events deck at tt the transistors decided in 7.7 us at 21.7 mV and in 20.0 and 21.8 us at 1.6 and 1.3 mV (scratch reading of the deck's waveform), and the model gives 7.6, 18.6 and 19.9 us for the same trials.
+
+Integrating comparator fitted without its offset
+------------------------------------------------
+
+The first fit took the chain's overdrive from the reference and gave the model 3.4 us too much at 0.4 mV (flood, tt, fit on the chain's first run in signoff sim comparator). The chain's comparators trip 0.23 mV before their reference at tt, 0.05 mV at slow and 0.67 mV at fast (dc sweep of each reference against the amplifier at rest in the same deck), which is a large share of 0.4 mV. The model's thresholds already hold that offset, because they come from the comparators' trips, so the fit now counts the overdrive from each comparator's own static trip point.
+
+Charge kept through the amplifier's reset
+-----------------------------------------
+
+On the events deck's 5 fC/us ramps the transistors' first event came 16.3 us after the ramp started, but every later one only 14.1 us after its release (flood, tt, signoff sim model). The model lost all charge in reset and so read a latency of 6.0 us on those ramps against the transistors' 4.2 us, even with the lag and the integral. In reset the sensor's current reaches the amplifier through the reset loop, whose input settles with a time constant of about 2 us, so a steady current holds about that much of its charge on the sensor at the release. The chain now drives 5 nA while the amplifier is in reset and reads the charge kept (10.9 fC at tt, 2.17 us), and the model lets q relax with that reset time constant while in reset. The ramp latencies are now 4.33 and 4.27 us against the transistors' 4.16 and 4.05 us at tt (model bench, row model_ramp_latency). The model of the previous parameter set, with its fixed latency, gave 5.64 and 5.82 us (its chip testbench on that set).
+
+Chain slowing the static sweep
+------------------------------
+
+With the chain at full supply in the comparator deck, the static trip sweep of 801 points took 115 s, because every point solves the high-impedance amplifier again (signoff sim comparator, tt, timed in ngspice). The chain now powers up from zero in its transients, so it sits idle in the sweep, and the sweep finds the trip on a 1 mV grid and then on the original 0.1 mV grid across the 3 mV around it, which gives the same trip point. The deck takes about 110 s.
+
+Figure line split by an ngspice note
+------------------------------------
+
+At fast the DAC deck's figure for flood code 17 came out as "flood_dac_mv_code17 = Note: Starting dynamic gmin stepping", because ngspice's notes on stderr landed inside a buffered line of stdout, and the model bench stopped on the missing figure (signoff sim, model, fast). The model bench now runs ngspice with its stdout line-buffered.
+
+Record player writing a staircase
+---------------------------------
+
+With the lag and the integral, the record player's staircase of writes (every 20 us, and every 0.5 us while a comparator decided) left the model's decisions on slowly moving charge up to 72 us from the exact ones, and the long records gave 4 to 193 missing events and as many extra (make records on the three parameter sets). The player now writes each breakpoint with the slope of the piece ahead, which the model carries exactly, and the records give none, in about a tenth of the time.
+
+Trials sampled half a period after the step
+-------------------------------------------
+
+With the trials sampled on the falling edge 15.3 us after the plate step, the chain's decisions of 15.7 to 21.8 us at 0.75 to 2.9 mV come too late, so the search loads a code one lower than the boundary. On the three parameter sets the model so loads 13 and 13 at tt where the logic sampling one clock period (30.5 us) after the step loads 14 and 14 (model/run.sh chip on each set, with each sampling). The model's counter follows the later sample.
+
 Crossings of the ranges
 -----------------------
 

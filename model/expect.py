@@ -3,6 +3,9 @@ import argparse
 import math
 import sys
 
+SIDES = ("flood", "ebb")
+SIGN = {"flood": 1.0, "ebb": -1.0}
+CODES = range(32)
 PARAMETERS = (
     "gain_mv_per_fc",
     "flood_fc_code0",
@@ -18,14 +21,20 @@ PARAMETERS = (
     "refractory_us",
     "leak_flood_s",
     "leak_ebb_s",
-)
-SIDES = ("flood", "ebb")
+    "amp_lag_us",
+    "reset_us",
+    "flood_integral_mv_us",
+    "ebb_integral_mv_us",
+) + tuple(f"{side}_dac_mv_code{code}" for side in SIDES for code in CODES)
 
-# the calibration samples a trial half a clock cycle after the plate step
-SAMPLE_S = 0.5 / 32768.0
+# the calibration samples a trial on the rising edge one clock period after the plate step
+SAMPLE_S = 1.0 / 32768.0
 
 # An event of the model matches an expected one of the same side within this time.
 TOLERANCE_S = 50e-6
+
+# roots are bracketed to this width
+RESOLUTION_S = 1e-13
 
 
 class BadInput(Exception):
@@ -50,6 +59,17 @@ def number(text, path, line):
     return value
 
 
+def check_parameters(values, path):
+    if values["gain_mv_per_fc"] <= 0 or values["leak_flood_s"] <= 0 or values["leak_ebb_s"] <= 0 or values["refractory_us"] <= 0:
+        raise BadInput(f"{path} holds a gain, leak or time out of range")
+    if min(values[name] for name in ("flood_latency_us", "ebb_latency_us", "amp_lag_us", "reset_us", "flood_integral_mv_us", "ebb_integral_mv_us")) < 0:
+        raise BadInput(f"{path} holds a gain, leak or time out of range")
+    for side in SIDES:
+        dac = [values[f"{side}_dac_mv_code{code}"] for code in CODES]
+        if any(later <= earlier for earlier, later in zip(dac, dac[1:])):
+            raise BadInput(f"{path} holds {side} DAC voltages that do not rise with the code")
+
+
 def read_parameters(path):
     values = {}
     for line, text in enumerate(lines_of(path), 1):
@@ -67,30 +87,16 @@ def read_parameters(path):
     missing = [name for name in PARAMETERS if name not in values]
     if missing:
         raise BadInput(f"{path} lacks {', '.join(missing)}")
-    if values["gain_mv_per_fc"] <= 0 or values["leak_flood_s"] <= 0 or values["leak_ebb_s"] <= 0 or values["refractory_us"] <= 0:
-        raise BadInput(f"{path} holds a gain, leak or time out of range")
-    if values["flood_latency_us"] < 0 or values["ebb_latency_us"] < 0:
-        raise BadInput(f"{path} holds a gain, leak or time out of range")
+    check_parameters(values, path)
     return values
 
 
 def threshold_fc(parameters, side, code):
-    """Threshold charge at a trim code, straight between codes 0, 16 and 31."""
-    at_0, at_16, at_31 = (parameters[f"{side}_fc_code{code}"] for code in (0, 16, 31))
-    if code <= 16:
-        return at_0 + (at_16 - at_0) * code / 16
-    return at_16 + (at_31 - at_16) * (code - 16) / 15
-
-
-def calibrated_code(parameters, side):
-    """Code that the logic's search loads: it keeps a bit when the code one below the candidate trips."""
-    injected = parameters[f"injector_{side}_fc"]
-    seen = parameters[f"{side}_latency_us"] * 1e-6 < SAMPLE_S
-    result = 0
-    for bit in (16, 8, 4, 2, 1):
-        if seen and injected >= threshold_fc(parameters, side, (result | bit) - 1):
-            result |= bit
-    return result
+    """Threshold charge at a trim code, from the thresholds at codes 0, 16 and 31 and the DAC's own voltage at each code."""
+    low, high = (0, 16) if code <= 16 else (16, 31)
+    dac = {setting: parameters[f"{side}_dac_mv_code{setting}"] for setting in (low, high, code)}
+    at_low, at_high = parameters[f"{side}_fc_code{low}"], parameters[f"{side}_fc_code{high}"]
+    return at_low + (at_high - at_low) * (dac[code] - dac[low]) / (dac[high] - dac[low])
 
 
 def read_record(path):
@@ -143,24 +149,95 @@ def read_events(path):
     return codes, events, end
 
 
-def expected_events(points, parameters, codes, end):
-    """Events that the charge and the thresholds predict, as (time in s, side).
 
-    The amplifier holds the charge since its last release, which leaks towards
-    zero with the time constant of its sign. A comparison that holds for the
-    latency of its side fires an event, which empties the amplifier and keeps it
-    in reset for the refractory time, so that charge arriving meanwhile is lost."""
-    thresholds = {side: threshold_fc(parameters, side, codes[side]) for side in SIDES}
-    if min(thresholds.values()) <= 0:
-        raise BadInput("a threshold at the loaded code is not above zero")
-    levels = {"flood": thresholds["flood"], "ebb": -thresholds["ebb"]}
+# amplifier and comparators
+
+def decaying(s, tau):
+    return math.exp(-s / tau) if tau > 0 else 0.0
+
+
+def lag_terms(parameters, held, lagged, current, tau):
+    """Output on a piece of constant current, u(s) = G qT + A e^(-s/tau) + B e^(-s/tau_lag), as (qT, A, B)."""
+    gain, lag = parameters["gain_mv_per_fc"], parameters["amp_lag_us"] * 1e-6
+    target = current * tau
+    slow = gain * (held - target) * tau / (tau - lag)
+    return target, slow, lagged - gain * target - slow
+
+
+def first_change(c, a, b, tau, lag, above, limit):
+    """First s in (0, limit] at which c + a e^(-s/tau) + b e^(-s/lag) leaves its state (above zero or not),
+    as the upper end of a bracket of RESOLUTION_S, or None.
+
+    The sum has at most one extremum, so it is monotonic on each side of it."""
+    f = lambda s: c + a * decaying(s, tau) + b * decaying(s, lag)
+    marks = [0.0]
+    if lag > 0 and a * b < 0:
+        ratio = -b * tau / (a * lag)
+        if ratio > 0:
+            turn = math.log(ratio) / (1 / lag - 1 / tau)
+            if 0 < turn < limit:
+                marks.append(turn)
+    marks.append(limit)
+    for low, high in zip(marks, marks[1:]):
+        if (f(high) > 0) == above:
+            continue
+        while high - low > RESOLUTION_S * max(1.0, high):
+            middle = 0.5 * (low + high)
+            if (f(middle) > 0) == above:
+                low = middle
+            else:
+                high = middle
+        return high
+    return None
+
+
+def integral_reaches(c, a, b, tau, lag, needed, limit):
+    """First s in (0, limit] at which the integral of c + a e^(-s/tau) + b e^(-s/lag) from 0 reaches needed,
+    while the sum stays above zero, or None."""
+    area = lambda s: c * s + a * tau * (1 - decaying(s, tau)) + b * lag * (1 - decaying(s, lag))
+    if needed <= 0:
+        return 0.0
+    if area(limit) < needed:
+        return None
+    low, high = 0.0, limit
+    while high - low > RESOLUTION_S * max(1.0, high):
+        middle = 0.5 * (low + high)
+        if area(middle) < needed:
+            low = middle
+        else:
+            high = middle
+    return high
+
+
+def simulate(points, parameters, levels, end, events=True, held=0.0, lagged=0.0):
+    """Trip edges on a piecewise linear charge record, as (time in s, side, rising).
+
+    q holds the charge since the last release and leaks towards zero with the time constant of its sign.
+    The output u follows G q through the amplifier's first-order lag. A side's overdrive is its signed u
+    less its level in mV, and its trip rises a latency after the overdrive's integral since it last became
+    positive reaches the side's constant, provided the overdrive stays positive meanwhile. With events, a trip
+    fires an event, which empties the amplifier and keeps it in reset for the refractory time, and its fall is
+    not listed. In reset u rests at zero and q relaxes towards i tau_reset, so that a steady current leaves that
+    much charge at the release and the rest of the charge arriving is lost. Without, a trip stays up while its overdrive does.
+    A side whose level is None takes no part."""
+    gain, lag = parameters["gain_mv_per_fc"], parameters["amp_lag_us"] * 1e-6
+    sides = [side for side in SIDES if levels[side] is not None]
+    level_mv = {side: gain * levels[side] for side in sides}
     latency = {side: parameters[f"{side}_latency_us"] * 1e-6 for side in SIDES}
+    needed = {side: parameters[f"{side}_integral_mv_us"] * 1e-6 for side in SIDES}
     leak = {side: parameters[f"leak_{side}_s"] for side in SIDES}
     refractory = parameters["refractory_us"] * 1e-6
+    reset = parameters["reset_us"] * 1e-6
 
-    events = []
-    held, moment, index, released = 0.0, 0.0, 0, 0.0
-    since = {side: None for side in SIDES}
+    def overdrive(side, lagged_mv):
+        return SIGN[side] * lagged_mv - level_mv[side]
+
+    edges = []
+    moment, index, released = 0.0, 0, 0.0
+    above = {side: overdrive(side, lagged) > 0 for side in sides}
+    area = {side: 0.0 for side in sides}
+    decided = {side: None for side in sides}
+    tripped = {side: False for side in sides}
     while moment < end:
         while index + 1 < len(points) and points[index + 1][0] <= moment:
             index += 1
@@ -170,54 +247,126 @@ def expected_events(points, parameters, codes, end):
         else:
             stop, current = end, 0.0
 
-        # in reset, charge arriving is lost
+        # in reset, charge arriving is lost but for what the reset time constant keeps
         if moment < released:
-            held, moment = 0.0, min(released, stop)
+            span = min(released, stop) - moment
+            held = current * reset + (held - current * reset) * decaying(span, reset)
+            lagged, moment = 0.0, min(released, stop)
+            for side in sides:
+                above[side], area[side], decided[side] = overdrive(side, 0.0) > 0, 0.0, None
             continue
 
-        side_now = "flood" if held > 0 or (held == 0 and current > 0) else "ebb"
-        tau = leak[side_now]
-        target = current * tau
+        tau = leak["flood" if held > 0 or (held == 0 and current > 0) else "ebb"]
+        target, slow, fast = lag_terms(parameters, held, lagged, current, tau)
+        span = stop - moment
+        upcoming, reason = span, None
 
-        # a comparison sitting exactly on its level follows the direction of travel
-        for side in SIDES:
-            if held == levels[side]:
-                beyond = target > held if side == "flood" else target < held
-                if not beyond:
-                    since[side] = None
-                elif since[side] is None:
-                    since[side] = moment
-
-        upcoming, reason = stop, None
-        for side in SIDES:
-            if since[side] is not None and since[side] + latency[side] < upcoming:
-                upcoming, reason = since[side] + latency[side], ("trip", side)
-        for what, level in (("flood", levels["flood"]), ("ebb", levels["ebb"]), ("zero", 0.0)):
-            if level == held or (level - held) * (target - held) <= 0 or abs(level - held) >= abs(target - held):
-                continue
-            crossing = moment + tau * math.log((target - held) / (target - level))
+        # the held charge reaching zero changes the leak's time constant
+        if held != 0 and target != 0 and (held > 0) != (target > 0):
+            crossing = tau * math.log((held - target) / -target)
             if crossing < upcoming:
-                upcoming, reason = crossing, ("cross", what)
+                upcoming, reason = crossing, ("zero", None)
 
-        rising = target > held
-        held = target + (held - target) * math.exp(-(upcoming - moment) / tau)
-        moment = upcoming
+        terms = {side: (SIGN[side] * gain * target - level_mv[side], SIGN[side] * slow, SIGN[side] * fast) for side in sides}
+        for side in sides:
+            change = first_change(*terms[side], tau, lag, above[side], upcoming)
+            if change is not None and change < upcoming:
+                upcoming, reason = change, ("cross", side)
+        for side in sides:
+            if decided[side] is not None and not tripped[side]:
+                due = max(decided[side] + latency[side] - moment, 0.0)
+                if due <= upcoming:
+                    upcoming, reason = due, ("trip", side)
+            elif above[side] and decided[side] is None:
+                reach = integral_reaches(*terms[side], tau, lag, needed[side] - area[side], upcoming)
+                if reach is not None and reach <= upcoming:
+                    upcoming, reason = reach, ("decide", side)
+
+        for side in sides:
+            if above[side] and decided[side] is None:
+                c, a, b = terms[side]
+                area[side] += c * upcoming + a * tau * (1 - decaying(upcoming, tau)) + b * lag * (1 - decaying(upcoming, lag))
+        held = target + (held - target) * decaying(upcoming, tau)
+        lagged = gain * target + slow * decaying(upcoming, tau) + fast * decaying(upcoming, lag)
+        moment += upcoming
         if reason is None:
             continue
-        kind, what = reason
-        if kind == "cross":
-            if what == "zero":
-                held = 0.0
-                continue
-            held = levels[what]
-            beyond = rising if what == "flood" else not rising
-            since[what] = moment if beyond else None
-        else:
-            events.append((moment, what))
+        kind, side = reason
+        if kind == "zero":
             held = 0.0
-            since = {side: None for side in SIDES}
-            released = moment + refractory
-    return events
+        elif kind == "cross":
+            above[side] = not above[side]
+            area[side], decided[side] = 0.0, None
+            if not above[side] and tripped[side]:
+                tripped[side] = False
+                edges.append((moment, side, False))
+        elif kind == "decide":
+            decided[side] = moment
+        else:
+            edges.append((moment, side, True))
+            tripped[side] = True
+            if events:
+                held, lagged, released = 0.0, 0.0, moment + refractory
+                for other in sides:
+                    above[other], area[other], decided[other], tripped[other] = overdrive(other, 0.0) > 0, 0.0, None, False
+    return edges
+
+
+def expected_events(points, parameters, codes, end):
+    """Events that the charge and the loaded thresholds predict, as (time in s, side)."""
+    levels = {side: threshold_fc(parameters, side, codes[side]) for side in SIDES}
+    if min(levels.values()) <= 0:
+        raise BadInput("a threshold at the loaded code is not above zero")
+    return [(moment, side) for moment, side, _ in simulate(points, parameters, levels, end)]
+
+
+def trial_trips(parameters, side, code):
+    """Whether a calibration trial at a code leaves the trip high at the sample: the injector's charge arrives at
+    once on an amplifier just released, and the trip must have risen by SAMPLE_S and still be up."""
+    injected = SIGN[side] * parameters[f"injector_{side}_fc"]
+    levels = {name: threshold_fc(parameters, side, code) if name == side else None for name in SIDES}
+    edges = simulate([(0.0, 0.0), (SAMPLE_S, 0.0)], parameters, levels, SAMPLE_S, events=False, held=injected)
+    return bool(edges) and edges[-1][2]
+
+
+def calibrated_code(parameters, side):
+    """Code that the logic's search loads: it keeps a bit when the code one below the candidate trips."""
+    result = 0
+    for bit in (16, 8, 4, 2, 1):
+        if trial_trips(parameters, side, (result | bit) - 1):
+            result |= bit
+    return result
+
+
+def step_decision_s(parameters, side, swing_mv, overdrive_mv, edge_s=1e-6, hold_s=200e-6):
+    """Time from the midpoint of a charge step of swing_mv at the output, linear over edge_s, to the trip of a
+    side whose level lies overdrive_mv short of the step, or None when it never trips."""
+    gain = parameters["gain_mv_per_fc"]
+    charge = SIGN[side] * swing_mv / gain
+    levels = {name: (swing_mv - overdrive_mv) / gain if name == side else None for name in SIDES}
+    points = [(0.0, 0.0), (edge_s, charge), (edge_s + hold_s, charge)]
+    edges = simulate(points, parameters, levels, edge_s + hold_s, events=False)
+    return edges[0][0] - 0.5 * edge_s if edges else None
+
+
+def ramp_excess_fc(parameters, side, level_fc, rate_fc_per_s):
+    """Charge delivered on a ramp from a fresh release, beyond a side's level, when its trip rises."""
+    charge = SIGN[side] * rate_fc_per_s
+    limit = 10 * level_fc / rate_fc_per_s
+    levels = {name: level_fc if name == side else None for name in SIDES}
+    edges = simulate([(0.0, 0.0), (limit, charge * limit)], parameters, levels, limit, events=False)
+    if not edges:
+        raise BadInput(f"the {side} trip never rises on a ramp of {rate_fc_per_s * 1e-6:g} fC/us")
+    return rate_fc_per_s * edges[0][0] - level_fc
+
+
+def ramp_lag_fc(parameters, delivered_fc, rate_fc_per_s):
+    """Charge that the lagged output stands for when delivered_fc has arrived on a ramp from a fresh release."""
+    tau = parameters["leak_flood_s"]
+    moment = delivered_fc / rate_fc_per_s
+    target, slow, fast = lag_terms(parameters, 0.0, 0.0, rate_fc_per_s, tau)
+    lagged = parameters["gain_mv_per_fc"] * target + slow * decaying(moment, tau) + fast * decaying(moment, parameters["amp_lag_us"] * 1e-6)
+    return lagged / parameters["gain_mv_per_fc"]
 
 
 def match(expected, found, tolerance=TOLERANCE_S):

@@ -34,7 +34,7 @@ case "$1" in
     grep -v '\$finish called' "$build/chip.log"
     figures "$build/chip.log" model_cal_time_us model_flood_code model_ebb_code model_flood_fc \
       model_ebb_fc model_flood_latency_us model_ebb_latency_us model_flood_refractory_us \
-      model_ebb_refractory_us
+      model_ebb_refractory_us model_flood_ramp_latency_us model_ebb_ramp_latency_us
     ;;
   record)
     [ $# -eq 4 ] || [ $# -eq 5 ] || usage

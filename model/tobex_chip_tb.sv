@@ -12,6 +12,9 @@ module tobex_chip_tb;
   localparam real EdgeNs = 1.0e3;
   localparam int EdgeUpdates = 100;
   localparam real SettleNs = 300.0e3;
+  localparam real FastRampFc = 600.0;
+  localparam real FastRampNs = 120.0e3;
+  localparam int FastRampUpdates = 12000;
 
   logic clk = 1'b0;
   logic reset = 1'b1;
@@ -25,6 +28,7 @@ module tobex_chip_tb;
   realtime flood_rise = -1.0, flood_fall = -1.0, flood_release = 0.0;
   realtime ebb_rise = -1.0, ebb_fall = -1.0, ebb_release = 0.0;
   int flood_events = 0, ebb_events = 0;
+  realtime flood_rises[$], flood_falls[$], ebb_rises[$], ebb_falls[$];
 
   tobex_cal calibration (.*);
 
@@ -42,6 +46,10 @@ module tobex_chip_tb;
     released_at = $realtime;
     ebb_fall = $realtime;
   end
+  always @(posedge flood) flood_rises.push_back($realtime);
+  always @(negedge flood) flood_falls.push_back($realtime);
+  always @(posedge ebb) ebb_rises.push_back($realtime);
+  always @(negedge ebb) ebb_falls.push_back($realtime);
   always @(posedge flood) begin
     flood_rise = $realtime;
     flood_release = released_at;
@@ -99,10 +107,45 @@ module tobex_chip_tb;
     width_us = (fall - rise) / 1.0e3;
   endtask
 
+  // Latency on a fast ramp: each event's time from its release, or from the ramp's
+  // start for the first, less the time that the ramp takes to bring the threshold
+  // measured on the slow ramp.
+  task automatic fast_ramp(input logic flood_side, input real threshold_fc, output real latency_us,
+                           output int wrong);
+    realtime start, finish, freed, rise;
+    real total_us;
+    int counted, other;
+    start = $realtime;
+    other = flood_side ? ebb_events : flood_events;
+    ramp(flood_side ? FastRampFc : -FastRampFc, FastRampNs, FastRampUpdates, 1'b0);
+    finish = $realtime;
+    #(SettleNs);
+    wrong = (flood_side ? ebb_events : flood_events) - other;
+    total_us = 0.0;
+    counted = 0;
+    for (int k = 0; k < (flood_side ? flood_rises.size() : ebb_rises.size()); k++) begin
+      rise = flood_side ? flood_rises[k] : ebb_rises[k];
+      if (rise < start || rise > finish) continue;
+      freed = start;
+      for (int j = 0; j < (flood_side ? flood_falls.size() : ebb_falls.size()); j++) begin
+        if ((flood_side ? flood_falls[j] : ebb_falls[j]) < rise
+            && (flood_side ? flood_falls[j] : ebb_falls[j]) >= start)
+          freed = flood_side ? flood_falls[j] : ebb_falls[j];
+      end
+      total_us = total_us + (rise - freed) / 1.0e3 - threshold_fc / (FastRampFc / FastRampNs) / 1.0e3;
+      counted++;
+    end
+    if (counted < 2)
+      $fatal(1, "tobex_chip_tb: fewer than two %s events on the fast ramp", flood_side ? "flood" : "ebb");
+    latency_us = total_us / counted;
+  endtask
+
   initial begin
     realtime done_at;
     real flood_fc, ebb_fc;
     real flood_latency_us, ebb_latency_us, flood_width_us, ebb_width_us;
+    real flood_ramp_us, ebb_ramp_us;
+    int wrong_events, flood_wrong, ebb_wrong;
 
     #(ReleaseNs);
     reset = 1'b0;
@@ -119,6 +162,10 @@ module tobex_chip_tb;
     threshold(1'b0, ebb_fc);
     step(1'b1, flood_latency_us, flood_width_us);
     step(1'b0, ebb_latency_us, ebb_width_us);
+    wrong_events = (flood_events > 2 ? flood_events - 2 : 2 - flood_events)
+                   + (ebb_events > 2 ? ebb_events - 2 : 2 - ebb_events);
+    fast_ramp(1'b1, flood_fc, flood_ramp_us, flood_wrong);
+    fast_ramp(1'b0, ebb_fc, ebb_ramp_us, ebb_wrong);
 
     $display("model_cal_time_us = %.2f", (done_at - ReleaseNs) / 1.0e3);
     $display("model_flood_code = %0d", trim_flood);
@@ -129,9 +176,9 @@ module tobex_chip_tb;
     $display("model_ebb_latency_us = %.3f", ebb_latency_us);
     $display("model_flood_refractory_us = %.3f", flood_width_us);
     $display("model_ebb_refractory_us = %.3f", ebb_width_us);
-    $display("model_wrong_events = %0d",
-             (flood_events > 2 ? flood_events - 2 : 2 - flood_events)
-             + (ebb_events > 2 ? ebb_events - 2 : 2 - ebb_events));
+    $display("model_flood_ramp_latency_us = %.3f", flood_ramp_us);
+    $display("model_ebb_ramp_latency_us = %.3f", ebb_ramp_us);
+    $display("model_wrong_events = %0d", wrong_events + flood_wrong + ebb_wrong);
     $finish;
   end
 

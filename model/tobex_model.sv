@@ -14,17 +14,27 @@ module tobex_model (
 );
 
   localparam realtime Never = 1.0e30;
-  localparam int Parameters = 14;
+  localparam int Scalars = 18;
+  localparam int Parameters = Scalars + 64;
+  localparam int Flood = 0;
+  localparam int Ebb = 1;
 
   // Deadlines are rounded up to the 1 ps grid of the timescale, and a deadline
   // within one grid step counts as reached, so no wake-up can repeat at zero delay.
   localparam realtime Grid = 0.001;
 
-  // The leak acts on an increment as if it had arrived evenly since the previous
-  // write of charge_c, over at most SpreadNs. A source written at least that
-  // often then leaks exactly as a smooth one, and a lone step keeps all but
+  // The leak and the lag act on an increment as if it had arrived evenly since the
+  // previous write of charge_c, over at most SpreadNs. A source written at least that
+  // often then leaks and lags exactly as a smooth one, and a lone step keeps all but
   // SpreadNs / (2 tau) of itself, about 1e-5.
   localparam realtime SpreadNs = 20.0e3;
+
+  // roots are bracketed to 10 fs
+  localparam realtime Resolution = 1.0e-5;
+
+  // Past this many lag time constants the lag term is below 1e-30 of itself, and a
+  // crossing is the leak's alone.
+  localparam real LagSpan = 70.0;
 
   // parameters, typical values until a file is loaded
   real gain_mv_per_fc = 2.0;
@@ -42,18 +52,44 @@ module tobex_model (
   real leak_flood_s = 1.18;
   real leak_ebb_s = 1.01;
 
-  // amplifier
+  // Without a parameter file the lag, the reset time constant and the integrals are
+  // zero, so that charge arriving in reset is lost and a comparator trips exactly its
+  // latency after its comparison. The logic testbench sets its decision times that way.
+  real amp_lag_us = 0.0;
+  real reset_us = 0.0;
+  real flood_integral_mv_us = 0.0;
+  real ebb_integral_mv_us = 0.0;
+
+  // DAC voltage at each code, straight until a file is loaded
+  real flood_dac_mv[32] = '{
+      0.0, 3.3, 6.6, 9.9, 13.2, 16.5, 19.8, 23.1, 26.4, 29.7, 33.0, 36.3, 39.6, 42.9, 46.2, 49.5,
+      52.8, 56.1, 59.4, 62.7, 66.0, 69.3, 72.6, 75.9, 79.2, 82.5, 85.8, 89.1, 92.4, 95.7, 99.0, 102.3};
+  real ebb_dac_mv[32] = '{
+      0.0, 3.3, 6.6, 9.9, 13.2, 16.5, 19.8, 23.1, 26.4, 29.7, 33.0, 36.3, 39.6, 42.9, 46.2, 49.5,
+      52.8, 56.1, 59.4, 62.7, 66.0, 69.3, 72.6, 75.9, 79.2, 82.5, 85.8, 89.1, 92.4, 95.7, 99.0, 102.3};
+
+  // A testbench may give the slope of charge_c from its next write on, in fC/ns.
+  // The model then carries that current exactly between writes, and a write adds only
+  // what the slope did not bring. It must change together with a write of charge_c.
+  real charge_rate = 0.0;
+
+  // amplifier, q and its lagged output u, and the current i since the last write
+  logic in_reset = 1'b1;
   real held_fc = 0.0;
+  real lagged_mv = 0.0;
+  real current_fc_per_ns = 0.0;
   realtime held_at = 0.0;
   real last_charge_c = 0.0;
   realtime last_charge_at = 0.0;
   logic last_plate = 1'bx;
-  real out_mv = 0.0;
 
-  // comparators
+  // comparators, by side: level, overdrive above zero, its integral, decision and output
   real flood_threshold_mv, ebb_threshold_mv;
-  logic flood_compare = 1'b0, ebb_compare = 1'b0;
-  realtime flood_since = 0.0, ebb_since = 0.0;
+  real level_mv[2];
+  logic over[2] = '{1'b0, 1'b0};
+  real area[2] = '{0.0, 0.0};
+  logic decided[2] = '{1'b0, 1'b0};
+  realtime decided_at[2] = '{0.0, 0.0};
   logic flood_output = 1'b0, ebb_output = 1'b0;
 
   // event latch and one-shot
@@ -71,68 +107,197 @@ module tobex_model (
   assign flood = flood_pin;
   assign ebb = ebb_pin;
 
-  // threshold charge, straight between codes 0, 16 and 31
-  function automatic real threshold_fc(input real at_code0, input real at_code16,
-                                       input real at_code31, input logic [4:0] code);
-    if (code <= 5'd16) return at_code0 + (at_code16 - at_code0) * real'(code) / 16.0;
-    return at_code16 + (at_code31 - at_code16) * real'(code - 5'd16) / 15.0;
+  // threshold charge, the DAC's own voltages between the thresholds at codes 0, 16 and 31
+  function automatic real between(input real at_low, input real at_high, input real dac_low,
+                                  input real dac_high, input real dac_code);
+    return at_low + (at_high - at_low) * (dac_code - dac_low) / (dac_high - dac_low);
   endfunction
 
   function automatic real flood_threshold_fc(input logic [4:0] code);
-    return threshold_fc(flood_fc_code0, flood_fc_code16, flood_fc_code31, code);
+    if (code <= 5'd16)
+      return between(flood_fc_code0, flood_fc_code16, flood_dac_mv[0], flood_dac_mv[16], flood_dac_mv[code]);
+    return between(flood_fc_code16, flood_fc_code31, flood_dac_mv[16], flood_dac_mv[31], flood_dac_mv[code]);
   endfunction
 
   function automatic real ebb_threshold_fc(input logic [4:0] code);
-    return threshold_fc(ebb_fc_code0, ebb_fc_code16, ebb_fc_code31, code);
+    if (code <= 5'd16)
+      return between(ebb_fc_code0, ebb_fc_code16, ebb_dac_mv[0], ebb_dac_mv[16], ebb_dac_mv[code]);
+    return between(ebb_fc_code16, ebb_fc_code31, ebb_dac_mv[16], ebb_dac_mv[31], ebb_dac_mv[code]);
   endfunction
 
-  // Every input change and wake-up runs this one task. It is written out flat
-  // because each task or function call costs about as much as the rest of it in Icarus.
-  task evaluate(input real arriving_fc, input realtime spread_ns);
-    realtime now, next, crossing;
-    logic resetting, was_refractory, compare;
-    real boundary_fc, spread_tau_ns;
+  function automatic real side_sign(input int side);
+    return side == Flood ? 1.0 : -1.0;
+  endfunction
+
+  function automatic real decay(input real span, input real tau);
+    return tau > 0.0 ? $exp(-span / tau) : 0.0;
+  endfunction
+
+  // overdrive x(s) = c + a exp(-s / tau) + b exp(-s / lag) and its integral from 0
+  function automatic real overdrive_at(input real c, input real a, input real b, input real tau,
+                                       input real lag, input real s);
+    return c + a * decay(s, tau) + b * decay(s, lag);
+  endfunction
+
+  function automatic real area_to(input real c, input real a, input real b, input real tau,
+                                  input real lag, input real s);
+    return c * s + a * tau * (1.0 - decay(s, tau)) + b * lag * (1.0 - decay(s, lag));
+  endfunction
+
+  // First s at which x leaves its state (above zero or not), or Never. x has at most
+  // one extremum, so it is monotonic on each side of it. Beyond LagSpan lag time
+  // constants only the leak term is left, whose crossing has a closed form.
+  function automatic realtime first_change(input real c, input real a, input real b, input real tau,
+                                           input real lag, input logic above);
+    real marks[2];
+    real low, high, middle, turn;
+    int count;
+    if (!above && c + (a > 0.0 ? a : 0.0) + (b > 0.0 ? b : 0.0) <= 0.0) return Never;
+    count = 0;
+    if (lag > 0.0 && a * b < 0.0 && -b * tau / (a * lag) > 1.0) begin
+      turn = $ln(-b * tau / (a * lag)) / (1.0 / lag - 1.0 / tau);
+      if (turn < LagSpan * lag) begin
+        marks[count] = turn;
+        count++;
+      end
+    end
+    if (lag > 0.0) begin
+      marks[count] = LagSpan * lag;
+      count++;
+    end
+    low = 0.0;
+    for (int k = 0; k < count; k++) begin
+      high = marks[k];
+      if ((overdrive_at(c, a, b, tau, lag, high) > 0.0) != above) begin
+        while (high - low > Resolution) begin
+          middle = 0.5 * (low + high);
+          if ((overdrive_at(c, a, b, tau, lag, middle) > 0.0) == above) low = middle;
+          else high = middle;
+        end
+        return high;
+      end
+      low = high;
+    end
+    // leak alone, c + a exp(-s / tau) crosses zero where exp(-s / tau) = -c / a
+    if (a == 0.0 || (c > 0.0) == above || -c / a <= 0.0 || -c / a >= 1.0) return Never;
+    high = tau * $ln(-a / c);
+    return high > low ? high + Resolution : low + Resolution;
+  endfunction
+
+  // first s at which the integral of x from 0 reaches needed, before limit, or Never
+  function automatic realtime integral_reaches(input real c, input real a, input real b,
+                                               input real tau, input real lag, input real needed,
+                                               input realtime limit);
+    real low, high, middle;
+    if (needed <= 0.0) return 0.0;
+    high = lag > 0.0 ? lag : 1.0e3;
+    while (high < limit && area_to(c, a, b, tau, lag, high) < needed) high = 2.0 * high;
+    if (high >= limit) begin
+      if (limit >= Never || area_to(c, a, b, tau, lag, limit) < needed) return Never;
+      high = limit;
+    end
+    low = 0.0;
+    while (high - low > Resolution) begin
+      middle = 0.5 * (low + high);
+      if (area_to(c, a, b, tau, lag, middle) < needed) low = middle;
+      else high = middle;
+    end
+    return high;
+  endfunction
+
+  // leak time constant of the held charge's sign, or of the current's when nothing is held
+  function automatic real leak_ns(input real held, input real current);
+    return (held > 0.0 || (held == 0.0 && current > 0.0) ? leak_flood_s : leak_ebb_s) * 1.0e9;
+  endfunction
+
+  // Every input change and wake-up runs this one task. Times are in ns and
+  // overdrive integrals in mV ns. Out of reset, with the current i and the leak's
+  // tau, q(s) = i tau + (q - i tau) exp(-s / tau) and
+  // u(s) = G i tau + slow exp(-s / tau) + fast exp(-s / lag).
+  task evaluate(input real arriving_fc, input realtime spread_ns, input real rate);
+    realtime now, next, change, reach, due;
+    logic resetting, was_refractory, above;
+    real tau, lag, span, target, slow, fast, leak_share, lag_share, x, needed, latency, c, a, b;
+    logic output_level[2];
     now = $realtime;
+    lag = amp_lag_us * 1.0e3;
 
     for (int pass = 0; pass < 2; pass++) begin
-      // amplifier, q decays towards zero with the leak of its sign
+      // amplifier, brought forward in the state it was in; in reset q relaxes with the
+      // reset time constant and u rests at zero
       resetting = amp_reset !== 1'b0 || refractory;
-      if (resetting) held_fc = 0.0;
-      else if (held_fc != 0.0)
-        held_fc = held_fc * $exp(-(now - held_at) * 1.0e-9 / (held_fc > 0.0 ? leak_flood_s : leak_ebb_s));
-      if (pass == 0 && !resetting && arriving_fc != 0.0) begin
-        spread_tau_ns = (held_fc > 0.0 || (held_fc == 0.0 && arriving_fc > 0.0)
-                         ? leak_flood_s : leak_ebb_s) * 1.0e9;
-        if (spread_ns > 0.0)
-          arriving_fc = arriving_fc * spread_tau_ns / spread_ns * (1.0 - $exp(-spread_ns / spread_tau_ns));
-        held_fc = held_fc + arriving_fc;
+      span = now - held_at;
+      if (in_reset) begin
+        target = current_fc_per_ns * reset_us * 1.0e3;
+        held_fc = target + (held_fc - target) * decay(span, reset_us * 1.0e3);
+        lagged_mv = 0.0;
+      end else if (span > 0.0) begin
+        tau = leak_ns(held_fc, current_fc_per_ns);
+        target = current_fc_per_ns * tau;
+        slow = gain_mv_per_fc * (held_fc - target) * tau / (tau - lag);
+        fast = lagged_mv - gain_mv_per_fc * target - slow;
+        for (int side = 0; side < 2; side++) begin
+          if (over[side] && !decided[side])
+            area[side] = area[side] + area_to(side_sign(side) * gain_mv_per_fc * target - level_mv[side],
+                                              side_sign(side) * slow, side_sign(side) * fast, tau, lag, span);
+        end
+        held_fc = target + (held_fc - target) * decay(span, tau);
+        lagged_mv = gain_mv_per_fc * target + slow * decay(span, tau) + fast * decay(span, lag);
+        // a wake-up at the held charge's zero crossing lands within rounding of zero
+        if ($abs(held_fc) < 1.0e-9 * $abs(target)) held_fc = 0.0;
       end
       held_at = now;
-      out_mv = gain_mv_per_fc * held_fc;
 
-      // comparators
-      flood_threshold_mv = gain_mv_per_fc
-          * threshold_fc(flood_fc_code0, flood_fc_code16, flood_fc_code31, trim_flood);
-      ebb_threshold_mv = gain_mv_per_fc
-          * threshold_fc(ebb_fc_code0, ebb_fc_code16, ebb_fc_code31, trim_ebb);
-      compare = out_mv >= flood_threshold_mv;
-      if (compare !== flood_compare) begin
-        flood_compare = compare;
-        flood_since = now;
+      // a reset empties the feedback capacitor
+      if (resetting && !in_reset) begin
+        held_fc = 0.0;
+        lagged_mv = 0.0;
       end
-      // A trip rises after the latency but falls at once, because the amplifier's reset
-      // returns both comparators to idle within 2 us, which the refractory time already holds.
-      if (flood_output !== flood_compare
-          && (!flood_compare || now >= flood_since + flood_latency_us * 1.0e3 - Grid))
-        flood_output = flood_compare;
-      compare = -out_mv >= ebb_threshold_mv;
-      if (compare !== ebb_compare) begin
-        ebb_compare = compare;
-        ebb_since = now;
+      in_reset = resetting;
+
+      // an increment counts as having arrived evenly over the spread
+      if (pass == 0) begin
+        if (arriving_fc != 0.0) begin
+          tau = resetting ? reset_us * 1.0e3 : leak_ns(held_fc, arriving_fc);
+          leak_share = tau == 0.0 ? 0.0
+                     : spread_ns > 0.0 ? tau / spread_ns * (1.0 - $exp(-spread_ns / tau)) : 1.0;
+          lag_share = resetting ? 0.0 : lag == 0.0 ? 1.0
+                    : spread_ns > 0.0 ? 1.0 - lag / spread_ns * (1.0 - $exp(-spread_ns / lag)) : 0.0;
+          held_fc = held_fc + arriving_fc * leak_share;
+          lagged_mv = lagged_mv + gain_mv_per_fc * arriving_fc * leak_share * lag_share;
+        end
+        current_fc_per_ns = rate;
       end
-      if (ebb_output !== ebb_compare
-          && (!ebb_compare || now >= ebb_since + ebb_latency_us * 1.0e3 - Grid))
-        ebb_output = ebb_compare;
+
+      // comparators, the overdrive x = +-u - G Q(code) and its integral since it last became positive
+      flood_threshold_mv = gain_mv_per_fc * flood_threshold_fc(trim_flood);
+      ebb_threshold_mv = gain_mv_per_fc * ebb_threshold_fc(trim_ebb);
+      level_mv[Flood] = flood_threshold_mv;
+      level_mv[Ebb] = ebb_threshold_mv;
+      output_level[Flood] = flood_output;
+      output_level[Ebb] = ebb_output;
+      for (int side = 0; side < 2; side++) begin
+        needed = (side == Flood ? flood_integral_mv_us : ebb_integral_mv_us) * 1.0e3;
+        latency = (side == Flood ? flood_latency_us : ebb_latency_us) * 1.0e3;
+        x = side_sign(side) * lagged_mv - level_mv[side];
+        above = x > 0.0;
+        if (above != over[side]) begin
+          over[side] = above;
+          area[side] = 0.0;
+          decided[side] = 1'b0;
+        end
+        // A trip falls at once, because the amplifier's reset returns both comparators
+        // to idle within 2 us, which the refractory time already holds.
+        if (!over[side]) output_level[side] = 1'b0;
+        else if (!decided[side] && area[side] >= needed * (1.0 - 1.0e-9)) begin
+          decided[side] = 1'b1;
+          decided_at[side] = now;
+        end
+        if (over[side] && decided[side] && now >= decided_at[side] + latency - Grid)
+          output_level[side] = 1'b1;
+      end
+      flood_output = output_level[Flood];
+      ebb_output = output_level[Ebb];
 
       // Events read the trip ports, so that a trip forced from outside acts too. The
       // amplifier stays in reset past the refractory time until both trips are low
@@ -157,26 +322,33 @@ module tobex_model (
       if (refractory == was_refractory) break;
     end
 
-    // next wake-up
+    // next wake-up, at the held charge crossing zero, a pending trip, an overdrive
+    // changing sign, an integral reaching its constant or the end of the refractory time
     next = Never;
-    if (flood_output !== flood_compare) next = flood_since + flood_latency_us * 1.0e3;
-    if (ebb_output !== ebb_compare && ebb_since + ebb_latency_us * 1.0e3 < next)
-      next = ebb_since + ebb_latency_us * 1.0e3;
-    if (refractory && refractory_end > now + Grid && refractory_end < next) next = refractory_end;
-
-    // leak crossings, at t = tau ln(q / boundary)
-    if (held_fc != 0.0) begin
+    if (!in_reset) begin
+      tau = leak_ns(held_fc, current_fc_per_ns);
+      target = current_fc_per_ns * tau;
+      slow = gain_mv_per_fc * (held_fc - target) * tau / (tau - lag);
+      fast = lagged_mv - gain_mv_per_fc * target - slow;
+      if (held_fc != 0.0 && target != 0.0 && (held_fc > 0.0) != (target > 0.0))
+        next = now + tau * $ln((held_fc - target) / -target);
       for (int side = 0; side < 2; side++) begin
-        boundary_fc = side == 0 ? flood_threshold_mv / gain_mv_per_fc
-                                : -ebb_threshold_mv / gain_mv_per_fc;
-        if (boundary_fc != 0.0 && (held_fc > 0.0) == (boundary_fc > 0.0)
-            && $abs(boundary_fc) < $abs(held_fc)) begin
-          crossing = now + (held_fc > 0.0 ? leak_flood_s : leak_ebb_s)
-                     * $ln(held_fc / boundary_fc) * 1.0e9;
-          if (crossing < next) next = crossing;
+        needed = (side == Flood ? flood_integral_mv_us : ebb_integral_mv_us) * 1.0e3;
+        latency = (side == Flood ? flood_latency_us : ebb_latency_us) * 1.0e3;
+        c = side_sign(side) * gain_mv_per_fc * target - level_mv[side];
+        a = side_sign(side) * slow;
+        b = side_sign(side) * fast;
+        change = first_change(c, a, b, tau, lag, over[side]);
+        if (change < Never && now + change < next) next = now + change;
+        if (over[side] && !decided[side]) begin
+          reach = integral_reaches(c, a, b, tau, lag, needed - area[side], change);
+          if (reach < Never && now + reach < next) next = now + reach;
         end
+        due = decided_at[side] + latency;
+        if (over[side] && decided[side] && output_level[side] !== 1'b1 && due < next) next = due;
       end
     end
+    if (refractory && refractory_end > now + Grid && refractory_end < next) next = refractory_end;
 
     if (next < Never) next = $ceil(next / Grid) * Grid;
     if (next < now + Grid) next = $ceil((now + Grid) / Grid) * Grid;
@@ -188,6 +360,8 @@ module tobex_model (
 
   // parameter file
   function automatic string parameter_name(input int index);
+    if (index >= Scalars + 32) return $sformatf("ebb_dac_mv_code%0d", index - Scalars - 32);
+    if (index >= Scalars) return $sformatf("flood_dac_mv_code%0d", index - Scalars);
     case (index)
       0: return "gain_mv_per_fc";
       1: return "flood_fc_code0";
@@ -202,7 +376,11 @@ module tobex_model (
       10: return "ebb_latency_us";
       11: return "refractory_us";
       12: return "leak_flood_s";
-      default: return "leak_ebb_s";
+      13: return "leak_ebb_s";
+      14: return "amp_lag_us";
+      15: return "reset_us";
+      16: return "flood_integral_mv_us";
+      default: return "ebb_integral_mv_us";
     endcase
   endfunction
 
@@ -214,22 +392,29 @@ module tobex_model (
   endfunction
 
   task automatic set_parameter(input int index, input real value);
-    case (index)
-      0: gain_mv_per_fc = value;
-      1: flood_fc_code0 = value;
-      2: flood_fc_code16 = value;
-      3: flood_fc_code31 = value;
-      4: ebb_fc_code0 = value;
-      5: ebb_fc_code16 = value;
-      6: ebb_fc_code31 = value;
-      7: injector_flood_fc = value;
-      8: injector_ebb_fc = value;
-      9: flood_latency_us = value;
-      10: ebb_latency_us = value;
-      11: refractory_us = value;
-      12: leak_flood_s = value;
-      default: leak_ebb_s = value;
-    endcase
+    if (index >= Scalars + 32) ebb_dac_mv[index - Scalars - 32] = value;
+    else if (index >= Scalars) flood_dac_mv[index - Scalars] = value;
+    else
+      case (index)
+        0: gain_mv_per_fc = value;
+        1: flood_fc_code0 = value;
+        2: flood_fc_code16 = value;
+        3: flood_fc_code31 = value;
+        4: ebb_fc_code0 = value;
+        5: ebb_fc_code16 = value;
+        6: ebb_fc_code31 = value;
+        7: injector_flood_fc = value;
+        8: injector_ebb_fc = value;
+        9: flood_latency_us = value;
+        10: ebb_latency_us = value;
+        11: refractory_us = value;
+        12: leak_flood_s = value;
+        13: leak_ebb_s = value;
+        14: amp_lag_us = value;
+        15: reset_us = value;
+        16: flood_integral_mv_us = value;
+        default: ebb_integral_mv_us = value;
+      endcase
   endtask
 
   task automatic load_parameters(input string path);
@@ -269,35 +454,41 @@ module tobex_model (
       if (!seen[i]) $fatal(1, "tobex_model: %s lacks %s", path, parameter_name(i));
     end
     if (gain_mv_per_fc <= 0.0 || leak_flood_s <= 0.0 || leak_ebb_s <= 0.0 || refractory_us <= 0.0
-        || flood_latency_us < 0.0 || ebb_latency_us < 0.0)
+        || flood_latency_us < 0.0 || ebb_latency_us < 0.0 || amp_lag_us < 0.0 || reset_us < 0.0
+        || flood_integral_mv_us < 0.0 || ebb_integral_mv_us < 0.0)
       $fatal(1, "tobex_model: %s holds a gain, leak or time out of range", path);
+    for (int code = 1; code < 32; code++) begin
+      if (flood_dac_mv[code] <= flood_dac_mv[code - 1] || ebb_dac_mv[code] <= ebb_dac_mv[code - 1])
+        $fatal(1, "tobex_model: %s holds DAC voltages that do not rise with the code", path);
+    end
   endtask
 
   initial begin
     string path;
     if ($value$plusargs("params=%s", path)) load_parameters(path);
-    evaluate(0.0, 0.0);
+    evaluate(0.0, 0.0, current_fc_per_ns);
   end
 
-  // inputs
-  always @(charge_c) begin
-    evaluate((charge_c - last_charge_c) * 1.0e15,
-             $realtime - last_charge_at < SpreadNs ? $realtime - last_charge_at : SpreadNs);
+  // inputs, the charge beyond what the slope since the last write brought
+  always @(charge_c or charge_rate) begin
+    evaluate((charge_c - last_charge_c) * 1.0e15 - current_fc_per_ns * ($realtime - last_charge_at),
+             $realtime - last_charge_at < SpreadNs ? $realtime - last_charge_at : SpreadNs, charge_rate);
     last_charge_c = charge_c;
     last_charge_at = $realtime;
   end
 
   // injector, plate falling is the ebb step and rising the flood step
   always @(plate) begin
-    if (last_plate === 1'b1 && plate === 1'b0) evaluate(-injector_ebb_fc, 0.0);
-    else if (last_plate === 1'b0 && plate === 1'b1) evaluate(injector_flood_fc, 0.0);
-    else evaluate(0.0, 0.0);
+    if (last_plate === 1'b1 && plate === 1'b0) evaluate(-injector_ebb_fc, 0.0, current_fc_per_ns);
+    else if (last_plate === 1'b0 && plate === 1'b1) evaluate(injector_flood_fc, 0.0, current_fc_per_ns);
+    else evaluate(0.0, 0.0, current_fc_per_ns);
     last_plate = plate;
   end
 
-  always @(amp_reset or blank or trim_flood or trim_ebb or trip_flood or trip_ebb) evaluate(0.0, 0.0);
+  always @(amp_reset or blank or trim_flood or trim_ebb or trip_flood or trip_ebb)
+    evaluate(0.0, 0.0, current_fc_per_ns);
 
-  // wake-ups for latencies, the refractory time and leak crossings
+  // wake-ups for trips, overdrive crossings, integrals and the refractory time
   initial begin
     forever begin
       if (wake_at < Never) begin
@@ -309,7 +500,7 @@ module tobex_model (
       end else begin
         @(rearm);
       end
-      if ($realtime >= wake_at - Grid) evaluate(0.0, 0.0);
+      if ($realtime >= wake_at - Grid) evaluate(0.0, 0.0, current_fc_per_ns);
     end
   end
 

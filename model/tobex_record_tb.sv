@@ -7,16 +7,6 @@ module tobex_record_tb;
   localparam int CalibrationCycles = 200;
   localparam real StartNs = 5.0e6;
   localparam real TailNs = 50.0e6;
-  localparam realtime Never = 1.0e30;
-  localparam realtime Grid = 0.001;
-  localparam real FineNs = 500.0;
-
-  // The player steps to the moments at which the charge reaches a threshold or
-  // zero, and to just before each release. Between them it writes the charge at
-  // least every MaxStepNs, no longer than the model's spread of an increment, so
-  // that the leak acts as on a smooth source, and every FineNs while a trip is
-  // pending, so that the charge keeps arriving against the leak.
-  localparam real MaxStepNs = 20.0e3;
 
   logic clk = 1'b0;
   logic clock_on = 1'b1;
@@ -42,10 +32,6 @@ module tobex_record_tb;
 
   always @(posedge flood) $fwrite(events_file, "event %.9f flood\n", ($realtime - StartNs) * 1.0e-9);
   always @(posedge ebb) $fwrite(events_file, "event %.9f ebb\n", ($realtime - StartNs) * 1.0e-9);
-
-  function automatic realtime min_ns(input realtime first, input realtime second);
-    return first < second ? first : second;
-  endfunction
 
   task automatic read_record(input string path);
     int file, number;
@@ -76,72 +62,14 @@ module tobex_record_tb;
     if (times_s.size() < 2) $fatal(1, "tobex_record_tb: %s holds fewer than two breakpoints", path);
   endtask
 
-  // Time from the held charge to just past a level at a constant current, with
-  // the leak. Aiming 0.1 aC past the level keeps the comparison flipped against the
-  // leak until the next write.
-  function automatic realtime reach_ns(input real held_fc, input real current_fc_per_ns,
-                                       input real level_fc);
-    real tau_ns, target_fc;
-    tau_ns = (held_fc > 0.0 || (held_fc == 0.0 && current_fc_per_ns > 0.0)
-              ? model.leak_flood_s : model.leak_ebb_s) * 1.0e9;
-    target_fc = current_fc_per_ns * tau_ns;
-    level_fc = level_fc + (target_fc > held_fc ? 1.0e-4 : -1.0e-4);
-    if ((level_fc - held_fc) * (target_fc - held_fc) <= 0.0
-        || $abs(level_fc - held_fc) >= $abs(target_fc - held_fc))
-      return Never;
-    return tau_ns * $ln((target_fc - held_fc) / (target_fc - level_fc));
-  endfunction
-
-  // piecewise linear between breakpoints, record time 0 at StartNs
+  // The player writes each breakpoint's charge with the slope of the piece ahead, which
+  // the model carries exactly, leak, lag and comparators included, until the next one.
   task automatic play();
-    realtime at_ns, end_ns, step_ns, release_ns, now_ns;
-    real current_fc_per_ns, held_fc;
-
-    at_ns = 0.0;
-    for (int k = 0; k + 1 < times_s.size(); k++) begin
-      end_ns = times_s[k + 1] * 1.0e9;
-      current_fc_per_ns = (charges_c[k + 1] - charges_c[k]) * 1.0e15 / (end_ns - times_s[k] * 1.0e9);
-      while (at_ns < end_ns) begin
-        now_ns = $realtime;
-        step_ns = current_fc_per_ns == 0.0 ? end_ns - at_ns : MaxStepNs;
-
-        if (model.refractory) begin
-          // charge written before the release is lost, as it must be
-          release_ns = model.refractory_end;
-          if (model.flood_output !== model.flood_compare
-              && model.flood_since + model.flood_latency_us * 1.0e3 > release_ns)
-            release_ns = model.flood_since + model.flood_latency_us * 1.0e3;
-          if (model.ebb_output !== model.ebb_compare
-              && model.ebb_since + model.ebb_latency_us * 1.0e3 > release_ns)
-            release_ns = model.ebb_since + model.ebb_latency_us * 1.0e3;
-          if (release_ns - 2.0 * Grid - now_ns >= Grid)
-            step_ns = min_ns(step_ns, release_ns - 2.0 * Grid - now_ns);
-          else step_ns = min_ns(step_ns, FineNs);
-        end else if (current_fc_per_ns != 0.0) begin
-          // a pending trip sees the charge keep arriving
-          if (model.flood_output !== model.flood_compare || model.ebb_output !== model.ebb_compare)
-            step_ns = FineNs;
-          held_fc = model.held_fc;
-          if (held_fc != 0.0)
-            held_fc = held_fc * $exp(-(now_ns - model.held_at) * 1.0e-9
-                                     / (held_fc > 0.0 ? model.leak_flood_s : model.leak_ebb_s));
-          step_ns = min_ns(step_ns, reach_ns(held_fc, current_fc_per_ns,
-                                             model.flood_threshold_mv / model.gain_mv_per_fc) + Grid);
-          step_ns = min_ns(step_ns, reach_ns(held_fc, current_fc_per_ns,
-                                             -model.ebb_threshold_mv / model.gain_mv_per_fc) + Grid);
-          step_ns = min_ns(step_ns, reach_ns(held_fc, current_fc_per_ns, 0.0) + Grid);
-        end
-        if (step_ns < Grid) step_ns = Grid;
-
-        at_ns = at_ns + step_ns;
-        if (at_ns > end_ns) at_ns = end_ns;
-        #(StartNs + at_ns - $realtime);
-        if (at_ns == end_ns) charge_c = charges_c[k + 1];
-        else charge_c = charges_c[k] + current_fc_per_ns * 1.0e-15 * (at_ns - times_s[k] * 1.0e9);
-
-        // let the model take the new charge before its state is read again
-        #0;
-      end
+    for (int k = 0; k < times_s.size(); k++) begin
+      #(StartNs + times_s[k] * 1.0e9 - $realtime);
+      charge_c = charges_c[k];
+      model.charge_rate = k + 1 < times_s.size()
+          ? (charges_c[k + 1] - charges_c[k]) * 1.0e15 / ((times_s[k + 1] - times_s[k]) * 1.0e9) : 0.0;
     end
   endtask
 

@@ -121,6 +121,16 @@ print flood_code0_mv flood_code1_mv flood_code16_mv flood_code30_mv flood_code31
 print ebb_code0_mv ebb_code1_mv ebb_code16_mv ebb_code30_mv ebb_code31_mv
 print flood_lsb_mv ebb_lsb_mv dnl_lsb least_step_lsb
 print flood_code_100mv ebb_code_100mv
+
+* every code's threshold voltage, for the model's thresholds
+let k = 0
+while k < 32
+  let flood_value = flood_mv[k]
+  let ebb_value = ebb_mv[k]
+  echo "flood_dac_mv_code$&k = $&flood_value"
+  echo "ebb_dac_mv_code$&k = $&ebb_value"
+  let k = k + 1
+end
 * replica voltage and currents at code 16
 let replica_error_mv = at_code16[0]
 let vtoi_ua = at_code16[1]

@@ -56,8 +56,59 @@ def test_chip_figures_on_plain_parameters(chip):
     assert found["model_ebb_latency_us"] == pytest.approx(4.0 + 51.0 / 75 - 0.5, abs=0.02)
     assert found["model_flood_refractory_us"] == pytest.approx(10.0, abs=0.01)
     assert found["model_ebb_refractory_us"] == pytest.approx(10.0, abs=0.01)
+    # on 5 fC/us each event follows its release by Q / r plus the latency, against the slow ramp's threshold
+    assert found["model_flood_ramp_latency_us"] == pytest.approx(5.0 - (found["model_flood_fc"] - 50.6) / 5.0, abs=0.02)
+    assert found["model_ebb_ramp_latency_us"] == pytest.approx(4.0 - (found["model_ebb_fc"] - 51.0) / 5.0, abs=0.02)
     assert 34 <= found["model_cal_time_us"] * 32.768e-3 <= 37
     assert found["model_wrong_events"] == 0
+
+
+def test_integral_of_the_overdrive(chip):
+    # 75 fC over 1 us rises 150 mV/us past the threshold, so 3 mV us takes sqrt(3 / 75) us; on the
+    # 0.1 fC/us ramp the overdrive rises 0.2 mV/us and takes sqrt(30) us, and on 5 fC/us it takes sqrt(0.6) us
+    found = figures(run(chip, f"+params={CASES / 'model_params_integral.txt'}").stdout)
+    assert (found["model_flood_code"], found["model_ebb_code"]) == (16, 14)
+    assert found["model_flood_latency_us"] == pytest.approx(50.6 / 75 + math.sqrt(3.0 / 75) - 0.5 + 5.0, abs=0.02)
+    assert found["model_ebb_latency_us"] == pytest.approx(51.0 / 75 + math.sqrt(4.0 / 75) - 0.5 + 4.0, abs=0.02)
+    assert found["model_flood_fc"] == pytest.approx(50.6 * (1 + 50.6 / 2e5) + 0.1 * (math.sqrt(30.0) + 5.0), abs=0.02)
+    assert found["model_ebb_fc"] == pytest.approx(51.0 * (1 + 51.0 / 1e5) + 0.1 * (math.sqrt(40.0) + 4.0), abs=0.02)
+    assert found["model_flood_ramp_latency_us"] == pytest.approx(math.sqrt(0.6) + 5.0 - (found["model_flood_fc"] - 50.6) / 5.0, abs=0.02)
+    assert found["model_ebb_ramp_latency_us"] == pytest.approx(math.sqrt(0.8) + 4.0 - (found["model_ebb_fc"] - 51.0) / 5.0, abs=0.02)
+
+
+def test_lag_of_the_amplifier(chip):
+    # a 1 us lag leaves 150/e mV at the end of the 1 us edge, and follows a ramp one lag behind
+    found = figures(run(chip, f"+params={CASES / 'model_params_lag.txt'}").stdout)
+    edge_end = 150.0 / math.e
+    assert found["model_flood_latency_us"] == pytest.approx(1.0 + math.log((150 - edge_end) / (150 - 101.2)) - 0.5 + 5.0, abs=0.02)
+    assert found["model_ebb_latency_us"] == pytest.approx(1.0 + math.log((150 - edge_end) / (150 - 102.0)) - 0.5 + 4.0, abs=0.02)
+    assert found["model_flood_fc"] == pytest.approx(50.6 * (1 + 50.6 / 2e5) + 0.1 * (1.0 + 5.0), abs=0.02)
+    assert found["model_ebb_fc"] == pytest.approx(51.0 * (1 + 51.0 / 1e5) + 0.1 * (1.0 + 4.0), abs=0.02)
+    assert found["model_flood_ramp_latency_us"] == pytest.approx(6.0 - (found["model_flood_fc"] - 50.6) / 5.0, abs=0.02)
+
+
+def test_codes_follow_the_dac(chip):
+    # the DAC lifts flood code 15 to 50.333 fC and ebb code 13 to 50.5 fC, above the 50 fC injected
+    found = figures(run(chip, f"+params={CASES / 'model_params_dac.txt'}").stdout)
+    assert (found["model_flood_code"], found["model_ebb_code"]) == (15, 13)
+    assert found["model_flood_fc"] == pytest.approx(50.333 * (1 + 50.333 / 2e5) + 0.1 * 5.0, abs=0.02)
+    assert found["model_ebb_fc"] == pytest.approx(50.5 * (1 + 50.5 / 1e5) + 0.1 * 4.0, abs=0.02)
+
+
+def test_model_and_counter_agree(chip, player, tmp_path):
+    parameters = expect.read_parameters(CASES / "model_params_decision.txt")
+    found = figures(run(chip, f"+params={CASES / 'model_params_decision.txt'}").stdout)
+    for side, threshold in (("flood", 50.6), ("ebb", 51.0)):
+        wanted = expect.step_decision_s(parameters, side, 150.0, 150.0 - 2 * threshold) * 1e6
+        assert found[f"model_{side}_latency_us"] == pytest.approx(wanted, abs=0.02)
+    events = tmp_path / "ramps.events"
+    result = run(player, f"+record={CASES / 'record_ramps.txt'}", f"+params={CASES / 'model_params_decision.txt'}", f"+events={events}")
+    assert result.returncode == 0, result.stdout + result.stderr
+    codes, played, end = expect.read_events(events)
+    wanted = expect.expected_events(expect.read_record(CASES / "record_ramps.txt"), parameters, codes, end)
+    assert [side for _, side in played] == [side for _, side in wanted] == ["flood", "flood", "ebb", "ebb"]
+    for (moment, _), (target, _) in zip(played, wanted):
+        assert moment == pytest.approx(target, abs=0.01e-6)
 
 
 def test_event_lasts_the_refractory_time_after_a_slow_trip(chip):
@@ -69,7 +120,7 @@ def test_event_lasts_the_refractory_time_after_a_slow_trip(chip):
     assert found["model_flood_latency_us"] > 12.0
 
 
-@pytest.mark.parametrize("case", ["model_params_unknown.txt", "model_params_twice.txt", "model_params_missing.txt", "model_params_unparsed.txt", "model_params_absent.txt"])
+@pytest.mark.parametrize("case", ["model_params_unknown.txt", "model_params_twice.txt", "model_params_missing.txt", "model_params_unparsed.txt", "model_params_absent.txt", "model_params_dac_falling.txt"])
 def test_bad_parameter_files_stop_the_model(chip, case):
     result = run(chip, f"+params={CASES / case}")
     assert result.returncode != 0
