@@ -483,7 +483,7 @@ Running
 Results
 -------
 
-``make records`` was run once on each of the three parameter sets of the model bench runs above (``make records MODEL_PARAMS=tests/cases/model_params_CORNER.txt RECORDS_DIR=build/records_CORNER``, with the calibration logic sampling each trial one clock period after the plate step). The typical and slow sets take about 12 s each on one core and the fast set about 3 min. No record gave a missing or an extra event.
+``make records`` was run once on each of the three parameter sets of the model bench runs above (``make records MODEL_PARAMS=tests/cases/model_params_CORNER.txt RECORDS_DIR=build/records_CORNER``, with the calibration logic sampling each trial one clock period after the plate step). Each set takes about 10 s on one core. No record gave a missing or an extra event.
 
 .. list-table::
    :header-rows: 1

@@ -236,7 +236,12 @@ At fast the DAC deck's figure for flood code 17 came out as "flood_dac_mv_code17
 Record player writing a staircase
 ---------------------------------
 
-With the lag and the integral, the record player's staircase of writes (every 20 us, and every 0.5 us while a comparator decided) left the model's decisions on slowly moving charge up to 72 us from the exact ones, and the long records gave 4 to 193 missing events and as many extra (make records on the three parameter sets). The player now writes each breakpoint with the slope of the piece ahead, which the model carries exactly, and the records give none, in about a tenth of the time.
+With the lag and the integral, the record player's staircase of writes (every 20 us, and every 0.5 us while a comparator decided) left the model's decisions on slowly moving charge up to 72 us from the exact ones, and the pulse and drift records gave 4 to 193 missing events and about as many extra (make records on the three parameter sets, about 5 min each). The player now writes each breakpoint with the slope of the piece ahead, which the model carries exactly, and the records give none, in about 10 s a set.
+
+Overdrive integral lost in rounding
+-----------------------------------
+
+On a ramp the model's overdrive is the small difference of the current's asymptote and its leak term, each about 15 V on the fast set, and 1 - exp(-s / tau) over a picosecond on the leak's second keeps only a few digits. The integral over such steps came out at or below zero, the model woke every picosecond for minutes of run time, and record_pulse_120bpm and record_drift took 62 s and 74 s on the fast set against 2 s for the others (model/run.sh record on each). The model and the counter now carry each term as its start less the share that has decayed, with the series of 1 - exp(-y) and of y - (1 - exp(-y)) for small y, and those records take 3 s and 2 s with the same events.
 
 Trials sampled half a period after the step
 -------------------------------------------

@@ -152,8 +152,17 @@ def read_events(path):
 
 # amplifier and comparators
 
-def decaying(s, tau):
-    return math.exp(-s / tau) if tau > 0 else 0.0
+def rise(s, tau):
+    """1 - exp(-s / tau), which a step of picoseconds on the leak's seconds would lose in the direct form."""
+    return -math.expm1(-s / tau) if tau > 0 else 1.0
+
+
+def settle(s, tau):
+    """s - tau (1 - exp(-s / tau)), the integral of that rise's complement."""
+    if tau <= 0:
+        return s
+    y = s / tau
+    return s * y * (0.5 - y / 6 + y * y / 24) if y < 1e-4 else s - tau * rise(s, tau)
 
 
 def lag_terms(parameters, held, lagged, current, tau):
@@ -164,12 +173,12 @@ def lag_terms(parameters, held, lagged, current, tau):
     return target, slow, lagged - gain * target - slow
 
 
-def first_change(c, a, b, tau, lag, above, limit):
-    """First s in (0, limit] at which c + a e^(-s/tau) + b e^(-s/lag) leaves its state (above zero or not),
-    as the upper end of a bracket of RESOLUTION_S, or None.
+def first_change(start, a, b, tau, lag, above, limit):
+    """First s in (0, limit] at which start - a (1 - e^(-s/tau)) - b (1 - e^(-s/lag)) leaves its state (above zero
+    or not), as the upper end of a bracket of RESOLUTION_S, or None.
 
     The sum has at most one extremum, so it is monotonic on each side of it."""
-    f = lambda s: c + a * decaying(s, tau) + b * decaying(s, lag)
+    f = lambda s: start - a * rise(s, tau) - b * rise(s, lag)
     marks = [0.0]
     if lag > 0 and a * b < 0:
         ratio = -b * tau / (a * lag)
@@ -191,18 +200,21 @@ def first_change(c, a, b, tau, lag, above, limit):
     return None
 
 
-def integral_reaches(c, a, b, tau, lag, needed, limit):
-    """First s in (0, limit] at which the integral of c + a e^(-s/tau) + b e^(-s/lag) from 0 reaches needed,
-    while the sum stays above zero, or None."""
-    area = lambda s: c * s + a * tau * (1 - decaying(s, tau)) + b * lag * (1 - decaying(s, lag))
+def area_to(start, a, b, tau, lag, s):
+    return start * s - a * settle(s, tau) - b * settle(s, lag)
+
+
+def integral_reaches(start, a, b, tau, lag, needed, limit):
+    """First s in (0, limit] at which the integral of that sum from 0 reaches needed, while the sum stays above
+    zero, or None."""
     if needed <= 0:
         return 0.0
-    if area(limit) < needed:
+    if area_to(start, a, b, tau, lag, limit) < needed:
         return None
     low, high = 0.0, limit
     while high - low > RESOLUTION_S * max(1.0, high):
         middle = 0.5 * (low + high)
-        if area(middle) < needed:
+        if area_to(start, a, b, tau, lag, middle) < needed:
             low = middle
         else:
             high = middle
@@ -250,7 +262,7 @@ def simulate(points, parameters, levels, end, events=True, held=0.0, lagged=0.0)
         # in reset, charge arriving is lost but for what the reset time constant keeps
         if moment < released:
             span = min(released, stop) - moment
-            held = current * reset + (held - current * reset) * decaying(span, reset)
+            held -= (held - current * reset) * rise(span, reset)
             lagged, moment = 0.0, min(released, stop)
             for side in sides:
                 above[side], area[side], decided[side] = overdrive(side, 0.0) > 0, 0.0, None
@@ -267,7 +279,7 @@ def simulate(points, parameters, levels, end, events=True, held=0.0, lagged=0.0)
             if crossing < upcoming:
                 upcoming, reason = crossing, ("zero", None)
 
-        terms = {side: (SIGN[side] * gain * target - level_mv[side], SIGN[side] * slow, SIGN[side] * fast) for side in sides}
+        terms = {side: (overdrive(side, lagged), SIGN[side] * slow, SIGN[side] * fast) for side in sides}
         for side in sides:
             change = first_change(*terms[side], tau, lag, above[side], upcoming)
             if change is not None and change < upcoming:
@@ -284,10 +296,9 @@ def simulate(points, parameters, levels, end, events=True, held=0.0, lagged=0.0)
 
         for side in sides:
             if above[side] and decided[side] is None:
-                c, a, b = terms[side]
-                area[side] += c * upcoming + a * tau * (1 - decaying(upcoming, tau)) + b * lag * (1 - decaying(upcoming, lag))
-        held = target + (held - target) * decaying(upcoming, tau)
-        lagged = gain * target + slow * decaying(upcoming, tau) + fast * decaying(upcoming, lag)
+                area[side] += area_to(*terms[side], tau, lag, upcoming)
+        held -= (held - target) * rise(upcoming, tau)
+        lagged -= slow * rise(upcoming, tau) + fast * rise(upcoming, lag)
         moment += upcoming
         if reason is None:
             continue
@@ -364,8 +375,8 @@ def ramp_lag_fc(parameters, delivered_fc, rate_fc_per_s):
     """Charge that the lagged output stands for when delivered_fc has arrived on a ramp from a fresh release."""
     tau = parameters["leak_flood_s"]
     moment = delivered_fc / rate_fc_per_s
-    target, slow, fast = lag_terms(parameters, 0.0, 0.0, rate_fc_per_s, tau)
-    lagged = parameters["gain_mv_per_fc"] * target + slow * decaying(moment, tau) + fast * decaying(moment, parameters["amp_lag_us"] * 1e-6)
+    _, slow, fast = lag_terms(parameters, 0.0, 0.0, rate_fc_per_s, tau)
+    lagged = -slow * rise(moment, tau) - fast * rise(moment, parameters["amp_lag_us"] * 1e-6)
     return lagged / parameters["gain_mv_per_fc"]
 
 

@@ -129,29 +129,43 @@ module tobex_model (
     return side == Flood ? 1.0 : -1.0;
   endfunction
 
-  function automatic real decay(input real span, input real tau);
-    return tau > 0.0 ? $exp(-span / tau) : 0.0;
+  // 1 - exp(-s / tau) and s - tau (1 - exp(-s / tau)), by their series where s << tau.
+  // Over a step of picoseconds on the leak's seconds the direct forms lose every digit,
+  // and a ramp's overdrive is the small difference of two such terms.
+  function automatic real rise(input real s, input real tau);
+    real y;
+    if (tau <= 0.0) return 1.0;
+    y = s / tau;
+    return y < 1.0e-4 ? y * (1.0 - y / 2.0 + y * y / 6.0) : 1.0 - $exp(-y);
   endfunction
 
-  // overdrive x(s) = c + a exp(-s / tau) + b exp(-s / lag) and its integral from 0
-  function automatic real overdrive_at(input real c, input real a, input real b, input real tau,
+  function automatic real settle(input real s, input real tau);
+    real y;
+    if (tau <= 0.0) return s;
+    y = s / tau;
+    return y < 1.0e-4 ? s * y * (0.5 - y / 6.0 + y * y / 24.0) : s - tau * (1.0 - $exp(-y));
+  endfunction
+
+  // overdrive x(s) = x0 - a (1 - exp(-s / tau)) - b (1 - exp(-s / lag)) and its integral from 0
+  function automatic real overdrive_at(input real x0, input real a, input real b, input real tau,
                                        input real lag, input real s);
-    return c + a * decay(s, tau) + b * decay(s, lag);
+    return x0 - a * rise(s, tau) - b * rise(s, lag);
   endfunction
 
-  function automatic real area_to(input real c, input real a, input real b, input real tau,
+  function automatic real area_to(input real x0, input real a, input real b, input real tau,
                                   input real lag, input real s);
-    return c * s + a * tau * (1.0 - decay(s, tau)) + b * lag * (1.0 - decay(s, lag));
+    return x0 * s - a * settle(s, tau) - b * settle(s, lag);
   endfunction
 
   // First s at which x leaves its state (above zero or not), or Never. x has at most
   // one extremum, so it is monotonic on each side of it. Beyond LagSpan lag time
   // constants only the leak term is left, whose crossing has a closed form.
-  function automatic realtime first_change(input real c, input real a, input real b, input real tau,
+  function automatic realtime first_change(input real x0, input real a, input real b, input real tau,
                                            input real lag, input logic above);
     real marks[2];
-    real low, high, middle, turn;
+    real low, high, middle, turn, c;
     int count;
+    c = x0 - a - b;
     if (!above && c + (a > 0.0 ? a : 0.0) + (b > 0.0 ? b : 0.0) <= 0.0) return Never;
     count = 0;
     if (lag > 0.0 && a * b < 0.0 && -b * tau / (a * lag) > 1.0) begin
@@ -168,10 +182,10 @@ module tobex_model (
     low = 0.0;
     for (int k = 0; k < count; k++) begin
       high = marks[k];
-      if ((overdrive_at(c, a, b, tau, lag, high) > 0.0) != above) begin
+      if ((overdrive_at(x0, a, b, tau, lag, high) > 0.0) != above) begin
         while (high - low > Resolution) begin
           middle = 0.5 * (low + high);
-          if ((overdrive_at(c, a, b, tau, lag, middle) > 0.0) == above) low = middle;
+          if ((overdrive_at(x0, a, b, tau, lag, middle) > 0.0) == above) low = middle;
           else high = middle;
         end
         return high;
@@ -185,21 +199,21 @@ module tobex_model (
   endfunction
 
   // first s at which the integral of x from 0 reaches needed, before limit, or Never
-  function automatic realtime integral_reaches(input real c, input real a, input real b,
+  function automatic realtime integral_reaches(input real x0, input real a, input real b,
                                                input real tau, input real lag, input real needed,
                                                input realtime limit);
     real low, high, middle;
     if (needed <= 0.0) return 0.0;
     high = lag > 0.0 ? lag : 1.0e3;
-    while (high < limit && area_to(c, a, b, tau, lag, high) < needed) high = 2.0 * high;
+    while (high < limit && area_to(x0, a, b, tau, lag, high) < needed) high = 2.0 * high;
     if (high >= limit) begin
-      if (limit >= Never || area_to(c, a, b, tau, lag, limit) < needed) return Never;
+      if (limit >= Never || area_to(x0, a, b, tau, lag, limit) < needed) return Never;
       high = limit;
     end
     low = 0.0;
     while (high - low > Resolution) begin
       middle = 0.5 * (low + high);
-      if (area_to(c, a, b, tau, lag, middle) < needed) low = middle;
+      if (area_to(x0, a, b, tau, lag, middle) < needed) low = middle;
       else high = middle;
     end
     return high;
@@ -213,11 +227,12 @@ module tobex_model (
   // Every input change and wake-up runs this one task. Times are in ns and
   // overdrive integrals in mV ns. Out of reset, with the current i and the leak's
   // tau, q(s) = i tau + (q - i tau) exp(-s / tau) and
-  // u(s) = G i tau + slow exp(-s / tau) + fast exp(-s / lag).
+  // u(s) = G i tau + slow exp(-s / tau) + fast exp(-s / lag), each carried forward as
+  // its start less the share that has decayed.
   task evaluate(input real arriving_fc, input realtime spread_ns, input real rate);
     realtime now, next, change, reach, due;
     logic resetting, was_refractory, above;
-    real tau, lag, span, target, slow, fast, leak_share, lag_share, x, needed, latency, c, a, b;
+    real tau, lag, span, target, slow, fast, leak_share, lag_share, x, needed, latency, a, b;
     logic output_level[2];
     now = $realtime;
     lag = amp_lag_us * 1.0e3;
@@ -229,7 +244,7 @@ module tobex_model (
       span = now - held_at;
       if (in_reset) begin
         target = current_fc_per_ns * reset_us * 1.0e3;
-        held_fc = target + (held_fc - target) * decay(span, reset_us * 1.0e3);
+        held_fc = held_fc - (held_fc - target) * rise(span, reset_us * 1.0e3);
         lagged_mv = 0.0;
       end else if (span > 0.0) begin
         tau = leak_ns(held_fc, current_fc_per_ns);
@@ -238,11 +253,11 @@ module tobex_model (
         fast = lagged_mv - gain_mv_per_fc * target - slow;
         for (int side = 0; side < 2; side++) begin
           if (over[side] && !decided[side])
-            area[side] = area[side] + area_to(side_sign(side) * gain_mv_per_fc * target - level_mv[side],
+            area[side] = area[side] + area_to(side_sign(side) * lagged_mv - level_mv[side],
                                               side_sign(side) * slow, side_sign(side) * fast, tau, lag, span);
         end
-        held_fc = target + (held_fc - target) * decay(span, tau);
-        lagged_mv = gain_mv_per_fc * target + slow * decay(span, tau) + fast * decay(span, lag);
+        held_fc = held_fc - (held_fc - target) * rise(span, tau);
+        lagged_mv = lagged_mv - slow * rise(span, tau) - fast * rise(span, lag);
         // a wake-up at the held charge's zero crossing lands within rounding of zero
         if ($abs(held_fc) < 1.0e-9 * $abs(target)) held_fc = 0.0;
       end
@@ -259,10 +274,8 @@ module tobex_model (
       if (pass == 0) begin
         if (arriving_fc != 0.0) begin
           tau = resetting ? reset_us * 1.0e3 : leak_ns(held_fc, arriving_fc);
-          leak_share = tau == 0.0 ? 0.0
-                     : spread_ns > 0.0 ? tau / spread_ns * (1.0 - $exp(-spread_ns / tau)) : 1.0;
-          lag_share = resetting ? 0.0 : lag == 0.0 ? 1.0
-                    : spread_ns > 0.0 ? 1.0 - lag / spread_ns * (1.0 - $exp(-spread_ns / lag)) : 0.0;
+          leak_share = tau == 0.0 ? 0.0 : spread_ns > 0.0 ? tau / spread_ns * rise(spread_ns, tau) : 1.0;
+          lag_share = resetting ? 0.0 : spread_ns > 0.0 ? settle(spread_ns, lag) / spread_ns : lag == 0.0 ? 1.0 : 0.0;
           held_fc = held_fc + arriving_fc * leak_share;
           lagged_mv = lagged_mv + gain_mv_per_fc * arriving_fc * leak_share * lag_share;
         end
@@ -335,13 +348,13 @@ module tobex_model (
       for (int side = 0; side < 2; side++) begin
         needed = (side == Flood ? flood_integral_mv_us : ebb_integral_mv_us) * 1.0e3;
         latency = (side == Flood ? flood_latency_us : ebb_latency_us) * 1.0e3;
-        c = side_sign(side) * gain_mv_per_fc * target - level_mv[side];
+        x = side_sign(side) * lagged_mv - level_mv[side];
         a = side_sign(side) * slow;
         b = side_sign(side) * fast;
-        change = first_change(c, a, b, tau, lag, over[side]);
+        change = first_change(x, a, b, tau, lag, over[side]);
         if (change < Never && now + change < next) next = now + change;
         if (over[side] && !decided[side]) begin
-          reach = integral_reaches(c, a, b, tau, lag, needed - area[side], change);
+          reach = integral_reaches(x, a, b, tau, lag, needed - area[side], change);
           if (reach < Never && now + reach < next) next = now + reach;
         end
         due = decided_at[side] + latency;
