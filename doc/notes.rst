@@ -241,7 +241,7 @@ With the lag and the integral, the record player's staircase of writes (every 20
 Overdrive integral lost in rounding
 -----------------------------------
 
-On a ramp the model's overdrive is the small difference of the current's asymptote and its leak term, each about 15 V on the fast set, and 1 - exp(-s / tau) over a picosecond on the leak's second keeps only a few digits. The integral over such steps came out at or below zero, the model woke every picosecond for minutes of run time, and record_pulse_120bpm and record_drift took 62 s and 74 s on the fast set against 2 s for the others (model/run.sh record on each). The model and the counter now carry each term as its start less the share that has decayed, with the series of 1 - exp(-y) and of y - (1 - exp(-y)) for small y, and those records take 3 s and 2 s with the same events.
+On a ramp the model's overdrive is the small difference of two terms of about 15 V each as the model writes them (the current's asymptote over the leak's second, and its decay), and 1 - exp(-s / tau) over a picosecond on that second keeps only a few digits. The integral over such steps came out at or below zero, the model woke every picosecond for minutes of run time, and record_pulse_120bpm and record_drift took 62 s and 74 s on the fast set against 2 s for the others (model/run.sh record on each). The model and the counter now carry each term as its start less the share that has decayed, with the series of 1 - exp(-y) and of y - (1 - exp(-y)) for small y, and those records take 3 s and 2 s with the same events.
 
 Trials sampled half a period after the step
 -------------------------------------------

@@ -123,6 +123,14 @@ def test_ramp_events_at_known_times():
     assert moments[3] == pytest.approx(20.0 + 2 * EBB_REACH + 18e-6, abs=1e-9)
 
 
+def test_integral_keeps_its_digits_over_a_picosecond():
+    # two terms of 15 V leave 0.45 mV of overdrive, integrated over 1 ps on a 1 s leak
+    assert expect.rise(1e-12, 1.0) == pytest.approx(1e-12, rel=1e-9)
+    assert expect.settle(1e-12, 1.0) == pytest.approx(0.5e-24, rel=1e-9)
+    assert expect.area_to(0.45, -14968.1, 0.0, 1.02, 2.86e-6, 1e-12) == pytest.approx(0.45e-12, rel=1e-6)
+    assert expect.area_to(0.45, -14968.1, 0.0, 1.02, 2.86e-6, 1e-3) == pytest.approx(0.45e-3 + 14968.1 * 1e-6 / (2 * 1.02), rel=1e-3)
+
+
 def test_integral_delays_ramp_events():
     # 125 fC over 10 ms with a 2 mV/fC gain raises the overdrive by G (r - Q / tau) per second
     parameters = expect.read_parameters(INTEGRAL)
