@@ -15,6 +15,7 @@ import expect  # noqa: E402
 import measure  # noqa: E402
 from expect import PARAMETERS, SIDES  # noqa: E402
 from measure import BadInput  # noqa: E402
+from trials import trial_records  # noqa: E402
 
 DECKS = {
     "untrimmed": ROOT / "tb" / "untrimmed.sp",
@@ -462,6 +463,8 @@ def main():
             if name not in model:
                 raise RunFailed(f"the model printed no {name}")
         fit = fit_figures(values, chain)
+        agreement = code_disagreements(trial_records(events_wave), {side: int(model[f"model_{side}_code"]) for side in SIDES},
+                                       {side: events[f"{side}_code"] for side in SIDES})
     except (RunFailed, BadInput, OSError) as error:
         print(f"model_bench.py: {error}", file=sys.stderr)
         return 1
@@ -496,6 +499,7 @@ def main():
         "record_extra_events": record["record_extra_events"],
     }
     figures.update(fit)
+    figures.update(agreement)
     figures.update(values)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

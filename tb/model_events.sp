@@ -24,6 +24,8 @@ save v(vdd) i(vmeter) v(cal_done) v(flood) v(ebb) v(amp_reset) v(clk) v(plate_ct
 tran 0.1u 4.4m 0 1u
 let isens = i(vmeter)
 let amp_out = v(xtop.amp_out)
-wrdata wave.txt v(vdd) isens v(cal_done) v(flood) v(ebb) v(amp_reset) v(clk) v(plate_ctrl) v(trip_flood) v(trip_ebb) v(xtop.xcore.ref_flood) v(xtop.xcore.ref_ebb) amp_out v(trim_flood4) v(trim_flood3) v(trim_flood2) v(trim_flood1) v(trim_flood0) v(trim_ebb4) v(trim_ebb3) v(trim_ebb2) v(trim_ebb1) v(trim_ebb0)
+let ref_flood = v(xtop.xcore.ref_flood)
+let ref_ebb = v(xtop.xcore.ref_ebb)
+wrdata wave.txt v(vdd) isens v(cal_done) v(flood) v(ebb) v(amp_reset) v(clk) v(plate_ctrl) v(trip_flood) v(trip_ebb) ref_flood ref_ebb amp_out v(trim_flood4) v(trim_flood3) v(trim_flood2) v(trim_flood1) v(trim_flood0) v(trim_ebb4) v(trim_ebb3) v(trim_ebb2) v(trim_ebb1) v(trim_ebb0)
 .endc
 .end
