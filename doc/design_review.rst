@@ -4,7 +4,7 @@ Design review
 Review of the plan
 ------------------
 
-The plan was reviewed once before design work, by reviewers who had no part in it and who worked from the requirements and the plan alone. A second reading of the plan against the specification added three cases (13 to 15). Each case below was worked out from the plan's figures and the kit's model files, and the plan was changed where a fix exists. No limit was eased. The first circuit and the plans for the drawn core were then reviewed in the same way, which gave cases 16 to 27 in the second table. Case 28 was found in the first sign-off run of the drawn core.
+The plan was reviewed once before design work, by reviewers who had no part in it and who worked from the requirements and the plan alone. A second reading of the plan against the specification added three cases (13 to 15). Each case below was worked out from the plan's figures and the kit's model files, and the plan was changed where a fix exists. No limit was eased. The first circuit and the plans for the drawn core were then reviewed in the same way, which gave cases 16 to 27 in the second table. Case 28 was found in the first sign-off run of the drawn core. The third table holds the review of the built specification.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,7 @@ The plan was reviewed once before design work, by reviewers who had no part in i
    * - 2
      - The threshold after calibration is the injector capacitance times vref. A 4.85 um cap_mim_m3_1 unit is 57.9 fF at cap high and 42.8 fF at cap low, so slow lands at 57.9 to 60.2 fC and fast at 42.8 to 43.9 fC.
      - blocks the threshold rows at slow, by the PDK's tolerance
-     - None within the specified injector. Two series strings were tried and recorded, and the injector stays one unit (Thresholds at the corners, in the design notes).
+     - Two series strings were tried and recorded, and neither works. The injector is now an equal-perimeter pair in antiphase (case 30).
      - Chip bench at slow and fast (flood_fc, ebb_fc, codes).
    * - 3
      - ngspice puts gmin across every junction. A transmission-gate reset switch on elec leaks 0.2 to 0.4 pA, which 2 TOhm turns into 0.4 to 0.8 V of output offset.
@@ -88,7 +88,7 @@ The plan was reviewed once before design work, by reviewers who had no part in i
    * - 15
      - One repeated side took 69 cycles (2.11 ms), two took 90 (2.75 ms), and kTC noise alone on 10.6 pF (0.21 fC rms against a 1.6 fC LSB) repeats a side in about 15% of quiet power-ups. ngspice transients carry no device noise, so the chip bench never shows it.
      - blocks the calibration-time row in use
-     - The comparator is sampled on the falling edge 15 us after the plate step and the decision is taken on the next rising edge, so a trial takes two cycles. Quiet calibration takes 34 cycles and a repeat of both sides 62 (1.89 ms).
+     - A trial takes two cycles while both sides are searched, so quiet calibration takes 34 cycles and a repeat of both sides 62 (1.89 ms). The sample itself moved to one period after the plate step (case 29).
      - Logic bench case with both sides repeated (cal time under 2 ms). Chip bench cal_time_us.
 
 Review of the first circuit and of the drawn core
@@ -126,7 +126,7 @@ Review of the first circuit and of the drawn core
    * - 20
      - The trim step in charge follows Cf, so the window holds only if the injector's spread between cap high and cap low plus one step stays under 15 fC.
      - blocks the threshold rows at slow
-     - Budget worked first, then two more attempts (series strings of four units). Neither works, and the injector stays one unit, drawn 4.69 um square so that with its extracted wiring it delivers 50 fC at typical. The ebb row stays pending at fast.
+     - Budget worked first, then two more attempts (series strings of four units), neither of which works. The fourth attempt, an equal-perimeter pair, holds the window (case 30).
      - Thresholds at the corners, in the design notes. Chip bench at slow and fast.
    * - 21
      - The event latch lost its state in one 1 ns step at the moment the one-shot's idle gate switched, with no input driving it. A 50 ns maximum step hid it and doubled the time of the event benches.
@@ -146,7 +146,7 @@ Review of the first circuit and of the drawn core
    * - 24
      - The injector's MIM unit sat in tobex_core, which is not drawn, so the drawn core did not hold every MIM capacitor.
      - leaves a MIM outside the drawn core
-     - The injector unit is in the amplifier cell's MIM array, at its centre. It is drawn 4.69 um square, because its extracted wiring adds 3 fF to elec, so that it delivers 50 fC at typical.
+     - The injector is in the amplifier cell's MIM array, at its centre. It is now the pair of case 30.
      - LVS of chargeamp. Untrimmed bench prints the injector's charge (flood_injector_fc).
    * - 25
      - The Makefile and the logic bench named the Icarus binaries by an absolute path.
@@ -166,5 +166,70 @@ Review of the first circuit and of the drawn core
    * - 28
      - On the extracted core the chip bench's search ended one code below the code that the untrimmed bench's threshold curve gives (slow on both sides, fast on the ebb side), so the ebb threshold at fast is 41.5 fC. The comparator needs 8.1 us for 2 mV of overdrive at slow on its layout, against 15 us from the plate step to the sample.
      - blocks the ebb threshold row at fast
-     - Open. A faster decision (more tail current in the comparators, or less load on their output) and a code-by-code threshold curve would separate the two causes.
+     - The decision time was the cause (case 29).
      - Chip bench codes and thresholds at each corner. Untrimmed bench flood_cal_code and ebb_cal_code. Comparator bench.
+
+Review of the built specification
+---------------------------------
+
+The built specification was reviewed after the model, the logic flow and the datasheet landed, by reviewers who had no part in the design. They read the model bench's events deck on the extracted core with the cosimulated logic trial by trial, in a copy that also saved both comparator references, and measured MIM plates in plain ngspice with the kit's tt, hh and ll libraries. Cases 31 and 32 were found while the fixes of cases 29 and 30 were built. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 29
+     - The logic sampled each trial 15.3 us after the plate step, but the amplifier, comparator and buffers needed 7.6 to 8.0 us for +20 mV of overdrive and 15.7 to 21.8 us for +0.75 to +2.9 mV. The boundary trial read as a miss at every corner (tt ebb code 13 at +0.75 mV, fast ebb code 12 at +2.4 mV, slow flood code 13 at +1.5 mV), so the search loaded one code low on both sides. This gave the 41.5 fC ebb threshold at fast, and it is also why the slow rows passed.
+     - blocks ebb_threshold at fast, and the slow rows were met by an error
+     - The trip is sampled on the rising edge one period after the step and decided on the next falling edge. A trial takes two cycles while both sides are searched and three for a side searched alone, and each code is applied on its own decision edge, 2.5 periods before its step. The comparator tail has three bias units, so that a 0.8 mV decision behind the amplifier's step takes under 25 us at slow (Calibration trial timing, and Comparator tail for the calibration decision, in the design notes).
+     - Trials testbench, project rows misread_overdrive (at most 0.8 mV), reference_settling and trials_tripped_at_step at every corner. Comparator testbench, chain decision times at 20, 2.4, 0.8 and 0.4 mV. Chip testbench thresholds and codes.
+   * - 30
+     - One 4.85 um cap_mim_m3_1 unit moves 50.23, 57.66 and 42.76 fC at typical, cap high and cap low, because the kit's perimeter coefficient and width bias spread far more than its area coefficient. With a search that lands between the injected charge and one LSB above it, the window cannot hold both corners.
+     - blocks the threshold rows once case 29 is mended
+     - The injector is a pair of plates with equal perimeters driven in antiphase from one control, a 7.14 um square from vref to vss while a 12.08 x 2.2 um plate goes from vss to vref, so that only the area coefficient remains (+11.5% and -11.0%). It moves 49.1 fC at typical on the extracted core, which leaves about 0.7 fC at slow and 0.9 fC at fast by the budget with the extracted LSB and 0.4 fC of allowed misread. This departs from the specified single 50 fF capacitor, and the pair moves the specified test charge set so that the calibrated threshold centres on 50 fC (Thresholds at the corners, attempt 4).
+     - Chip testbench thresholds at the three corners. Untrimmed testbench injector charge at each corner. Project rows calibrated_flood_mismatch and calibrated_ebb_mismatch (20 samples).
+   * - 31
+     - Magic keeps the MIM plate on a plane outside the metal3 to metal4 order, so it counts the metal4 over each top plate as capacitance to the bottom plate below it, which the top plate shields in silicon. The square carried twice the narrow plate's metal4, 2.3 fF more to elec, and the first pair was sized with it. Without it every calibrated threshold would lie about 2 fC lower, under the limit at fast.
+     - would move the calibrated thresholds in silicon away from the extracted figures
+     - The square's contact is narrowed in x until plate and plate_b have the same extracted wiring to elec (3.04 fF each), so the count cancels in the pair, and the pair is sized on its capacitors alone.
+     - LVS and extraction of chargeamp (elec to plate and elec to plate_b). Untrimmed testbench injector charge.
+   * - 32
+     - With codes applied at the release, a flood code change moved the ebb reference by up to 9 mV through the shared V-to-I reference, decaying with about 10 us, and the tested reference still moved by 2.9 to 4.3 mV between the step and the sample.
+     - risks misread trials once case 29 is mended
+     - The ebb DAC's copy rows take their gates from a diode of their own (copyn), fed by a second copy from the loop's drive, and each code is applied on its own decision edge. The tested reference now moves by under 0.1 mV in a trial, for 13 nA more in the V-to-I block.
+     - Trials testbench, project row reference_settling at every corner. V-to-I loop testbench, row vtoi_phase_margin.
+   * - 33
+     - A row asking the loaded code to equal the settled one is decided by chance. The boundary overdrive falls evenly over 0 to 3.2 mV, six boundaries put at least one under 0.8 mV 82% of the time, and kTC noise on elec (0.21 fC rms, about 0.4 mV at the output) makes codes decided below that meaningless.
+     - a row that would fail at random
+     - The row is the largest overdrive among misread trials, at most 0.8 mV, and the trials testbench prints every trial. The injector budget allows a misread of 0.8 mV (0.4 fC at fast).
+     - Trials testbench, project row misread_overdrive at every corner.
+   * - 34
+     - Longer trials break the 2 ms limit when both sides are searched again (2.5 cycles a trial gives 2.32 ms), and a repeat that only steps one code cannot recover a wrong high bit (a disturbed bit-3 trial leaves a side 8 codes off).
+     - blocks calibration_time, or the logic testbench
+     - The full re-search and two cycles a trial stay. Quiet calibration takes 34 cycles, a repeated ebb side 54, a repeated flood side 55 and both sides 62 (1,910 us).
+     - Logic testbench cases for each repeat, with their cycle counts and the schedule checks. Chip testbench calibration_time.
+   * - 35
+     - The model drew its threshold straight through codes 0, 16 and 31 and tripped a fixed latency after it, with an instantaneous amplifier. Its calibrated thresholds landed above the injector where the transistors' landed below, and on fast charge its dead time per event ran about 10% long (5.64 against 4.16 us of latency on a 5 fC/us ramp at tt). An integrating comparator alone does not fit the chain near the boundary, where the amplifier's settling tail sets the delay.
+     - the model misleads chip-level users near the boundary and on fast charge
+     - Thresholds at every code from the DAC testbench, a first-order amplifier lag and a reset time constant from the chain, and a comparator that trips once the integral of its lagged overdrive reaches a constant, fitted on the chain at 20 and 0.8 mV and checked at 2.4 and 0.4 mV (Comparator with a fixed latency, in the design notes).
+     - Project rows model_codes and model_ramp_latency at every corner. Model tests. The long records on the model.
+   * - 36
+     - The assembled macro will put switching nets beside elec. 0.1 fF from a net swinging 1.8 V injects 0.18 fC per edge, and the event outputs fall as the amplifier is released.
+     - risks the threshold and function rows once assembled
+     - Open until the macro is assembled. The floorplan is to keep elec short and shielded, with the coupling from elec to each switching net other than the calibrated ones printed from extraction and their sum held under 0.1 fF.
+     - None yet. A project row on the macro's extraction is planned with the assembly.
+   * - 37
+     - Once vtoi and oneshot are drawn, the benches of the whole circuit simulate their extracted layouts and that configuration runs no LVS, so the two circuit faults, which patch only the schematics, would change nothing.
+     - would turn CI red at the first drawn leaf and lose the fault that moves the model
+     - Open until those leaves are drawn. Each fault is then to become one patch of the schematic and the layout script, with a layout build.
+     - None yet. The faults check once the leaves are drawn.
+   * - 38
+     - The upper-level netlists hold estimated wire loads (cwire_*), which an LVS of the assembled macro refuses as ideal elements, and deleting them would move every row.
+     - the macro's LVS could never match
+     - Open until the macro is assembled. The loads are to move into an include of the whole-circuit decks on hierarchical nodes, with every row shown unchanged.
+     - None yet.

@@ -7,6 +7,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tb"))
+sys.path.insert(0, str(ROOT / "model"))
+import expect  # noqa: E402
 import measure  # noqa: E402
 from measure import BadInput  # noqa: E402
 
@@ -15,7 +17,12 @@ COLORS = {"tt": "tab:blue", "slow": "tab:orange", "fast": "tab:green"}
 SIDES = ("flood", "ebb")
 
 # model bench parameters that the threshold curve needs
-PARAMETERS = [f"{side}_fc_code{setting}" for side in SIDES for setting in (0, 16, 31)] + [f"injector_{side}_fc" for side in SIDES]
+PARAMETERS = ([f"{side}_fc_code{setting}" for side in SIDES for setting in (0, 16, 31)]
+              + [f"{side}_dac_mv_code{code}" for side in SIDES for code in expect.CODES]
+              + [f"injector_{side}_fc" for side in SIDES])
+
+# codes drawn on either side of the lowest and highest landing
+NEAR_CODES = (5, 4)
 
 # the specification's window for a calibrated threshold
 WINDOW_FC = (42.5, 57.5)
@@ -112,11 +119,11 @@ def read_linearity(path):
 # figures read from the runs
 
 def threshold_curve(parameters, side):
-    """Threshold charge at every code, straight between codes 0, 16 and 31 as the model takes it."""
-    points = {setting: parameters[f"{side}_fc_code{setting}"] for setting in (0, 16, 31)}
-    if not points[0] < points[16] < points[31]:
+    """Threshold charge at every code as the model takes it, from the DAC's own voltage at each code."""
+    curve = [expect.threshold_fc(parameters, side, code) for code in expect.CODES]
+    if any(later <= earlier for earlier, later in zip(curve, curve[1:])):
         raise BadInput(f"the {side} threshold does not rise with the code")
-    return [measure.threshold_at(points, setting) for setting in range(32)]
+    return curve
 
 
 def searched_codes(bench_log):
@@ -214,17 +221,18 @@ def save(figure, path):
 
 def plot_thresholds(runs, out):
     folders = corner_folders(runs, "model")
+    found = {corner: (read_parameters(folder / "model_params.txt"), searched_codes(folder / "command.log"))
+             for corner, folder in folders.items()}
     figure, axes = new_figure((7.5, 3.4), 1, 2, sharey=True)
     for axis, side in zip(axes, SIDES):
+        landings = [codes[side] for _, codes in found.values()]
+        near = range(max(min(landings) - NEAR_CODES[0], 0), min(max(landings) + NEAR_CODES[1], 31) + 1)
         axis.axhspan(*WINDOW_FC, color="0.92")
-        for corner, folder in folders.items():
-            parameters = read_parameters(folder / "model_params.txt")
+        for corner, (parameters, codes) in found.items():
             curve = threshold_curve(parameters, side)
-            loaded = searched_codes(folder / "command.log")[side]
-            injected = parameters[f"injector_{side}_fc"]
-            axis.plot(range(32), curve, color=COLORS[corner], label=corner)
-            axis.plot([0, 16, 31], [curve[0], curve[16], curve[31]], "o", color=COLORS[corner], markersize=3)
-            axis.axhline(injected, color=COLORS[corner], linestyle="--", linewidth=0.8)
+            loaded = codes[side]
+            axis.plot(near, [curve[code] for code in near], "o-", color=COLORS[corner], markersize=3, linewidth=0.8, label=corner)
+            axis.axhline(parameters[f"injector_{side}_fc"], color=COLORS[corner], linestyle="--", linewidth=0.8)
             axis.plot(loaded, curve[loaded], "*", color=COLORS[corner], markersize=10)
         axis.set_title(f"{side} threshold")
         axis.set_xlabel("trim code")

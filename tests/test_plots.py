@@ -29,6 +29,10 @@ PARAMETERS = {
     "leak_flood_s": 1.18,
     "leak_ebb_s": 1.01,
 }
+# DAC voltages with an even step, and one step of the flood DAC a whole LSB long between codes 7 and 8
+for code in range(32):
+    PARAMETERS[f"flood_dac_mv_code{code}"] = 50.0 + 3.2 * code + (3.2 if code >= 8 else 0.0)
+    PARAMETERS[f"ebb_dac_mv_code{code}"] = 50.0 + 3.2 * code
 
 
 def parameter_file(path, values=PARAMETERS, extra=""):
@@ -57,13 +61,16 @@ def test_parameters_missing_or_garbled(tmp_path):
         plots.read_parameters(tmp_path / "absent.txt")
 
 
-def test_threshold_curve_between_codes():
+def test_threshold_curve_follows_the_dac():
     flood = plots.threshold_curve(PARAMETERS, "flood")
     ebb = plots.threshold_curve(PARAMETERS, "ebb")
     assert len(flood) == 32
-    assert flood[8] == pytest.approx(39.0)
-    assert flood[24] == pytest.approx(64.8)
+    # flood codes 0 to 16 span 16 steps and the long one, 17 LSB of DAC for 26 fC
+    assert flood[7] == pytest.approx(26.0 + 26.0 * 7 / 17)
+    assert flood[8] == pytest.approx(26.0 + 26.0 * 9 / 17)
+    assert flood[24] == pytest.approx(52.0 + 24.0 * 8 / 15)
     assert ebb[8] == pytest.approx(42.0)
+    assert ebb[16] == pytest.approx(54.0)
 
 
 def test_threshold_curve_must_rise():
