@@ -258,7 +258,7 @@ With the trials sampled on the falling edge 15.3 us after the plate step, the ch
 Crossings of the ranges
 -----------------------
 
-The three sign-off corners leave out some crossings of the specified ranges. `make crossings` runs each block's shortest testbench once at three of them, on the extracted core with the rest schematic, outside CI (tb/crossings.toml). The figures below are from one such run, made on the drawn core as committed with the first sign-off of the core:
+The three sign-off corners leave out some crossings of the specified ranges. `make crossings` runs each block's shortest testbench once at three of them, on the extracted core with the rest schematic, outside CI (tb/crossings.toml). The figures below are from one such run, made on the design with the injector pair, the trial timing of one period and the three-unit comparator tail, before the final CI run:
 
 .. list-table::
    :header-rows: 1
@@ -268,9 +268,9 @@ The three sign-off corners leave out some crossings of the specified ranges. `ma
      - ff, 1.62 V, 70 C
      - ff, 1.98 V, 70 C, res and cap high
    * - phase_margin_deg (at least 55)
-     - 85.6
+     - 85.7
+     - 84.7
      - 84.6
-     - 84.5
    * - resting_offset_mv (-10 to 10)
      - -4.2
      - -8.1
@@ -280,9 +280,9 @@ The three sign-off corners leave out some crossings of the specified ranges. `ma
      - 30.3
      - 31.7
    * - charge_fc_rms (stretch, at most 0.5)
-     - 0.188
-     - 0.210
+     - 0.190
      - 0.212
+     - 0.214
    * - leak_tau_flood_s, leak_tau_ebb_s (0.5 to 2)
      - 0.92, 0.81
      - 1.47, 1.07
@@ -292,17 +292,21 @@ The three sign-off corners leave out some crossings of the specified ranges. `ma
      - -4.0
      - -3.0
    * - vtoi_phase_margin_deg (at least 55)
-     - 76.4
-     - 74.8
-     - 74.5
+     - 74.0
+     - 72.4
+     - 72.1
    * - least_step_lsb (at least 0.5)
      - 0.96
      - 0.99
      - 0.99
    * - comparator_delay_2mv_us (at most 10)
-     - 8.09
-     - 5.37
-     - 6.06
+     - 5.57
+     - 3.73
+     - 4.20
+   * - chain decision at 0.8 mV, flood and ebb (under the 30.5 us sample)
+     - 24.5, 26.1 us
+     - 18.8, 19.0 us
+     - 18.7, 18.6 us
    * - event_errors of the latch testbench (0)
      - 0
      - 0
@@ -312,15 +316,15 @@ The three sign-off corners leave out some crossings of the specified ranges. `ma
      - 7.7
      - 10.4
    * - flood_spare_codes, ebb_spare_codes (at least 3)
-     - 13.6, 13.1
-     - 13.1, 13.3
-     - 9.5, 8.9
+     - 13.5, 12.9
+     - 13.2, 13.5
+     - 9.7, 9.0
    * - flood_cal_fc, ebb_cal_fc (42.5 to 57.5)
-     - 44.8, 44.0
-     - 51.8, 51.2
-     - 59.4, 58.8
+     - 44.6, 43.8
+     - 49.7, 50.9
+     - 54.9, 56.3
 
-No block stopped working at a crossing, and every project row holds. The calibrated thresholds from the untrimmed testbench (the search applied to its threshold curve with the part's own injector) miss at ff, 1.98 V, 70 C with cap high for the same reason as at the slow corner, which is the MIM capacitor's spread. That case stays with the threshold rows in the pending list. The resting offset at ff, 1.62 V, 70 C comes within 2 mV of its row.
+No block stopped working at a crossing, and every project row holds. The calibrated thresholds of the untrimmed testbench (the search applied to its threshold curve with the part's own injector) now stay inside the window with both capacitor extremes. With the single injector unit the same run had given 59.4 and 58.8 fC at ff, 1.98 V, 70 C with cap high. The resting offset at ff, 1.62 V, 70 C comes within 2 mV of its row, and the flood decay at ff, 1.98 V, 70 C with resistors high within 0.1 s of it. The slowest chain is at ss, 1.62 V, 0 C with the passives low, where a 0.8 mV decision still keeps 4.4 us of the period.
 
 Resistor model overflow at a cold operating point
 -------------------------------------------------
