@@ -183,7 +183,7 @@ A testbench that plays a piecewise linear charge can set ``charge_rate`` (fC/ns)
 Chip testbench
 --------------
 
-``model/tobex_chip_tb.sv`` connects tobex_cal and the model with a 32.768 kHz clock and releases reset at 200 us. After cal_done and 300 us of quiet it applies a flood ramp of 100 fC over 1 ms (100 pA) and takes the charge delivered since the amplifier's last release when the flood event fires. The ramp stops at the event, so the ebb ramp that follows starts from a fresh release with nothing held. Then +75 fC and -75 fC steps with 1 us edges give the latency from the step's midpoint to the event's rising edge and the event width, and 600 fC ramps over 120 us (5 fC/us) each way give the latency on fast charge. Every figure is printed as ``name = value``, and a missing event or calibration stops the run with ``$fatal``. On the typical set (``model/run.sh chip tests/cases/model_params_typical.txt build/model``):
+``model/tobex_chip_tb.sv`` connects tobex_cal and the model with a 32.768 kHz clock and releases reset at 200 us. After cal_done and 300 us of quiet it applies a flood ramp of 100 fC over 1 ms (100 pA) and takes the charge delivered since the amplifier's last release when the flood event fires. The ramp stops at the event, so the ebb ramp that follows starts from a fresh release with nothing held. Then +75 fC and -75 fC steps with 1 us edges give the latency from the step's midpoint to the event's rising edge and the event width, and 375 fC ramps over 75 us (5 fC/us, three events each) each way give the latency on fast charge. Every figure is printed as ``name = value``, and a missing event or calibration stops the run with ``$fatal``. On the typical set (``model/run.sh chip tests/cases/model_params_typical.txt build/model``):
 
 .. list-table::
    :header-rows: 1
@@ -526,7 +526,7 @@ The loaded thresholds are 50.5 fC at tt, 57.9 fC at slow and 43.6 fC at fast (fl
 Logic testbench
 ---------------
 
-``tb/logic/tobex_cal_tb.sv`` drives ``rtl/tobex_cal.sv`` with the model as its front end and prints ``failures`` and ``unknown_outputs``. It runs the model on its defaults, so the comparators trip their latency after their comparison. Each case sets straight threshold curves through 50 fC at the code where the case puts its point, 50/31 fC a code, with 50 fC injected. The codes found must be the case's codes, and the model's own curves must give the same codes (largest code whose threshold is at most the injected charge, plus one, held at 31, and 0 when even code 0 does not trip). Every case also checks the cycle and trial counts, cal_done within 2 ms, blank against cal_done at every edge, no event before cal_done, quiet registers after cal_done while +75 fC and -150 fC steps fire the events that the loaded thresholds give, and unknown outputs from the first reset on.
+``tb/logic/tobex_cal_tb.sv`` drives ``rtl/tobex_cal.sv`` with the model as its front end and prints ``failures`` and ``unknown_outputs``. It runs the model on its defaults, so the comparators trip their latency after their comparison. Each case sets straight threshold curves through 50 fC at the code where the case puts its point, 50/31 fC a code, with 50 fC injected. The codes found must be the case's codes, and the model's own curves must give the same codes (largest code whose threshold is at most the injected charge, plus one, held at 31, and 0 when even code 0 does not trip). Every case also checks the cycle and trial counts, the schedule (release on a falling edge after at least half a cycle in reset, step on the next rising edge, sample one period after the step, each code applied on a falling edge at least 2.5 periods before its step while both sides are searched and 1.5 periods while one side is, and no code moving during a trial), cal_done within 2 ms, blank against cal_done at every edge, no event before cal_done, quiet registers after cal_done while +75 fC and -150 fC steps fire the events that the loaded thresholds give, and unknown outputs from the first reset on.
 
 .. list-table::
    :header-rows: 1
@@ -571,6 +571,14 @@ Logic testbench
      - 9.4, 21.6
      - Comparator outputs forced in check trials, once, on both sides, and in the repeat
      - 10, 22
+   * - flood repeated alone
+     - 24.96, 7.3
+     - The flood side's loaded code forced to trip on its check, so that the flood side alone is searched again
+     - 25, 8
+   * - trips that change 28 us after the step (two cases)
+     - 9.4, 21.6
+     - A flood trip that rises and an ebb trip that falls 28 us after their steps, which pins the sample between 28 and 30.5 us
+     - 10, 22
    * - stuck comparators (two cases)
      - 9.4, 21.6
      - One output forced high and the other low from reset release to the final reset
@@ -580,7 +588,7 @@ Logic testbench
      - Reset 17 cycles into a search
      - 10, 22
 
-``make -s logic`` prints ``failures = 0`` and ``unknown_outputs = 0``. The planted fault ``tests/faults/cal_trial_code.patch`` makes the search test the candidate code in place of the code below it, so it loads the largest tripping code without the plus one. Applied to a copy of the project, it gives ``failures = 64`` and ``unknown_outputs = 0``.
+``make -s logic`` prints ``failures = 0`` and ``unknown_outputs = 0``. The planted fault ``tests/faults/cal_trial_code.patch`` makes the search test the candidate code in place of the code below it, so it loads the largest tripping code without the plus one. Applied to a copy of the project, it gives ``failures = 76`` and ``unknown_outputs = 0`` (make logic on a scratch copy).
 
 Tests
 -----

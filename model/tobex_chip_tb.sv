@@ -12,9 +12,9 @@ module tobex_chip_tb;
   localparam real EdgeNs = 1.0e3;
   localparam int EdgeUpdates = 100;
   localparam real SettleNs = 300.0e3;
-  localparam real FastRampFc = 600.0;
-  localparam real FastRampNs = 120.0e3;
-  localparam int FastRampUpdates = 12000;
+  localparam real FastRampFc = 375.0;
+  localparam real FastRampNs = 75.0e3;
+  localparam int FastRampUpdates = 7500;
 
   logic clk = 1'b0;
   logic reset = 1'b1;

@@ -1,10 +1,10 @@
 # Tobex
 
-Tobex is a change-of-charge event front end on SKY130 for a wearable piezoelectric pulse and pressure patch. A charge amplifier holds the sensor electrode at a virtual ground equal to VREF. When 50 fC arrives at the electrode Tobex emits a flood event, and when 50 fC leaves it emits an ebb event. Both thresholds are calibrated at every power-up against an on-chip 50 fF capacitor. The amplifier is reset after each event, so a step between one and two thresholds gives exactly one event of its own polarity. The budget is 1.6 uA from a 1.62 to 1.98 V supply.
+Tobex is a change-of-charge event front end on SKY130 for a wearable piezoelectric pulse and pressure patch. A charge amplifier holds the sensor electrode at a virtual ground equal to VREF. When 50 fC arrives at the electrode Tobex emits a flood event, and when 50 fC leaves it emits an ebb event. Both thresholds are calibrated at every power-up against an on-chip 50 fC test charge, which a pair of MIM capacitors with equal perimeters moves. The amplifier is reset after each event, so a step between one and two thresholds gives exactly one event of its own polarity. The budget is 1.6 uA from a 1.62 to 1.98 V supply.
 
 ```
             +---------------------------- tobex_core ------------------------------------+
- elec ------+--[cinj]--< plate (injector)  +------- comparator (flood) <-- vref - Vdac(f)   |
+ elec ------+--[cinj]--< plate, plate_b    +------- comparator (flood) <-- vref - Vdac(f)   |
             +--[cf, 10 units]--+           |                   trim_dac_flood + vtoi       |
             +--[pseudo-R]------+           |                                               |
             +--[reset pmos]----+           |                                               |

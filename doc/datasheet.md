@@ -1,12 +1,12 @@
 # Tobex datasheet
 
-Tobex is a change-of-charge event front end on SKY130 for a wearable piezoelectric pulse and pressure patch. A charge amplifier holds the sensor electrode at a virtual ground equal to vref (1.0 V). When 50 fC arrives at the electrode Tobex emits a flood event, and when 50 fC leaves it emits an ebb event. Tobex emits nothing while the charge is still, and it leaves the meaning of an event to the host chip. After each event the amplifier is reset for a refractory time, and charge arriving during the reset is lost. A step between one and two thresholds therefore gives one event of its own polarity and none of the other. Both thresholds are calibrated at every power-up against an on-chip 50 fF MIM capacitor. The budget is 1.6 uA from a 1.62 to 1.98 V supply over 0 to 70 C.
+Tobex is a change-of-charge event front end on SKY130 for a wearable piezoelectric pulse and pressure patch. A charge amplifier holds the sensor electrode at a virtual ground equal to vref (1.0 V). When 50 fC arrives at the electrode Tobex emits a flood event, and when 50 fC leaves it emits an ebb event. Tobex emits nothing while the charge is still, and it leaves the meaning of an event to the host chip. After each event the amplifier is reset for a refractory time, and charge arriving during the reset is lost. A step between one and two thresholds therefore gives one event of its own polarity and none of the other. Both thresholds are calibrated at every power-up against an on-chip test charge of 50 fC, which a pair of MIM capacitors moves. The budget is 1.6 uA from a 1.62 to 1.98 V supply over 0 to 70 C.
 
 ## Block diagram
 
 ```
             +---------------------------- tobex_core (drawn) -----------------------------+
- elec ------+--[cinj]--< plate (injector)  +------- comparator (flood) <-- vref - Vdac(f)   |
+ elec ------+--[cinj]--< plate, plate_b    +------- comparator (flood) <-- vref - Vdac(f)   |
             +--[cf, 10 units]--+           |                   trim_dac_flood              |
             +--[pseudo-R]------+           |                                               |
             +--[reset pmos]----+           |                                               |
@@ -20,7 +20,7 @@ Tobex is a change-of-charge event front end on SKY130 for a wearable piezoelectr
   vref --> vtoi --> unit current of both trim DACs
 ```
 
-The drawn core (`tobex_core`) contains the charge amplifier with its MIM array (ten Cf units, the injector unit and dummies), both comparators and both trim DACs with their resistors. The bias block, the pseudo-resistor's gate drive (leak_drive), the V-to-I reference, the event latch, the one-shot, the injector switches and the logic buffers are schematics. The calibration logic tobex_cal is SystemVerilog and is cosimulated with the analog circuit in ngspice.
+The drawn core (`tobex_core`) contains the charge amplifier with its MIM array (ten Cf units, the injector pair and dummies), both comparators and both trim DACs with their resistors. The bias block, the pseudo-resistor's gate drive (leak_drive), the V-to-I reference, the event latch, the one-shot, the injector switches and the logic buffers are schematics. The calibration logic tobex_cal is SystemVerilog and is cosimulated with the analog circuit in ngspice.
 
 The areas of the drawn cells are those of the CI run, in which every cell passes DRC in KLayout and Magic and matches its schematic in LVS.
 
@@ -57,7 +57,7 @@ The layout pictures below are generated from the drawn cells' GDS by layout/png.
 
 ### Events
 
-Charge arriving at elec moves amp_out down by 2 mV per fC (100 mV per 50 fC with a 500 fF feedback capacitor), and charge leaving moves it up. On the extracted amplifier the feedback capacitance includes 33 fF of wiring and follows the capacitor corner, and the model bench measures 1.87, 1.63 and 2.16 mV per fC at tt, slow and fast (CI run, untrimmed deck of the model bench, extracted core). The flood comparator trips when amp_out falls below vref minus the flood DAC voltage, and the ebb comparator trips when amp_out rises above vref plus the ebb DAC voltage. Each DAC is a 5-bit current DAC into a res_xhigh_po resistor returned to vref. Its unit current is vref across a replica resistor (the V-to-I reference), so the threshold voltage follows vref and not the resistor's spread. Codes 0 to 31 span nominally 25 to 75 fC with an LSB of 3.2 mV (1.6 fC nominal, 1.37 to 1.85 fC over the capacitor corners, as derived in the design notes under Thresholds at the corners). The reset code is 16.
+Charge arriving at elec moves amp_out down by 2 mV per fC (100 mV per 50 fC with a 500 fF feedback capacitor), and charge leaving moves it up. On the extracted amplifier the feedback capacitance includes 33 fF of wiring and follows the capacitor corner, and the model bench measures 1.87, 1.63 and 2.16 mV per fC at tt, slow and fast (CI run, untrimmed deck of the model bench, extracted core). The flood comparator trips when amp_out falls below vref minus the flood DAC voltage, and the ebb comparator trips when amp_out rises above vref plus the ebb DAC voltage. Each DAC is a 5-bit current DAC into a res_xhigh_po resistor returned to vref. Its unit current is vref across a replica resistor (the V-to-I reference), so the threshold voltage follows vref and not the resistor's spread. Codes 0 to 31 span nominally 25 to 75 fC with an LSB of 3.2 mV (1.6 fC nominal, 1.55 to 2.06 fC on the extracted core over the corners, as given in the design notes under Thresholds at the corners). The reset code is 16.
 
 The first comparator to trip sets its event latch, which drives flood or ebb high and inhibits the other latch. The latency from a step's midpoint to the event is at most 10 us, and the electrical characteristics give the figures.
 
@@ -79,38 +79,47 @@ A subthreshold PMOS pseudo-resistor across Cf restores the amplifier's operating
 
 ### Calibration
 
-Calibration sets each threshold to the charge that the injector moves, which is the injector capacitance times vref. The comparator offset, the DAC scale and Cf drop out. The logic runs a binary search on each trim code with 50 fC steps from the injector. The plate of the injector unit moves from vref to vss for an ebb trial and from vss to vref for a flood trial. A trial that trips means that the threshold lies below the injected charge. The code loaded is the largest code that trips plus one, held at 31, so each threshold lies between the injected charge and one LSB above it.
+Calibration sets each threshold to the charge that the injector moves. The comparator offset, the DAC scale and Cf drop out. The injector is a pair of MIM capacitors with equal perimeters in the amplifier's array, both with their top plates on elec: a 7.14 um square and a 12.08 x 2.2 um plate. One control drives them in antiphase, so a trial moves vref times the difference of their capacitances (49.1 fC at tt on the extracted core), and that difference moves only with the MIM's area coefficient over the capacitor corners. An ebb trial takes the square from vref to vss while the narrow plate goes from vss to vref, and a flood trial does the opposite. The logic runs a binary search on each trim code with these steps. A trial that trips means that the threshold lies below the injected charge. The code loaded is the largest code that trips plus one, held at 31, so each threshold lies between the injected charge and one LSB above it.
 
-The clock period is 30.52 us. All times below count rising clock edges after reset is released. The first edge comes up to one period after the release.
+The clock period T is 30.52 us. The table counts rising clock edges after reset is released, and the first edge comes up to one period after the release.
 
 | Edges | Cycles | Action |
 |---|---|---|
 | reset high | | Both trims at 16, amplifier reset, blank high, plate at vref, cal_done low |
-| 1 to 4 | 4 (122 us) | Reset synchroniser (two edges), then the bias and the amplifier settle |
-| 5 to 24 | 20 (610 us) | Ten search trials, ebb and flood alternately, from the MSB down |
-| 25 to 28 | 4 (122 us) | Two check trials, the loaded code of each side must not trip |
-| 29 to 32 | 4 (122 us) | Two check trials, the code below the loaded code of each side must trip |
-| 33 to 34 | 2 (61 us) | Loaded codes applied, plate at vref, amplifier reset once more until the falling edge after edge 33 |
+| 1 to 5 | 5 (153 us) | Reset synchroniser (two edges). Each side's first code is applied on the falling edge after edge 2, and the amplifier is released on the falling edge after edge 5 |
+| 6 to 25 | 20 (610 us) | Ten search trials, ebb and flood alternately from the MSB down, each stepped on an even edge and sampled on the next odd edge |
+| 26 to 29 | 4 (122 us) | Two check trials, the loaded code of each side must not trip |
+| 30 to 33 | 4 (122 us) | Two check trials, the code below the loaded code of each side must trip |
+| 33 to 34 | 2 (61 us) | Loaded codes applied and the amplifier released on the falling edge after edge 33, plate at vref |
 | 35 | | blank falls and cal_done rises |
 
-Each trial takes two cycles. On its first rising edge the logic asserts amplifier reset, applies the code under test and sets the plate to its starting level. Amplifier reset is released on the next falling edge. The plate steps on the second rising edge, and the trip is sampled on the falling edge after it (15.3 us after the step). The next rising edge takes the decision and starts the next trial. The amplifier holds the step, so the comparator output is a level when it is sampled.
+While both sides are searched a trial takes two cycles:
 
-On a quiet electrode cal_done rises on the 35th rising edge, 34 cycles after the first one, which is 1,038 to 1,068 us after the release depending on where it falls in the clock period. A side whose check trials fail, for instance because the sensor moved during a trial, is searched once more (seven trials, 14 cycles, 427 us). With both sides repeated calibration takes 62 cycles, 1,910 us in the logic testbench, which is still inside the 2 ms limit. After cal_done the registers stop toggling although the clock keeps running.
+| Edge | Time from the plate step | Action |
+|---|---|---|
+| rising | -T | Amplifier reset asserted, plate at the trial's start level |
+| falling | -T/2 | Amplifier released. The decision of the trial before is taken here, and that side's next code applied |
+| rising | 0 | Plate step |
+| rising | T | Trip sampled by the first synchroniser flop, next trial's reset asserted |
+| falling | 1.5 T | Decision from the sampled trip, this side's next code applied 2.5 T ahead of its next step |
+
+The comparator therefore has one whole period from the step to decide, and the amplifier holds the step, so its output is a level when it is sampled. Each code changes while the other side's trial is released, which cannot move that side's reference, because the two DACs take their unit currents from separate diodes in the V-to-I reference. A side searched alone takes three cycles a trial, because its next code depends on the decision just taken and needs time to settle.
+
+On a quiet electrode cal_done rises on the 35th rising edge, 34 cycles after the first one, which is 1,043 to 1,056 us after the release depending on where it falls in the clock period. A side whose check trials fail, for instance because the sensor moved during a trial, is searched once more from the MSB. The worst case, with both sides searched again, takes 62 cycles, still inside the 2 ms limit. After cal_done the registers stop toggling although the clock keeps running.
 
 | Case (logic testbench) | Cycles | Reset release to cal_done |
 |---|---|---|
 | quiet electrode | 34 | 1,042.6 to 1,055.9 us |
-| one side searched again | 48 | 1,483.2 us |
+| ebb side searched again | 54 | 1,666.3 us |
+| flood side searched again | 55 | 1,696.8 us |
 | both sides searched again | 62 | 1,910.4 us |
-| whole circuit at tt, slow and fast (chip bench) | | 1,051 us |
+| whole circuit at tt, slow and fast (chip testbench) | | CHIP_CAL_TIMES |
 
-The first three rows come from the logic run and the last from the CI run.
+The first four rows come from the logic run and the last from the CI run.
 
 ![threshold against trim code](curve_thresholds.png)
 
-*Comparator threshold charge against trim code at the three corners, straight between codes 0, 16 and 31 where the untrimmed deck measures it (dots). The dashed lines are the injector's charge at each corner and the stars the codes that the cosimulated logic loaded on the transistors (13 and 13 at tt and slow, 13 and 12 at fast). The grey band is the 42.5 to 57.5 fC window. Drawn by doc/plots.py from the CI run (model bench, untrimmed and events decks, extracted core).*
-
-Note that the loaded codes at slow (both sides) and at fast (ebb) lie one code below the crossing of the straight curve with the injector's charge, as on the chip bench in the CI run. The design notes discuss this (Thresholds at the corners).
+*Comparator threshold charge at every trim code near the landing, at the three corners, as the model takes it from the untrimmed deck's thresholds at codes 0, 16 and 31 and the DAC deck's voltage at each code. The dashed lines are the injector's charge at each corner and the stars the codes that the cosimulated logic loaded on the transistors (LOADED_CODES). The grey band is the 42.5 to 57.5 fC window. Drawn by doc/plots.py from the CI run (model bench, untrimmed, DAC and events decks, extracted core).*
 
 ### Blanking
 
