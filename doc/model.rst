@@ -77,7 +77,7 @@ With blank low and no event running, the first trip raises its event pin and put
 Parameters
 ----------
 
-Every parameter is measured on the transistors by the model bench at the corner where the model then runs (the drawn core extracted, the other blocks schematic). The values below are those of ``signoff sim signoff/tobex.toml model`` at each corner, with the calibration logic sampling each trial one clock period after the plate step. ``tests/cases/model_params_typical.txt``, ``model_params_slow.txt`` and ``model_params_fast.txt`` keep them for ``make records``.
+Every parameter is measured on the transistors by the model bench at the corner where the model then runs (the drawn core extracted, the other blocks schematic). The values below are those that the model bench wrote at each corner in the CI run of commit 2ab3b25 (``bash .ci/run`` in a fresh clone, ``signoff run signoff/tobex.toml``), with the calibration logic sampling each trial one clock period after the plate step. ``tests/cases/model_params_typical.txt``, ``model_params_slow.txt`` and ``model_params_fast.txt`` keep them for ``make records``.
 
 .. list-table::
    :header-rows: 1
@@ -90,21 +90,21 @@ Every parameter is measured on the transistors by the model bench at the corner 
      - Block run in the model bench
    * - gain_mv_per_fc
      - mV/fC
-     - 1.867
+     - 1.868
      - 1.628
-     - 2.155
+     - 2.156
      - Untrimmed deck, output swing between 10 and 40 fC delivered, mean over its six ramps
    * - flood_fc_code0, flood_fc_code16, flood_fc_code31
      - fC
-     - 25.2, 54.1, 80.8
+     - 25.2, 54.0, 80.7
      - 28.9, 61.9, 92.7
-     - 21.8, 46.7, 69.9
+     - 21.7, 46.6, 69.7
      - Untrimmed deck, charge delivered at the flood comparator's trip on the ramps at codes 0, 16 and 31, less the fitted comparator's excess on that ramp
    * - ebb_fc_code0, ebb_fc_code16, ebb_fc_code31
      - fC
-     - 25.3, 54.3, 81.6
-     - 28.4, 60.8, 91.1
-     - 22.0, 47.8, 71.9
+     - 25.2, 54.2, 81.5
+     - 28.3, 60.7, 91.0
+     - 21.9, 47.7, 71.8
      - The same for the ebb comparator
    * - flood_dac_mv_code0 to flood_dac_mv_code31 (codes 0, 16, 31 shown)
      - mV
@@ -120,39 +120,39 @@ Every parameter is measured on the transistors by the model bench at the corner 
      - DAC deck, the ebb reference less vref at every code
    * - injector_flood_fc, injector_ebb_fc
      - fC
-     - 49.9, 49.9
-     - 57.3, 57.4
-     - 43.1, 43.1
+     - 48.8, 48.9
+     - 54.5, 54.5
+     - 43.5, 43.5
      - Untrimmed deck, charge along a ramp that moves the output as far as the injector's step on each side, less the lag's share
    * - amp_lag_us
      - us
-     - 2.60
-     - 2.53
-     - 2.86
+     - 2.64
+     - 2.58
+     - 2.91
      - Comparator deck's chain, settling from 2.4 to 0.4 mV of error, mean of both sides
    * - reset_us
      - us
-     - 2.17
-     - 2.20
-     - 2.25
+     - 2.19
+     - 2.23
+     - 2.27
      - Comparator deck's chain, charge kept through a release from 5 nA in reset, per fC/us, mean of both sides
    * - flood_integral_mv_us, ebb_integral_mv_us
      - mV us
-     - 9.24, 9.41
-     - 8.43, 9.13
-     - 8.22, 6.97
+     - 5.66, 6.98
+     - 5.24, 6.67
+     - 5.27, 5.02
      - Fit on the chain's decision times at 20 and 0.8 mV
    * - flood_latency_us, ebb_latency_us
      - us
-     - 2.36, 2.28
-     - 2.83, 2.65
-     - 1.80, 1.96
+     - 2.24, 2.01
+     - 2.55, 2.27
+     - 1.75, 1.80
      - The same fit
    * - refractory_us
      - us
-     - 10.77
-     - 12.01
-     - 9.73
+     - 10.46
+     - 11.78
+     - 9.35
      - Events deck, event width after the 75 fC steps, mean of both sides
    * - leak_flood_s, leak_ebb_s
      - s
@@ -196,24 +196,24 @@ Chip testbench
      - 1097.00
    * - model_flood_code, model_ebb_code
      - Trim codes loaded
-     - 14, 14
+     - 13, 13
    * - model_flood_fc, model_ebb_fc
      - Charge delivered since the last release at the event, 100 fC ramps over 1 ms
-     - 51.971, 52.211
+     - 49.897, 50.138
    * - model_flood_latency_us, model_ebb_latency_us
      - 75 fC step midpoint to the event
-     - 6.354, 6.312
+     - 5.812, 5.703
    * - model_flood_refractory_us, model_ebb_refractory_us
      - Event width
-     - 10.773, 10.773
+     - 10.464, 10.464
    * - model_flood_ramp_latency_us, model_ebb_ramp_latency_us
      - Latency on 5 fC/us ramps, as defined below
-     - 4.333, 4.272
+     - 4.262, 5.168
    * - model_wrong_events
      - Events other than one of the right side for each of the slow ramps and the steps, and events of the other side on the fast ramps
      - 0
 
-The calibrated thresholds lie about 1.5 fC above the threshold at the loaded code, which is the ramp's charge during the lag, the integral and the latency. The codes and thresholds above are those with the logic sampling each trial one clock period after the plate step.
+The calibrated thresholds lie about 1.3 fC above the threshold at the loaded code (49.90 against 48.62 fC on the flood side, 50.14 against 48.80 fC on the ebb side), which is the ramp's charge during the lag, the integral and the latency. The codes and thresholds above are those with the logic sampling each trial one clock period after the plate step.
 
 The ramp latency is the mean over the events on the fast ramp of the time from the amplifier's release (the ramp's start for the first event) to the event, less the time that the ramp takes to bring the threshold measured on the 100 fC ramp. It holds the lag, the integral, the latency and the charge kept through each reset, which together set the dead time of each event on fast charge.
 
@@ -248,7 +248,7 @@ The code comparison (code_disagreements) takes the transistors' calibration tria
 
 Calibration cancels gain, offset and DAC scale on both sides, so the error rows cannot see a slip that moves the model and the transistors together. The bench therefore also prints figures of the model that hold on their own: its calibrated thresholds (model_flood_fc, model_ebb_fc, 42.5 to 57.5 fC), its latency (model_latency_us, the larger side, at most 10 us) and its event width (model_refractory_us, the shorter side, against the one-shot's design range of 5 to 20 us). A one-shot ramp capacitor typed too small (fault oneshot_ramp_small) shortens the event width of both and fails the last of these.
 
-The chain's figures and the fit's check at each corner (``signoff sim signoff/tobex.toml model``, extracted core, the comparator deck in the model bench):
+The chain's figures and the fit's check at each corner (model bench in the CI run of commit 2ab3b25 (``bash .ci/run`` in a fresh clone, ``signoff run signoff/tobex.toml``), extracted core, the comparator deck in the model bench):
 
 .. list-table::
    :header-rows: 1
@@ -258,69 +258,69 @@ The chain's figures and the fit's check at each corner (``signoff sim signoff/to
      - slow
      - fast
    * - chain_flood_delay_20mv_us, flood decision at 20 mV (us)
-     - 9.11
-     - 9.04
-     - 9.34
+     - 8.66
+     - 8.46
+     - 9.02
    * - chain_flood_delay_2p4mv_us, flood decision at 2.4 mV (us)
-     - 18.69
-     - 19.36
-     - 17.94
+     - 16.91
+     - 17.27
+     - 16.53
    * - chain_flood_delay_0p8mv_us, flood decision at 0.8 mV (us)
-     - 26.69
-     - 27.88
-     - 23.55
+     - 22.23
+     - 22.92
+     - 20.51
    * - chain_flood_delay_0p4mv_us, flood decision at 0.4 mV (us)
-     - 33.26
-     - 35.75
-     - 26.81
+     - 26.07
+     - 27.20
+     - 22.55
    * - chain_ebb_delay_20mv_us, ebb decision at 20 mV (us)
+     - 8.59
+     - 8.36
      - 9.04
-     - 8.93
-     - 9.36
    * - chain_ebb_delay_2p4mv_us, ebb decision at 2.4 mV (us)
-     - 19.26
-     - 19.82
-     - 18.14
+     - 17.54
+     - 17.75
+     - 16.86
    * - chain_ebb_delay_0p8mv_us, ebb decision at 0.8 mV (us)
-     - 26.78
-     - 28.53
-     - 22.78
+     - 23.18
+     - 24.17
+     - 20.39
    * - chain_ebb_delay_0p4mv_us, ebb decision at 0.4 mV (us)
-     - 31.77
-     - 34.97
-     - 25.09
+     - 26.42
+     - 28.23
+     - 21.95
    * - fit_flood_error_2p4mv_us, the model less the chain at 2.4 mV (us)
      - -0.15
-     - -0.90
-     - +0.24
+     - -0.64
+     - +0.21
    * - fit_flood_error_0p4mv_us, the model less the chain at 0.4 mV (us)
-     - +0.47
-     - +2.64
-     - -0.17
+     - -0.11
+     - +1.01
+     - -0.23
    * - fit_ebb_error_2p4mv_us, the model less the chain at 2.4 mV (us)
-     - -0.73
-     - -1.23
-     - -0.30
+     - -0.42
+     - -0.72
+     - -0.17
    * - fit_ebb_error_0p4mv_us, the model less the chain at 0.4 mV (us)
-     - +2.16
-     - +4.81
-     - +0.47
+     - +1.06
+     - +2.23
+     - +0.22
    * - chain_amp_tau_us, settling time constant (us)
-     - 2.60
-     - 2.53
-     - 2.86
+     - 2.64
+     - 2.58
+     - 2.91
    * - chain_reset_us, reset time constant (us)
-     - 2.17
-     - 2.20
-     - 2.25
+     - 2.19
+     - 2.23
+     - 2.27
    * - chain_flood_offset_mv, chain_ebb_offset_mv, static trip point less reference (mV)
-     - -0.23, -0.23
-     - -0.05, -0.05
-     - -0.67, -0.67
+     - -0.37, -0.37
+     - -0.17, -0.17
+     - -0.93, -0.93
    * - chain_flood_swing_mv, chain_ebb_swing_mv, output swing of the 75 fC step (mV)
-     - 140.2, 140.2
-     - 122.2, 122.2
-     - 161.8, 161.8
+     - 140.2, 140.3
+     - 122.2, 122.3
+     - 161.8, 161.9
 
 The figures of the same runs against the transistors:
 
@@ -332,49 +332,49 @@ The figures of the same runs against the transistors:
      - slow
      - fast
    * - flood_error_pct, ebb_error_pct
-     - 0.09, 0.08
-     - 0.05, 3.25
-     - 0.19, 0.39
+     - 0.12, 0.05
+     - 0.09, 0.22
+     - 0.24, 0.45
    * - model_flood_fc, model_ebb_fc (fC)
-     - 51.97, 52.21
-     - 59.45, 60.36
-     - 44.97, 44.26
+     - 49.90, 50.14
+     - 57.08, 56.03
+     - 44.70, 45.60
    * - transistor_flood_fc, transistor_ebb_fc (fC)
-     - 52.02, 52.25
-     - 59.48, 58.46
-     - 45.06, 44.09
+     - 49.96, 50.17
+     - 57.13, 56.15
+     - 44.80, 45.40
    * - model_flood_code, model_ebb_code
+     - 13, 13
+     - 13, 13
      - 14, 14
-     - 14, 15
-     - 14, 13
    * - transistor_flood_code, transistor_ebb_code
+     - 13, 13
+     - 13, 13
      - 14, 14
-     - 14, 14
-     - 14, 13
    * - model_flood_latency_us, model_ebb_latency_us
-     - 6.35, 6.31
-     - 7.92, 7.97
-     - 5.16, 5.18
+     - 5.81, 5.70
+     - 7.04, 6.72
+     - 4.97, 5.10
    * - transistor_flood_latency_us, transistor_ebb_latency_us
-     - 5.97, 6.19
-     - 7.53, 7.47
-     - 5.01, 5.20
+     - 5.35, 5.60
+     - 6.58, 6.60
+     - 4.62, 5.12
    * - model_flood_ramp_latency_us, model_ebb_ramp_latency_us
-     - 4.33, 4.27
-     - 4.85, 6.52
-     - 3.82, 3.89
+     - 4.26, 5.17
+     - 4.51, 4.38
+     - 3.89, 3.92
    * - transistor_flood_ramp_latency_us, transistor_ebb_ramp_latency_us
-     - 4.16, 4.05
-     - 4.50, 6.38
-     - 3.95, 3.87
+     - 4.09, 5.26
+     - 4.22, 4.13
+     - 3.99, 3.92
    * - ramp_latency_error_us
-     - 0.22
-     - 0.34
-     - 0.14
+     - 0.17
+     - 0.29
+     - 0.10
    * - model_refractory_us
-     - 10.77
-     - 12.01
-     - 9.73
+     - 10.46
+     - 11.78
+     - 9.35
 
 
 Records
@@ -483,7 +483,7 @@ Running
 Results
 -------
 
-``make records`` was run once on each of the three parameter sets of the model bench runs above (``make records MODEL_PARAMS=tests/cases/model_params_CORNER.txt RECORDS_DIR=build/records_CORNER``, with the calibration logic sampling each trial one clock period after the plate step). Each set takes about 10 s on one core. No record gave a missing or an extra event.
+``make records`` was run once on each of the three parameter sets of the CI run above (``make records MODEL_PARAMS=tests/cases/model_params_CORNER.txt RECORDS_DIR=build/records_CORNER``, with the calibration logic sampling each trial one clock period after the plate step). Each set takes about 10 s on one core. No record gave a missing or an extra event.
 
 .. list-table::
    :header-rows: 1
@@ -494,34 +494,34 @@ Results
      - fast
      - Missing and extra, every set
    * - record_pulse_60bpm
-     - 2372
-     - 2038
-     - 2790
+     - 2470
+     - 2167
+     - 2748
      - 0 and 0
    * - record_pulse_120bpm
-     - 3455
-     - 2959
-     - 4076
+     - 3611
+     - 3157
+     - 4021
      - 0 and 0
    * - record_steps
-     - 1197
-     - 1045
-     - 1392
+     - 1258
+     - 1108
+     - 1391
      - 0 and 0
    * - record_drift
-     - 2134
-     - 1824
-     - 2510
+     - 2230
+     - 1944
+     - 2470
      - 0 and 0
    * - record_linearity
-     - 1222
-     - 1065
-     - 1433
+     - 1283
+     - 1128
+     - 1426
      - 0 and 0
 
-The loaded thresholds are 50.5 fC at tt, 57.9 fC at slow and 43.6 fC at fast (flood, code 14 at every corner), so the counts scale inversely with them. In the linearity sweep on the tt set, ramps up to 50 fC give no event, 60 to 100 fC one, and 300 fC five, on both sides. Above that the lag, the integral, the latency and the refractory time take a growing share of each event's charge: 1 pC gives 19 events, 3 pC 55 and 10 pC 168 against 198 at 50.5 fC an event, because at 0.5 fC per us each event loses about 9 fC. Model and expected counts agree in every row at every set, and no event of the other side occurs.
+The thresholds at the loaded codes are 48.6 and 48.8 fC at tt, 55.8 and 54.6 fC at slow and 43.5 and 44.4 fC at fast (flood and ebb, codes 13 and 13 at tt and slow, 14 and 14 at fast), so the counts scale inversely with them. In the linearity sweep on the tt set, ramps up to 40 fC give no event, 50 to 90 fC one, and 300 fC six, on both sides. Above that the lag, the integral, the latency and the refractory time take a growing share of each event's charge: 1 pC gives 20 events, 3 pC 58 and 10 pC 175 (flood) against 205 at 48.6 fC an event, because at 0.5 fC per us each event loses about 8.5 fC. Model and expected counts agree in every row at every set, and no event of the other side occurs.
 
-``model/run.sh record tests/cases/record_short.txt tests/cases/model_params_typical.txt build/model`` gives 209 expected events, none missing and none extra.
+``model/run.sh record tests/cases/record_short.txt tests/cases/model_params_typical.txt build/model`` gives 220 expected events, none missing and none extra.
 
 Logic testbench
 ---------------

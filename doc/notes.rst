@@ -196,7 +196,7 @@ The model drew each threshold straight through its values at codes 0, 16 and 31,
 Comparator with a fixed latency
 -------------------------------
 
-The model's amplifier output followed the charge at once and each comparator tripped a fixed latency after its threshold, that latency being the transistors' delay after a 75 fC step. The transistors decide later than that near the boundary and sooner on fast charge. The comparator deck now runs the whole decision chain (the charge amplifier with its bias and leak drive, the sensor, a 75 fC step with 1 us edges, both comparators, the trips loaded as in the circuit), and the model takes a first-order lag of the amplifier and an integrating comparator from it. The amplifier's tail is a single pole from 20 mV down to 0.4 mV of error (2.60 us at tt), so near the boundary the decision time grows with ln(1/V), which an integrator alone (t = t0 + K / V) cannot follow. Each side's integral constant and latency are fitted on the chain at 20 mV and 0.8 mV and checked at 2.4 mV and 0.4 mV (signoff sim, model, extracted core, comparator deck in the model bench):
+The model's amplifier output followed the charge at once and each comparator tripped a fixed latency after its threshold, that latency being the transistors' delay after a 75 fC step. The transistors decide later than that near the boundary and sooner on fast charge. The comparator deck now runs the whole decision chain (the charge amplifier with its bias and leak drive, the sensor, a 75 fC step with 1 us edges, both comparators, the trips loaded as in the circuit), and the model takes a first-order lag of the amplifier and an integrating comparator from it. The amplifier's tail is a single pole from 20 mV down to 0.4 mV of error (2.64 us at tt), so near the boundary the decision time grows with ln(1/V), which an integrator alone (t = t0 + K / V) cannot follow. Each side's integral constant and latency are fitted on the chain at 20 mV and 0.8 mV and checked at 2.4 mV and 0.4 mV (model bench in the CI run of commit 2ab3b25, extracted core, comparator deck in the model bench, with the comparators' third tail unit):
 
 .. list-table::
    :header-rows: 1
@@ -206,19 +206,19 @@ The model's amplifier output followed the charge at once and each comparator tri
      - slow
      - fast
    * - flood at 2.4 mV, 0.4 mV
-     - -0.15, +0.47 us
-     - -0.90, +2.64 us
-     - +0.24, -0.17 us
+     - -0.15, -0.11 us
+     - -0.64, +1.01 us
+     - +0.21, -0.23 us
    * - ebb at 2.4 mV, 0.4 mV
-     - -0.73, +2.16 us
-     - -1.23, +4.81 us
-     - -0.30, +0.47 us
+     - -0.42, +1.06 us
+     - -0.72, +2.23 us
+     - -0.17, +0.22 us
    * - chain at 2.4 mV, 0.4 mV (flood, ebb)
-     - 18.69, 33.26; 19.26, 31.77 us
-     - 19.36, 35.75; 19.82, 34.97 us
-     - 17.94, 26.81; 18.14, 25.09 us
+     - 16.91, 26.07; 17.54, 26.42 us
+     - 17.27, 27.20; 17.75, 28.23 us
+     - 16.53, 22.55; 16.86, 21.95 us
 
-The model is within 1.3 us at 2.4 mV. At 0.4 mV it decides up to 4.8 us late at slow, where the chain itself needs 35 us, beyond the 30.5 us sample, so both leave such a trial untripped. In the calibration trials of the events deck at tt the transistors decided in 7.7 us at 21.7 mV and in 20.0 and 21.8 us at 1.6 and 1.3 mV (scratch reading of the deck's waveform), and the model gives 7.6, 18.6 and 19.9 us for the same trials.
+The model is within 0.73 us at 2.4 mV. At 0.4 mV it decides up to 2.2 us late (ebb, slow), at 30.46 us where the chain needs 28.23 us, so both still trip before the 30.52 us sample. With two tail units the same check gave up to 1.23 us at 2.4 mV and 4.81 us at 0.4 mV (ebb, slow), where the chain needed 34.97 us (signoff sim, model, slow, extracted core). Before the trial timing and the tail were repaired, in the calibration trials of the events deck at tt the transistors decided in 7.7 us at 21.7 mV and in 20.0 and 21.8 us at 1.6 and 1.3 mV (scratch reading of the deck's waveform), and the model gives 7.6, 18.6 and 19.9 us for the same trials.
 
 Integrating comparator fitted without its offset
 ------------------------------------------------
@@ -414,6 +414,34 @@ A trial with 0.8 mV of overdrive at the comparator must trip within T of the ste
 
 At slow the ebb side keeps 2.2 us of the period at 0.8 mV, and the overdrive below which a trial reads as a miss lies between 0.61 and 0.68 mV there, under the 0.8 mV of the misread_overdrive row. The V-to-I change moved none of these decision times by more than 0.2 us, and the first form of this table gave 0.80 mV for the ebb side at slow only because its steps were coarser. A later sample needs more than two cycles a trial, and 2.5 cycles would take both repeated sides to 2.32 ms. The trials testbench holds the bound (rows misread_overdrive, reference_settling and trials_tripped_at_step).
 
+The table above was made with two tail units in the comparators. With the third (Comparator tail for the calibration decision, below), the comparator bench's chain in the CI run of commit 2ab3b25 (``bash .ci/run`` in a fresh clone, extracted core, amplifier's 75 fC step in front) decides as follows, flood and ebb, from the step's midpoint:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Final overdrive
+     - tt
+     - slow
+     - fast
+   * - 20 mV
+     - 8.66, 8.59 us
+     - 8.46, 8.36 us
+     - 9.02, 9.04 us
+   * - 2.4 mV
+     - 16.91, 17.54 us
+     - 17.27, 17.75 us
+     - 16.53, 16.86 us
+   * - 0.8 mV
+     - 22.23, 23.18 us
+     - 22.92, 24.17 us
+     - 20.51, 20.39 us
+   * - 0.4 mV
+     - 26.07, 26.42 us
+     - 27.20, 28.23 us
+     - 22.55, 21.95 us
+
+A 0.8 mV trial is therefore decided about 6.3 us or more before the sample at every corner, and a 0.4 mV trial about 2.3 us or more before it. The comparator's 2 mV delay alone is 5.19, 5.57 and 4.20 us in the same run (row comparator_decision). The trials testbench of the same run misread no trial at any corner (misread_overdrive 0), moved the tested reference by at most 0.025, 0.034 and 0.023 mV between step and sample (reference_settling), and found no comparator tripped at a step (trials_tripped_at_step).
+
 DAC tail at the release
 ~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -441,3 +469,83 @@ Comparator tail for the calibration decision
 --------------------------------------------
 
 With two bias units of tail, the chain of the comparator testbench (the extracted amplifier's step in front of the extracted comparator and its logic buffer) took 28.5 us to decide at 0.8 mV of final overdrive and 35.0 us at 0.4 mV at slow, on the ebb side (signoff sim, comparator, slow, extracted core). Calibration samples each trial one period (30.5 us) after its step, so a 0.8 mV trial was decided with 2 us to spare. About 13 us of that time is the amplifier's settling to within the overdrive, and the rest is the comparator's five-transistor stage slewing its output with the small-signal current of its pair. A third tail unit, drawn in place of the bias row's inner dummy, raises that current by half and gives 23.9 us at 0.8 mV and 27.9 us at 0.4 mV in the same run, for 10 nA more in each comparator. The 2 mV delay of the comparator alone went from 8.09 to 5.57 us at slow (signoff sim, comparator, slow, extracted core).
+
+Sign-off time
+-------------
+
+The repair of the threshold window added the trials bench, the decision chain in the comparator deck (which the comparator bench and the model bench both run), and the model bench's calibration trials and fast ramps. The first CI run of the repaired design (commit b481e82, ``bash .ci/run`` in a fresh clone with an empty HOME, 8 cores) then took 3638 s, against 31 minutes before the repair. Two things were shortened:
+
+- The events deck's fast ramps were cut from 120 us to 75 us each way (three events each), which shortens every model bench run. The model bench sits twice on the sign-off's longest path, once in the specification and once in the fault oneshot_ramp_small, which signoff runs after it.
+- .ci/run gives signoff half again as many jobs as cores (12 on 8), because signoff splits its jobs among the planted faults. The model fault then runs its three corners together rather than in two rounds.
+
+The final CI run (commit 2ab3b25, same conditions) took 3113 s, 52 minutes: tobex's specification 2429 s, its faults 669 s, and tobex_core's 75 s alongside. Each bench's wall time in that run, from the first and last file that each of its runs wrote, as .ci/run prints it (the runs share the cores, so each is longer than it would be alone):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (tobex unless named)
+     - Runs
+     - Longest run
+     - All runs
+   * - untrimmed (3 corners, 20 samples)
+     - 23
+     - 629 s
+     - 8317 s
+   * - steps (3 corners, 4 samples)
+     - 7
+     - 1262 s
+     - 7493 s
+   * - model (block decks, events deck, model)
+     - 3
+     - 1386 s
+     - 4015 s
+   * - chip
+     - 3
+     - 1231 s
+     - 3209 s
+   * - sequence
+     - 1
+     - 1544 s
+     - 1544 s
+   * - trials
+     - 3
+     - 398 s
+     - 1077 s
+   * - comparator (with the chain)
+     - 3
+     - 200 s
+     - 527 s
+   * - flow
+     - 1
+     - 337 s
+     - 337 s
+   * - loop
+     - 3
+     - 98 s
+     - 214 s
+   * - dac
+     - 3
+     - 76 s
+     - 180 s
+   * - tobex_core, loop
+     - 3
+     - 69 s
+     - 169 s
+   * - latch
+     - 3
+     - 39 s
+     - 95 s
+   * - leak (3 corners, 20 samples)
+     - 23
+     - 4 s
+     - 60 s
+   * - vtoi_loop, noise, logic
+     - 7
+     - 1 s
+     - 9 s
+
+The runs add up to about 27,200 s, so during the specification's 2429 s about eleven runs were going at once on the eight cores, and the work itself, not its order, sets the time. The fault's three model bench runs then took 669 s with the machine to themselves. CI therefore stays at 52 minutes, above the 30 minutes aimed at. These cuts were considered and not made:
+
+- A 5 us maximum step in the untrimmed bench, in place of 2 us: tried once while designing, and the bench took longer, not less.
+- A looser reltol than 1e-4: calibration decisions turn on fractions of a millivolt, and the comparator's trip points and the trials' overdrives need it.
+- Fewer mismatch samples in the untrimmed and steps benches, or fewer faults: each would weaken a gate.

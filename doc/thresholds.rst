@@ -107,10 +107,10 @@ Attempts
      - signoff sim, chip, schematic (scratch copy of the amplifier)
    * - 4
      - A 7.14 um square and a 12.08 x 2.2 um plate driven in antiphase, equal perimeters, drawn in the amplifier's array with the same extracted wiring to elec on both plates. Search on the untrimmed bench's threshold curve with the pair's own charge
-     - 50.1 fC (code 13), 50.4 fC (code 13)
-     - 55.2 fC (code 12), 56.3 fC (code 13)
-     - 45.0 fC (code 14), 44.3 fC (code 13)
-     - signoff sim, untrimmed, extracted core, one run at each corner (flood_cal_fc, ebb_cal_fc)
+     - 49.9 fC (code 13), 50.1 fC (code 13); chip bench 49.3 fC, 49.2 fC (codes 13, 13)
+     - 54.9 fC (code 12), 56.0 fC (code 13); chip bench 56.4 fC, 55.2 fC (codes 13, 13)
+     - 44.7 fC (code 14), 44.0 fC (code 13); chip bench 44.1 fC, 44.5 fC (codes 14, 14)
+     - CI run of commit 2ab3b25, untrimmed (flood_cal_fc, ebb_cal_fc) and chip benches, extracted core
 
 In attempt 2 the floating middle nodes drifted in the transient. The leak testbench on the same amplifier walked the output by 292 mV in 1 s of quiet at tt, against 2 mV with one unit. In attempt 3 the ebb trials worked, but a flood trial lifts the first middle node by 0.75 V above vref, which forward-biases its hold switch's drain junction into the vref n-well and loses part of the step. The flood search then ends low (codes 4 and 10). Holding the middle nodes with NMOS switches in the substrate would keep every junction reverse-biased. It has not been simulated.
 
@@ -145,13 +145,17 @@ The untrimmed bench reads the pair's charge about 0.3 fC above vref times its tw
      - 2.06, 2.02 fC
      - 1.55, 1.61 fC
    * - Search on the threshold curve, flood and ebb
-     - 50.14, 50.38 fC (codes 13, 13)
-     - 55.24, 56.29 fC (codes 12, 13)
-     - 44.95, 44.25 fC (codes 14, 13)
+     - 49.87, 50.13 fC (codes 13, 13)
+     - 54.95, 56.02 fC (codes 12, 13)
+     - 44.68, 43.99 fC (codes 14, 13)
+   * - Chip bench, calibrated threshold, flood and ebb
+     - 49.26, 49.21 fC (codes 13, 13)
+     - 56.42, 55.19 fC (codes 13, 13)
+     - 44.08, 44.48 fC (codes 14, 14)
 
-Each figure is from one run of signoff sim on the untrimmed bench at that corner (nominal, no mismatch). The chip bench has not been run with the pair. With the single unit it ended one code below the code that the threshold curve gives, at slow on both sides and at fast on the ebb side, so that those thresholds lay below the injector's charge rather than above it (49.4, 56.6 and 42.7 fC flood, 49.4, 55.4 and 41.5 fC ebb at tt, slow and fast, chip bench in the CI run of the drawn core). The comparator's 8.1 us for 2 mV of overdrive at slow, against 15 us from the plate step to the sample, and the untrimmed bench's straight curve through codes 0, 16 and 31 were the two open causes. The pair is therefore judged here on its charge and on the untrimmed bench's search.
+Each figure is from the CI run of commit 2ab3b25 (``bash .ci/run`` in a fresh clone, ``signoff run signoff/tobex.toml``), untrimmed and chip benches at each corner (nominal, no mismatch), extracted core. The search on the threshold curve now places each code's threshold by the DAC's own step and takes the comparator's excess on the bench's 100 pA ramps off it (Model thresholds straight between three codes, in the design notes), so it reads 0.27 to 0.30 fC below the figures of the first runs with the pair (50.14, 55.24 and 44.95 fC flood at tt, slow and fast, signoff sim, untrimmed). The chip bench calibrates with the cosimulated logic, which samples each trial one clock period after its plate step, and then reads the threshold as the charge since the amplifier's last release when the event fires on a 100 pA ramp. It loads the curve's code at tt on both sides, one code higher at slow on the flood side (13 against 12) and at fast on the ebb side (14 against 13): there the transistors' trial at the curve's code less one tripped with little overdrive (+0.72 mV on the flood side at slow at code 12, +0.36 mV on the ebb side at fast at code 13, in the events deck of the model bench in the same run, which calibrates the same circuit with the same logic and loaded the same codes), so the curve, read on ramps, and the trial, read on a settled step, differ by under half an LSB. Both codes keep the threshold in the window, and the row misread_overdrive asks nothing of trials under 0.8 mV. Its thresholds keep 1.08 fC to the upper limit at slow (flood, 56.42 fC) and 1.58 fC to the lower limit at fast (flood, 44.08 fC), and each lies within one LSB of the injector's charge at its corner. With the single unit the same bench had ended one code below the curve's code at slow on both sides and at fast on the ebb side, because every boundary trial was sampled half a period after its step and read as a miss (49.4, 56.6 and 42.7 fC flood, 49.4, 55.4 and 41.5 fC ebb at tt, slow and fast, chip bench in the CI run of the drawn core before the repair). The trial timing of one period (Calibration trial timing, in the design notes), the comparator's third tail unit and the pair together close the window.
 
-Over 20 mismatch samples at tt (signoff sim, untrimmed, extracted core, fixed seeds) the figures ran as follows. The spread of the pair's charge is that of the continuous model files (The MIM model, above).
+Over 20 mismatch samples at tt (untrimmed bench in the CI run of commit 2ab3b25 (``bash .ci/run`` in a fresh clone, ``signoff run signoff/tobex.toml``), extracted core, fixed seeds) the figures ran as follows. The spread of the pair's charge is that of the continuous model files (The MIM model, above).
 
 .. list-table::
    :header-rows: 1
@@ -160,11 +164,11 @@ Over 20 mismatch samples at tt (signoff sim, untrimmed, extracted core, fixed se
      - flood
      - ebb
    * - Injector charge
-     - 49.00 to 49.33 fC
+     - 48.99 to 49.33 fC
      - 49.02 to 49.35 fC
    * - Search on the threshold curve (rows calibrated_flood_mismatch, calibrated_ebb_mismatch)
-     - 49.34 to 51.10 fC
-     - 49.18 to 50.90 fC
+     - 49.35 to 50.86 fC
+     - 49.08 to 50.80 fC
    * - Codes to spare (rows flood_trim_spare, ebb_trim_spare)
-     - 10.7 to 15.4
-     - 10.6 to 15.2
+     - 9.64 to 15.00
+     - 10.80 to 15.10

@@ -19,35 +19,35 @@ Tobex is a change-of-charge event front end on SKY130 for a wearable piezoelectr
 
 ## Results
 
-All figures below come from one run of `bash .ci/run` in a fresh clone with an empty HOME (31 minutes on 8 cores, `signoff run` on `signoff/tobex.toml` and `signoff/tobex_core.toml`, verdicts SIGNOFF OPEN for tobex and SIGNOFF PASS for tobex_core), at the three corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, res and cap high) and fast (ff, 1.98 V, 70 C, res and cap low). The drawn core (the charge amplifier with its MIM array, both comparators and both trim DACs) is simulated from its extracted layout. The bias block, the pseudo-resistor's gate drive, the V-to-I reference, the event latch, the one-shot, the injector switches and the logic buffers are schematics with estimated wire loads. The calibration logic is cosimulated in the chip, sequence and steps testbenches and in the model bench's events deck. The model rows come from the real-number model on parameters that the model bench measures on the transistors at the same corner in the same run. The mismatch rows use fixed-seed samples at tt.
+All figures below come from one run of `bash .ci/run` in a fresh clone with an empty HOME (52 minutes on 8 cores, 3113 s, at commit 2ab3b25, `signoff run` on `signoff/tobex.toml` and `signoff/tobex_core.toml`, verdict SIGNOFF PASS for both, with nothing in the pending list), at the three corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, res and cap high) and fast (ff, 1.98 V, 70 C, res and cap low). The drawn core (the charge amplifier with its MIM array, both comparators and both trim DACs) is simulated from its extracted layout. The bias block, the pseudo-resistor's gate drive, the V-to-I reference, the event latch, the one-shot, the injector switches and the logic buffers are schematics with estimated wire loads. The calibration logic is cosimulated in the chip, sequence, steps and trials testbenches and in the model bench's events deck. The model rows come from the real-number model on parameters that the model bench measures on the transistors at the same corner in the same run. The mismatch rows use fixed-seed samples at tt. The margin is the distance to the nearer limit at the worst corner.
 
-| Row | Limit | tt | slow | fast | Unit |
-|---|---|---|---|---|---|
-| flood threshold after calibration | 42.5 to 57.5 | 49.4 | 56.6 | 42.7 | fC |
-| ebb threshold after calibration | 42.5 to 57.5 | 49.4 | 55.4 | **41.5** | fC |
-| flood trim codes to spare (20 samples) | at least 3 | 10.4 to 15.4 | | | codes |
-| ebb trim codes to spare (20 samples) | at least 3 | 9.9 to 15.5 | | | codes |
-| flood events for +75 fC | exactly 1 | 1 | 1 | 1 | events |
-| ebb events for -75 fC | exactly 1 | 1 | 1 | 1 | events |
-| wrong-polarity events for +-75 fC | 0 | 0 | 0 | 0 | events |
-| events for +-30 fC | 0 | 0 | 0 | 0 | events |
-| flood latency | at most 10 | 6.02 | 7.42 | 5.21 | us |
-| ebb latency | at most 10 | 5.94 | 7.08 | 5.04 | us |
-| calibration time | at most 2000 | 1051 | 1051 | 1051 | us |
-| loop phase margin with the sensor | at least 55 | 85.0 | 85.4 | 84.8 | deg |
-| the same on the drawn amplifier alone (tobex_core) | at least 55 | 85.0 | 85.4 | 84.8 | deg |
-| supply current | at most 1.6 (stretch 0.8) | 0.665 | | | uA |
-| short sequence errors | 0 | 0 | 0 | 0 | events |
-| 24-step record errors | 0 | 0 | | | events |
-| logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | |
-| input-referred noise, 1 Hz to 10 kHz (stretch, from .noise) | at most 0.5 | 0.196 | 0.191 | 0.208 | fC rms |
-| model against transistors, flood threshold | at most 10 | 1.05 | 4.69 | 0.93 | % |
-| model against transistors, ebb threshold | at most 10 | 1.13 | 4.63 | 5.39 | % |
-| logic after routing: violations, setup slack, hold slack (slow and fast, 5% derate) | 0, at least 0, at least 0 | 0, 5256.49, 0.23 | | | -, ns, ns |
+| Row | Limit | tt | slow | fast | Margin | Unit |
+|---|---|---|---|---|---|---|
+| flood threshold after calibration | 42.5 to 57.5 | 49.26 | 56.42 | 44.08 | 1.08 | fC |
+| ebb threshold after calibration | 42.5 to 57.5 | 49.21 | 55.19 | 44.48 | 1.98 | fC |
+| flood trim codes to spare (20 samples) | at least 3 | 9.6 to 15.0 | | | | codes |
+| ebb trim codes to spare (20 samples) | at least 3 | 10.8 to 15.1 | | | | codes |
+| flood events for +75 fC | exactly 1 | 1 | 1 | 1 | | events |
+| ebb events for -75 fC | exactly 1 | 1 | 1 | 1 | | events |
+| wrong-polarity events for +-75 fC | 0 | 0 | 0 | 0 | | events |
+| events for +-30 fC | 0 | 0 | 0 | 0 | | events |
+| flood latency | at most 10 | 5.68 | 6.92 | 5.12 | | us |
+| ebb latency | at most 10 | 5.60 | 6.60 | 5.12 | | us |
+| calibration time | at most 2000 | 1051 | 1051 | 1051 | | us |
+| loop phase margin with the sensor | at least 55 | 85.1 | 85.5 | 84.9 | | deg |
+| the same on the drawn amplifier alone (tobex_core) | at least 55 | 85.1 | 85.5 | 84.9 | | deg |
+| supply current | at most 1.6 (stretch 0.8) | 0.698 | | | | uA |
+| short sequence errors | 0 | 0 | 0 | 0 | | events |
+| 24-step record errors | 0 | 0 | | | | events |
+| logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | |
+| input-referred noise, 1 Hz to 10 kHz (stretch, from .noise) | at most 0.5 | 0.199 | 0.193 | 0.210 | | fC rms |
+| model against transistors, flood threshold | at most 10 | 0.12 | 0.09 | 0.24 | | % |
+| model against transistors, ebb threshold | at most 10 | 0.05 | 0.22 | 0.45 | | % |
+| logic after routing: violations, setup slack, hold slack (slow and fast, 5% derate) | 0, at least 0, at least 0 | 0, 5256, 0.11 | | | | -, ns, ns |
 
-The ebb threshold at fast misses by 1.0 fC and stays in the pending list. The MIM capacitor's spread over the capacitor corners uses 14.2 fC of the 15 fC window, and on the chip bench the search ended one code low on that side (Thresholds at the corners, in the design notes). The supply current is the vdd source's current in ngspice, including the 50 nA ibias. The cosimulated logic draws none there. The flow bench's power report gives the routed logic 2.35 nW of leakage and 113 nW in all at the worse of its slow and fast Liberty files, most of it in the clock tree, which keeps running after calibration. With the typical library the flow's report gives 96 nW, about 53 nA at 1.8 V (an estimate, described in the flow manual), which would bring the supply near 0.72 uA at tt. Trim codes loaded by the calibration were 13 and 13 at tt and slow, and 13 and 12 at fast.
+Trim codes loaded by the calibration were 13 and 13 at tt and slow, and 14 and 14 at fast (flood and ebb). The injector is a pair of MIM capacitors with equal perimeters driven in antiphase, which moves 49.1 fC at tt, 54.7 fC at slow and 43.8 fC at fast on the extracted core, and each calibrated threshold lies between that charge and one LSB above it (Thresholds at the corners, in the design notes). The supply current is the vdd source's current in ngspice, including the 50 nA ibias. The cosimulated logic draws none there. The flow bench's power report gives the routed logic 2.47 nW of leakage and 106 nW in all at the worse of its slow and fast Liberty files, most of it in the clock tree, which keeps running after calibration. That estimate, about 60 nA at 1.8 V (described in the flow manual), would bring the supply near 0.76 uA at tt.
 
-The drawn core passes DRC (KLayout and Magic) and LVS for every cell. Its cells are 5,973 um2 (chargeamp), 1,164 um2 (comparator), 3,353 um2 (trim_dac_flood) and 3,692 um2 (trim_dac_ebb). All four planted faults were caught: a Miller capacitor typed at a tenth of its side in the V-to-I loop (row vtoi_phase_margin), a one-shot ramp capacitor typed at 2.6 um in place of 8.6 um (row model_refractory, 2.85 to 3.01 us), the search testing the candidate code in place of the code below it (row logic_bench, 64 failures), and a missing via on the comparator's tail (LVS).
+The drawn core passes DRC (KLayout and Magic) and LVS for every cell. Its cells are 5,875 um2 (chargeamp), 1,164 um2 (comparator), 3,353 um2 (trim_dac_flood) and 3,692 um2 (trim_dac_ebb). All four planted faults were caught: a Miller capacitor typed at a tenth of its side in the V-to-I loop (row vtoi_phase_margin), a one-shot ramp capacitor typed at 2.6 um in place of 8.6 um (row model_refractory, 2.50 to 2.62 us against 5 to 20 us), the search testing the candidate code in place of the code below it (row logic_bench), and a missing via on the comparator's tail (LVS).
 
 The project's own rows in `signoff/tobex.toml` (the same run) hold the design in its corners and over mismatch:
 
@@ -55,28 +55,31 @@ The project's own rows in `signoff/tobex.toml` (the same run) hold the design in
 |---|---|---|---|---|---|
 | +-3 pC and +-6 pC steps, missing or extra events | 0 | 0 | 0 | 0 | events |
 | latch and one-shot, recorded trips, wrong or missing events | 0 | 0 | 0 | 0 | events |
-| V-to-I loop phase margin | at least 55 | 75.4 | 76.1 | 75.1 | deg |
+| V-to-I loop phase margin | at least 55 | 73.0 | 73.6 | 72.7 | deg |
 | decay time constant after +45 fC | 0.5 to 2 | 1.18 | 1.37 | 1.32 | s |
 | decay time constant after -45 fC | 0.5 to 2 | 1.01 | 1.17 | 1.02 | s |
-| comparator delay for 2 mV overdrive | at most 10 | 7.59 | 8.09 | 6.06 | us |
+| comparator delay for 2 mV overdrive | at most 10 | 5.19 | 5.57 | 4.20 | us |
 | amplifier headroom (least Vds less 4 Ut) | at least 0 | 48 | 58 | 32 | mV |
-| untrimmed flood threshold at code 16 | 25 to 75 | 55.6 | 63.5 | 48.1 | fC |
-| untrimmed ebb threshold at code 16 | 25 to 75 | 55.8 | 62.4 | 49.1 | fC |
+| untrimmed flood threshold at code 16 | 25 to 75 | 55.3 | 63.2 | 47.8 | fC |
+| untrimmed ebb threshold at code 16 | 25 to 75 | 55.6 | 62.1 | 48.8 | fC |
 | resting output offset | -10 to 10 | -3.8 | -4.2 | -7.1 | mV |
 | drift over 1 s after a reset | -5 to 5 | -2.0 | -1.9 | -3.7 | mV |
 | smallest DAC step | at least 0.5 | 0.99 | 0.97 | 0.99 | LSB |
-| calibrated flood, ebb threshold (20 samples, own injector) | 42.5 to 57.5 | 50.1 to 51.9, 50.3 to 51.9 | | | fC |
-| decay time constants (20 samples), flood, ebb | 0.5 to 2 | 0.88 to 1.53, 0.70 to 1.85 | | | s |
+| largest overdrive among misread calibration trials | at most 0.8 | 0 | 0 | 0 | mV |
+| largest move of the tested reference between a trial's step and its sample | at most 0.4 | 0.025 | 0.034 | 0.023 | mV |
+| calibration trials whose comparator is already tripped at the step | 0 | 0 | 0 | 0 | trials |
+| calibrated flood, ebb threshold (20 samples, own injector) | 42.5 to 57.5 | 49.4 to 50.9, 49.1 to 50.8 | | | fC |
+| decay time constants (20 samples), flood, ebb | 0.5 to 2 | 0.86 to 1.61, 0.62 to 1.48 | | | s |
 | events for +-75 and +-30 fC steps (4 samples) | as the locked rows | 1, 1, 0, 0 in every sample | | | events |
-| model's calibrated flood threshold | 42.5 to 57.5 | 50.7 | **60.1** | 43.9 | fC |
-| model's calibrated ebb threshold | 42.5 to 57.5 | 51.0 | **59.0** | 44.8 | fC |
-| model's latency after a 75 fC step, either sign | at most 10 | 6.12 | 7.44 | 5.14 | us |
-| model's event width (one-shot design range) | 5 to 20 | 10.8 | 12.1 | 9.8 | us |
-| short record on the model, missing and extra events (recorded, no limit) | | 0, 0 of 215 | 0, 0 of 182 | 0, 0 of 245 | events |
+| model's calibrated flood threshold | 42.5 to 57.5 | 49.90 | 57.08 | 44.70 | fC |
+| model's calibrated ebb threshold | 42.5 to 57.5 | 50.14 | 56.03 | 45.60 | fC |
+| model's latency after a 75 fC step, either sign | at most 10 | 5.81 | 7.04 | 5.10 | us |
+| model's event width (one-shot design range) | 5 to 20 | 10.46 | 11.78 | 9.35 | us |
+| sides on which the model and the transistors load different codes, boundary trial at 0.8 mV or more | 0 | 0 | 0 | 0 | sides |
+| model's latency on 5 fC/us ramps against the transistors', worse side | at most 0.5 | 0.17 | 0.29 | 0.10 | us |
+| short record on the model, missing and extra events (recorded, no limit) | | 0, 0 of 220 | 0, 0 of 193 | 0, 0 of 245 | events |
 
-The model's own calibrated thresholds miss at slow because the injector's MIM unit gives 57.6 fC at cap high and the model's search lands up to one LSB above it. This is the MIM spread behind the threshold rows, and both rows stay in the pending list. On the transistors the search at slow ended one code lower, as on the chip bench. The transistors' calibrated thresholds in the model bench's events deck were 50.2, 57.4 and 43.5 fC (flood) and 50.4, 56.4 and 42.5 fC (ebb) at tt, slow and fast. The long records on the model (two wrist pulses, pressure steps, a drifting pulse and a linearity sweep) gave no missing or extra event on the parameter sets of all three corners, and are in the datasheet.
-
-`make crossings` runs each block's shortest testbench at three crossings of the ranges that the corners leave out. Its results are in the design notes (Crossings of the ranges).
+The long records on the model (two wrist pulses, pressure steps, a drifting pulse and a linearity sweep) are in the datasheet with their runs.
 
 ## Set-up and test
 

@@ -26,7 +26,7 @@ The areas of the drawn cells are those of the CI run, in which every cell passes
 
 | Cell | Area |
 |---|---|
-| chargeamp | 5,973 um2 |
+| chargeamp | 5,875 um2 |
 | comparator (one of two) | 1,164 um2 |
 | trim_dac_flood | 3,353 um2 |
 | trim_dac_ebb | 3,692 um2 |
@@ -113,13 +113,13 @@ On a quiet electrode cal_done rises on the 35th rising edge, 34 cycles after the
 | ebb side searched again | 54 | 1,666.3 us |
 | flood side searched again | 55 | 1,696.8 us |
 | both sides searched again | 62 | 1,910.4 us |
-| whole circuit at tt, slow and fast (chip testbench) | | CHIP_CAL_TIMES |
+| whole circuit at tt, slow and fast (chip testbench) | | 1,051.3, 1,051.3 and 1,051.2 us |
 
 The first four rows come from the logic run and the last from the CI run.
 
 ![threshold against trim code](curve_thresholds.png)
 
-*Comparator threshold charge at every trim code near the landing, at the three corners, as the model takes it from the untrimmed deck's thresholds at codes 0, 16 and 31 and the DAC deck's voltage at each code. The dashed lines are the injector's charge at each corner and the stars the codes that the cosimulated logic loaded on the transistors (LOADED_CODES). The grey band is the 42.5 to 57.5 fC window. Drawn by doc/plots.py from the CI run (model bench, untrimmed, DAC and events decks, extracted core).*
+*Comparator threshold charge at every trim code near the landing, at the three corners, as the model takes it from the untrimmed deck's thresholds at codes 0, 16 and 31 and the DAC deck's voltage at each code. The dashed lines are the injector's charge at each corner and the stars the codes that the cosimulated logic loaded on the transistors (codes 13 and 13 at tt and slow, 14 and 14 at fast, flood and ebb, in the events deck). The grey band is the 42.5 to 57.5 fC window. Drawn by doc/plots.py from the CI run (model bench, untrimmed, DAC and events decks, extracted core).*
 
 ### Blanking
 
@@ -148,33 +148,33 @@ The source says what was simulated. Extracted core means that the drawn cells in
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Flood threshold after calibration (flood_threshold) | 3 corners, logic cosimulated | 42.7 | 49.4 | 56.6 | 42.5 to 57.5 | fC | extracted core | CI, chip |
-| Ebb threshold after calibration (ebb_threshold) | 3 corners, logic cosimulated | **41.5**, unmet at fast | 49.4 | 55.4 | 42.5 to 57.5 | fC | extracted core | CI, chip |
-| Flood trim codes to spare (flood_trim_spare) | 20 samples at tt | 10.4 | | 15.4 | at least 3 | codes | extracted core | CI, untrimmed |
-| Ebb trim codes to spare (ebb_trim_spare) | 20 samples at tt | 9.9 | | 15.5 | at least 3 | codes | extracted core | CI, untrimmed |
+| Flood threshold after calibration (flood_threshold) | 3 corners, logic cosimulated | 44.08 | 49.26 | 56.42 | 42.5 to 57.5 | fC | extracted core | CI, chip |
+| Ebb threshold after calibration (ebb_threshold) | 3 corners, logic cosimulated | 44.48 | 49.21 | 55.19 | 42.5 to 57.5 | fC | extracted core | CI, chip |
+| Flood trim codes to spare (flood_trim_spare) | 20 samples at tt | 9.6 | | 15.0 | at least 3 | codes | extracted core | CI, untrimmed |
+| Ebb trim codes to spare (ebb_trim_spare) | 20 samples at tt | 10.8 | | 15.1 | at least 3 | codes | extracted core | CI, untrimmed |
 | Flood events for a +75 fC step (flood_step_75) | 3 corners, 1 us edges | 1 | 1 | 1 | exactly 1 | events | extracted core | CI, steps |
 | Ebb events for a -75 fC step (ebb_step_75) | 3 corners, 1 us edges | 1 | 1 | 1 | exactly 1 | events | extracted core | CI, steps |
 | Wrong-polarity events for +75 and -75 fC (wrong_polarity_75) | 3 corners | 0 | 0 | 0 | 0 | events | extracted core | CI, steps |
 | Events for +30 and -30 fC (quiet_step_30) | 3 corners | 0 | 0 | 0 | 0 | events | extracted core | CI, steps |
-| Flood latency (flood_latency) | +75 fC step midpoint to flood rising edge | 5.21 | 6.02 | 7.42 | at most 10 | us | extracted core | CI, steps |
-| Ebb latency (ebb_latency) | -75 fC step midpoint to ebb rising edge | 5.04 | 5.94 | 7.08 | at most 10 | us | extracted core | CI, steps |
+| Flood latency (flood_latency) | +75 fC step midpoint to flood rising edge | 5.12 | 5.68 | 6.92 | at most 10 | us | extracted core | CI, steps |
+| Ebb latency (ebb_latency) | -75 fC step midpoint to ebb rising edge | 5.12 | 5.60 | 6.60 | at most 10 | us | extracted core | CI, steps |
 | Calibration time (calibration_time) | reset release to cal_done, 3 corners | 1051 | 1051 | 1051 | at most 2000 | us | extracted core, logic cosimulated | CI, chip |
-| Loop phase margin with the sensor (phase_margin) | 3 corners | 84.8 | 85.0 | 85.4 | at least 55 | deg | extracted core | CI, loop |
-| Loop phase margin on the drawn amplifier (core_phase_margin, drawn core configuration) | 3 corners | 84.8 | 85.0 | 85.4 | at least 55 | deg | extracted core | CI, loop |
-| Supply current (supply_current) | tt, quiet input, clock running, after calibration | | 0.665 | | at most 1.6 | uA | extracted core, logic cosimulated | CI, chip |
-| Supply current, stretch (supply_current_stretch) | as above | | 0.665 | | at most 0.8 | uA | extracted core, logic cosimulated | CI, chip |
-| Leakage of the calibration logic | worse of the slow and fast Liberty files (-40 C) | | 2.35 | | not part of supply_current | nW | routed logic, estimate | CI, flow |
-| Power of the calibration logic, clock running | worse of slow and fast, default activity | | 113 | | not part of supply_current | nW | routed logic, estimate | CI, flow |
-| Model against transistors, flood threshold (model_flood) | 3 corners | 0.93 | 1.05 | 4.69 | at most 10 | % | model and extracted core | CI, model |
-| Model against transistors, ebb threshold (model_ebb) | 3 corners | 1.13 | 1.13 | 5.39 | at most 10 | % | model and extracted core | CI, model |
+| Loop phase margin with the sensor (phase_margin) | 3 corners | 84.9 | 85.1 | 85.5 | at least 55 | deg | extracted core | CI, loop |
+| Loop phase margin on the drawn amplifier (core_phase_margin, drawn core configuration) | 3 corners | 84.9 | 85.1 | 85.5 | at least 55 | deg | extracted core | CI, loop |
+| Supply current (supply_current) | tt, quiet input, clock running, after calibration | | 0.698 | | at most 1.6 | uA | extracted core, logic cosimulated | CI, chip |
+| Supply current, stretch (supply_current_stretch) | as above | | 0.698 | | at most 0.8 | uA | extracted core, logic cosimulated | CI, chip |
+| Leakage of the calibration logic | worse of the slow and fast Liberty files (-40 C) | | 2.47 | | not part of supply_current | nW | routed logic, estimate | CI, flow |
+| Power of the calibration logic, clock running | worse of slow and fast, default activity | | 106 | | not part of supply_current | nW | routed logic, estimate | CI, flow |
+| Model against transistors, flood threshold (model_flood) | 3 corners | 0.09 | 0.12 | 0.24 | at most 10 | % | model and extracted core | CI, model |
+| Model against transistors, ebb threshold (model_ebb) | 3 corners | 0.05 | 0.05 | 0.45 | at most 10 | % | model and extracted core | CI, model |
 | Short sequence, missing or extra events (function) | 3 corners, after calibration | 0 | 0 | 0 | 0 | events | extracted core, logic cosimulated | CI, chip |
 | 24-step record, missing or extra events (function_typical) | tt | | 0 | | 0 | events | extracted core, logic cosimulated | CI, sequence |
 | Logic testbench failures (logic_bench) | no corner | | 0 | | 0 | checks | RTL | CI, logic |
 | Unknown outputs after reset (logic_reset) | no corner | | 0 | | 0 | outputs | RTL | CI, logic |
 | Logic violations after routing (logic_routed) | | | 0 | | 0 | violations | routed logic | CI, flow |
-| Logic setup slack (logic_setup) | slow and fast, 5% derate | | 5256.49 | | at least 0 | ns | routed logic | CI, flow |
-| Logic hold slack (logic_hold) | slow and fast, 5% derate | | 0.23 | | at least 0 | ns | routed logic | CI, flow |
-| Input-referred noise, stretch (noise) | 1 Hz to 10 kHz, estimate from .noise | 0.191 | 0.196 | 0.208 | at most 0.5 | fC rms | extracted core | CI, noise |
+| Logic setup slack (logic_setup) | slow and fast, 5% derate | | 5256 | | at least 0 | ns | routed logic | CI, flow |
+| Logic hold slack (logic_hold) | slow and fast, 5% derate | | 0.11 | | at least 0 | ns | routed logic | CI, flow |
+| Input-referred noise, stretch (noise) | 1 Hz to 10 kHz, estimate from .noise | 0.193 | 0.199 | 0.210 | at most 0.5 | fC rms | extracted core | CI, noise |
 
 ### Project rows
 
@@ -182,38 +182,52 @@ The source says what was simulated. Extracted core means that the drawn cells in
 |---|---|---|---|---|---|---|---|---|
 | +-3 pC and +-6 pC steps, missing or extra events (large_steps) | 3 corners | 0 | 0 | 0 | 0 | events | extracted core | CI, steps |
 | Latch and one-shot, wrong or missing events (latch_events) | 3 corners, recorded trips | 0 | 0 | 0 | 0 | events | schematic | CI, latch |
-| V-to-I loop phase margin (vtoi_phase_margin) | 3 corners | 75.1 | 75.4 | 76.1 | at least 55 | deg | extracted core | CI, vtoi_loop |
+| V-to-I loop phase margin (vtoi_phase_margin) | 3 corners | 72.7 | 73.0 | 73.6 | at least 55 | deg | schematic | CI, vtoi_loop |
 | Decay time constant after +45 fC (leak_flood) | 3 corners | 1.18 | 1.18 | 1.37 | 0.5 to 2 | s | extracted core | CI, leak |
 | Decay time constant after -45 fC (leak_ebb) | 3 corners | 1.01 | 1.01 | 1.17 | 0.5 to 2 | s | extracted core | CI, leak |
-| Calibrated flood threshold with each sample's own injector (calibrated_flood_mismatch) | 20 samples at tt | 50.1 | | 51.9 | 42.5 to 57.5 | fC | extracted core | CI, untrimmed |
-| Calibrated ebb threshold with each sample's own injector (calibrated_ebb_mismatch) | 20 samples at tt | 50.3 | | 51.9 | 42.5 to 57.5 | fC | extracted core | CI, untrimmed |
+| Calibrated flood threshold with each sample's own injector (calibrated_flood_mismatch) | 20 samples at tt | 49.4 | | 50.9 | 42.5 to 57.5 | fC | extracted core | CI, untrimmed |
+| Calibrated ebb threshold with each sample's own injector (calibrated_ebb_mismatch) | 20 samples at tt | 49.1 | | 50.8 | 42.5 to 57.5 | fC | extracted core | CI, untrimmed |
 | Flood events for +75 fC (flood_step_75_mismatch) | 4 samples at tt | 1 | | 1 | exactly 1 | events | extracted core | CI, steps |
 | Ebb events for -75 fC (ebb_step_75_mismatch) | 4 samples at tt | 1 | | 1 | exactly 1 | events | extracted core | CI, steps |
 | Wrong-polarity events for +-75 fC (wrong_polarity_75_mismatch) | 4 samples at tt | 0 | | 0 | 0 | events | extracted core | CI, steps |
 | Events for +-30 fC (quiet_step_30_mismatch) | 4 samples at tt | 0 | | 0 | 0 | events | extracted core | CI, steps |
-| Decay time constant after +45 fC (leak_flood_mismatch) | 20 samples at tt | 0.88 | | 1.53 | 0.5 to 2 | s | extracted core | CI, leak |
-| Decay time constant after -45 fC (leak_ebb_mismatch) | 20 samples at tt | 0.70 | | 1.85 | 0.5 to 2 | s | extracted core | CI, leak |
-| Comparator delay for 2 mV overdrive (comparator_decision) | 3 corners | 6.06 | 7.59 | 8.09 | at most 10 | us | extracted core | CI, comparator |
+| Decay time constant after +45 fC (leak_flood_mismatch) | 20 samples at tt | 0.86 | | 1.61 | 0.5 to 2 | s | extracted core | CI, leak |
+| Decay time constant after -45 fC (leak_ebb_mismatch) | 20 samples at tt | 0.62 | | 1.48 | 0.5 to 2 | s | extracted core | CI, leak |
+| Comparator delay for 2 mV overdrive (comparator_decision) | 3 corners | 4.20 | 5.19 | 5.57 | at most 10 | us | extracted core | CI, comparator |
 | Amplifier headroom, least Vds less 4 Ut (amplifier_headroom) | 3 corners, at rest | 32 | 48 | 58 | at least 0 | mV | extracted core | CI, loop |
-| Untrimmed flood threshold at code 16 (untrimmed_flood) | 3 corners | 48.1 | 55.6 | 63.5 | 25 to 75 | fC | extracted core | CI, untrimmed |
-| Untrimmed ebb threshold at code 16 (untrimmed_ebb) | 3 corners | 49.1 | 55.8 | 62.4 | 25 to 75 | fC | extracted core | CI, untrimmed |
+| Untrimmed flood threshold at code 16 (untrimmed_flood) | 3 corners | 47.8 | 55.3 | 63.2 | 25 to 75 | fC | extracted core | CI, untrimmed |
+| Untrimmed ebb threshold at code 16 (untrimmed_ebb) | 3 corners | 48.8 | 55.6 | 62.1 | 25 to 75 | fC | extracted core | CI, untrimmed |
 | Resting output offset (resting_offset) | 3 corners, sensor attached | -7.1 | -3.8 | -3.8 | -10 to 10 | mV | extracted core | CI, loop |
 | Drift over 1 s after a reset (resting_drift) | 3 corners | -3.7 | -2.0 | -1.9 | -5 to 5 | mV | extracted core | CI, leak |
 | Smallest DAC step (dac_steps) | 3 corners, either DAC | 0.97 | 0.99 | 0.99 | at least 0.5 | LSB | extracted core | CI, dac |
-| Model's calibrated flood threshold (model_calibrated_flood) | 3 corners | 43.9 | 50.7 | **60.1**, unmet at slow | 42.5 to 57.5 | fC | model | CI, model |
-| Model's calibrated ebb threshold (model_calibrated_ebb) | 3 corners | 44.8 | 51.0 | **59.0**, unmet at slow | 42.5 to 57.5 | fC | model | CI, model |
-| Model's latency after a 75 fC step (model_latency) | 3 corners, either sign | 5.14 | 6.12 | 7.44 | at most 10 | us | model | CI, model |
-| Model's event width (model_refractory) | 3 corners | 9.78 | 10.83 | 12.09 | 5 to 20 | us | model | CI, model |
+| Largest overdrive among misread calibration trials (misread_overdrive) | 3 corners | 0 | 0 | 0 | at most 0.8 | mV | extracted core, logic cosimulated | CI, trials |
+| Largest move of the tested reference from a trial's step to its sample (reference_settling) | 3 corners | 0.023 | 0.025 | 0.034 | at most 0.4 | mV | extracted core, logic cosimulated | CI, trials |
+| Trials whose comparator is already tripped at the step (trials_tripped_at_step) | 3 corners | 0 | 0 | 0 | 0 | trials | extracted core, logic cosimulated | CI, trials |
+| Model's calibrated flood threshold (model_calibrated_flood) | 3 corners | 44.70 | 49.90 | 57.08 | 42.5 to 57.5 | fC | model | CI, model |
+| Model's calibrated ebb threshold (model_calibrated_ebb) | 3 corners | 45.60 | 50.14 | 56.03 | 42.5 to 57.5 | fC | model | CI, model |
+| Model's latency after a 75 fC step (model_latency) | 3 corners, either sign | 5.10 | 5.81 | 7.04 | at most 10 | us | model | CI, model |
+| Model's event width (model_refractory) | 3 corners | 9.35 | 10.46 | 11.78 | 5 to 20 | us | model | CI, model |
+| Sides with other codes than the transistors where the boundary trial had 0.8 mV or more (model_codes) | 3 corners | 0 | 0 | 0 | 0 | sides | model and extracted core | CI, model |
+| Model's latency on 5 fC/us ramps less the transistors', worse side (model_ramp_latency) | 3 corners | 0.10 | 0.17 | 0.29 | at most 0.5 | us | model and extracted core | CI, model |
 
-### Unmet and open rows
+The comparator bench also runs the decision chain, the extracted amplifier's 75 fC step in front of the extracted comparator and its logic buffer, with the final overdrive set against a bench reference. Its decision times are recorded figures with no row of their own. The calibration samples each trial one period (30.5 us) after the step.
 
-The ebb threshold after calibration is 41.5 fC at fast, 1.0 fC under its 42.5 fC limit, and the row stays open. The injector's 50 fF MIM unit spreads from 43.4 fC at capacitors low to 57.6 fC at capacitors high, which uses 14.2 fC of the 15 fC window. On the chip bench the search at fast ended one code below the code that the untrimmed threshold curve gives, so the threshold lies under the injector's charge rather than over it. Three attempts on the injector are recorded in the design notes (Thresholds at the corners). The flood threshold meets its row with little room, 0.2 fC inside the limit at fast and 0.9 fC at slow.
+| Chain decision time (comparator bench) | tt | slow | fast |
+|---|---|---|---|
+| 20 mV, flood and ebb | 8.66, 8.59 us | 8.46, 8.36 us | 9.02, 9.04 us |
+| 2.4 mV, flood and ebb | 16.91, 17.54 us | 17.27, 17.75 us | 16.53, 16.86 us |
+| 0.8 mV, flood and ebb | 22.23, 23.18 us | 22.92, 24.17 us | 20.51, 20.39 us |
+| 0.4 mV, flood and ebb | 26.07, 26.42 us | 27.20, 28.23 us | 22.55, 21.95 us |
 
-The model's own calibrated thresholds are 60.1 fC (flood) and 59.0 fC (ebb) at slow, over the 57.5 fC limit, and both rows stay open. The injector gives 57.6 fC at capacitors high, and the model's search loads the first code above it (code 14), while on the transistors the search at slow ended one code lower (code 13, 57.4 and 56.4 fC in the model bench's events deck). The model then lies 4.7% and 4.6% above the transistors, inside the 10% of the agreement rows.
+### Margins and departures
 
-The supply current is the vdd source's current in ngspice, including the 50 nA of ibias. The cosimulated logic draws none there. The flow's power report gives the routed logic 2.35 nW of leakage and 113 nW in all at the worse of its slow and fast Liberty files, and 96 nW with the typical library, about 53 nA at 1.8 V, most of it in the clock tree, which keeps running after calibration. Added to the transistors' figure this estimate gives about 0.72 uA at tt, inside both the 1.6 uA limit and the 0.8 uA stretch. The Liberty files have no corner at 70 C, and the 100 C files give 1.7 to 3.3 uW of leakage, so the logic's draw at the hot end of the range is not estimated here (Flow, Power).
+Every row is met at the three corners and over the mismatch samples, and the pending list is empty. The calibrated thresholds on the chip bench keep 1.08 fC to the upper limit at slow (flood, 56.42 fC) and 1.58 fC to the lower limit at fast (flood, 44.08 fC). The injector's charge is 49.1, 54.7 and 43.8 fC at tt, slow and fast (untrimmed bench), and each threshold lies between it and one LSB above it.
 
-The mismatch rows are run at tt. One run of the leak testbench with 20 samples at each corner (leak mismatch run) gave ebb decay time constants above 2 s in one sample at slow (2.57 s) and in two at fast (2.13 and 2.15 s). In one further sample at fast the ebb decay did not reach 1/e within the 3.4 s that the testbench allows, so that sample gave no figure. No limit holds these corners, and they are not part of the sign-off.
+The specification names one 50 fF MIM capacitor switched between vref and ground as the injector. Tobex uses a pair of MIM capacitors with equal perimeters in antiphase instead, because one capacitor's edge terms spread its charge by +14.8% and -14.9% over the capacitor corners, which leaves no room for the search's quantisation in the 15% window. The pair moves the test charge that the specification asks for, set so that the calibrated threshold centres on 50 fC, and its spread is the MIM area coefficient's +11.5% and -11.0% (Thresholds at the corners, in the design notes).
+
+The supply current is the vdd source's current in ngspice, including the 50 nA of ibias. The cosimulated logic draws none there. The flow's power report gives the routed logic 2.47 nW of leakage and 106 nW in all at the worse of its slow and fast Liberty files, most of it in the clock tree, which keeps running after calibration. Added to the transistors' figure this estimate gives about 0.76 uA at tt, inside both the 1.6 uA limit and the 0.8 uA stretch. The Liberty files have no corner at 70 C, and the 100 C files give 1.7 to 3.3 uW of leakage, so the logic's draw at the hot end of the range is not estimated here (Flow, Power).
+
+The mismatch rows are run at tt. One run of the leak testbench with 20 samples at each corner (leak mismatch run, made on the earlier single-unit injector, whose leak figures at the three corners equal those of the CI run to 0.01 s) gave ebb decay time constants above 2 s in one sample at slow (2.57 s) and in two at fast (2.13 and 2.15 s). In one further sample at fast the ebb decay did not reach 1/e within the 3.4 s that the testbench allows, so that sample gave no figure. No limit holds these corners, and they are not part of the sign-off.
 
 ## Loop gain
 
@@ -227,13 +241,13 @@ The real-number model carries the records that are too long for the transistors:
 
 | Record | Expected events, tt | slow | fast | Missing and extra, every corner |
 |---|---|---|---|---|
-| record_pulse_60bpm | 2398 | 2045 | 2770 | 0 and 0 |
-| record_pulse_120bpm | 3495 | 2954 | 4050 | 0 and 0 |
-| record_steps | 1212 | 1037 | 1386 | 0 and 0 |
-| record_drift | 2143 | 1810 | 2487 | 0 and 0 |
-| record_linearity | 1244 | 1061 | 1435 | 0 and 0 |
+| record_pulse_60bpm | 2470 | 2167 | 2748 | 0 and 0 |
+| record_pulse_120bpm | 3611 | 3157 | 4021 | 0 and 0 |
+| record_steps | 1258 | 1108 | 1391 | 0 and 0 |
+| record_drift | 2230 | 1944 | 2470 | 0 and 0 |
+| record_linearity | 1283 | 1128 | 1426 | 0 and 0 |
 
-The counts follow the loaded thresholds, which are 50.1 fC at tt, 59.4 fC at slow and 43.4 fC at fast on the model. In the linearity sweep at tt, ramps up to 50 fC give no event and 300 fC gives five. Charge that arrives during each refractory time is lost, so the fastest ramp (10 pC in 20 ms) gives 171 events rather than the 199 that the threshold alone would give. No ramp gives an event of the other polarity. The short record (3 s) runs in every sign-off at every corner as a recorded figure of the model bench (record_events, record_missing_events, record_extra_events).
+The counts follow the thresholds at the loaded codes, which are 48.6 and 48.8 fC at tt, 55.8 and 54.6 fC at slow and 43.5 and 44.4 fC at fast on the model (flood and ebb). In the linearity sweep at tt, ramps up to 40 fC give no event, 50 fC gives one and 300 fC six. Charge that arrives during each event's decision and refractory time is lost, so the fastest ramp (10 pC in 20 ms) gives 175 flood events rather than the 205 that the threshold alone would give. No ramp gives an event of the other polarity. The short record (3 s) runs in every sign-off at every corner as a recorded figure of the model bench (record_events, record_missing_events, record_extra_events).
 
 ![events against charge](curve_linearity.png)
 
@@ -243,10 +257,10 @@ The counts follow the loaded thresholds, which are 50.1 fC at tt, 59.4 fC at slo
 
 | Run | Command | Notes |
 |---|---|---|
-| CI | `bash .ci/run` in a fresh clone with an empty HOME, which runs `signoff run` on the Tobex and drawn-core configurations | Verdicts SIGNOFF OPEN for tobex and SIGNOFF PASS for tobex_core. The figures are those of the Results section of the project overview |
+| CI | `bash .ci/run` in a fresh clone of commit 2ab3b25 with an empty HOME, which runs `signoff run` on the Tobex and drawn-core configurations. This version keeps that commit's circuits, layout, benches, logic and model | Verdicts SIGNOFF PASS for tobex and for tobex_core, with nothing pending. The figures are those of the Results section of the project overview |
 | leak mismatch | `signoff sim signoff/tobex.toml leak --corner tt,slow,fast -j 2 --out build/plots/runs` | 20 samples at each corner besides the corners themselves |
 | latch | `signoff sim signoff/tobex.toml latch --corner tt,slow,fast --samples 0 -j 2 --out build/plots/latch` | Refractory time of the latch and one-shot, no wrong or missing event |
-| records | `make records MODEL_PARAMS=tests/cases/model_params_CORNER.txt RECORDS_DIR=build/records_CORNER` for the tt (typical), slow and fast sets | The parameter sets are those that the model bench wrote in a `signoff sim` run of the model bench at the three corners, whose figures equal those of the CI run. No missing or extra event |
+| records | `make records MODEL_PARAMS=tests/cases/model_params_CORNER.txt RECORDS_DIR=build/records_CORNER` for the tt (typical), slow and fast sets | The parameter sets are those that the model bench wrote at the three corners in the CI run. No missing or extra event |
 | logic | `iverilog -g2012` and `vvp` on the sources of `make logic` (the calibration logic, the real-number model and the logic testbench) | Calibration cycles and times, no failure and no unknown output |
 
 The curves are made by `make plots`, which installs matplotlib with pip if it is missing and runs doc/plots.py on the run folder of `signoff run signoff/tobex.toml`, or on another one given as `RUNS`. The curves in this version were made with `python3 doc/plots.py RUNS --records build/records_typical/linearity.csv`, where RUNS is the run folder of the CI run (`build/signoff/tobex/spec` in its clone), and the records run. The linearity table is read from the output of `make records` by default. The phase margins and decay times that doc/plots.py reads from the curve files agree with the testbenches' own figures.
