@@ -79,7 +79,7 @@ The project's own rows in `signoff/tobex.toml` (the same run) hold the design in
 | model's latency on 5 fC/us ramps against the transistors', worse side | at most 0.5 | 0.17 | 0.29 | 0.10 | us |
 | short record on the model, missing and extra events (recorded, no limit) | | 0, 0 of 220 | 0, 0 of 193 | 0, 0 of 245 | events |
 
-The long records on the model (two wrist pulses, pressure steps, a drifting pulse and a linearity sweep) are in the datasheet with their runs.
+The long records on the model (two wrist pulses, pressure steps, a drifting pulse and a linearity sweep) are in the datasheet with their runs. After that CI run, `signoff run --release -j 12` was run in the same clone on `signoff/tobex_core.toml` (45 s) and then on `signoff/tobex.toml` (3193 s): both ended SIGNOFF PASS as releases, with nothing pending, and every figure of the tobex release run equals that of the CI run.
 
 ## Set-up and test
 

@@ -258,6 +258,7 @@ The counts follow the thresholds at the loaded codes, which are 48.6 and 48.8 fC
 | Run | Command | Notes |
 |---|---|---|
 | CI | `bash .ci/run` in a fresh clone of commit 2ab3b25 with an empty HOME, which runs `signoff run` on the Tobex and drawn-core configurations. This version keeps that commit's circuits, layout, benches, logic and model | Verdicts SIGNOFF PASS for tobex and for tobex_core, with nothing pending. The figures are those of the Results section of the project overview |
+| release | `signoff run --release -j 12` on `signoff/tobex_core.toml`, then on `signoff/tobex.toml`, in the clone of the CI run after it | SIGNOFF PASS on both as releases, with nothing pending. Every figure of the tobex run equals that of the CI run |
 | leak mismatch | `signoff sim signoff/tobex.toml leak --corner tt,slow,fast -j 2 --out build/plots/runs` | 20 samples at each corner besides the corners themselves |
 | latch | `signoff sim signoff/tobex.toml latch --corner tt,slow,fast --samples 0 -j 2 --out build/plots/latch` | Refractory time of the latch and one-shot, no wrong or missing event |
 | records | `make records MODEL_PARAMS=tests/cases/model_params_CORNER.txt RECORDS_DIR=build/records_CORNER` for the tt (typical), slow and fast sets | The parameter sets are those that the model bench wrote at the three corners in the CI run. No missing or extra event |
