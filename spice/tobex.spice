@@ -35,9 +35,4 @@ xbdone done cal_done vdd vss logic_buffer
 xbtripf cmp_flood trip_flood vdd vss logic_buffer
 xbtripe cmp_ebb trip_ebb vdd vss logic_buffer
 
-* estimated wire loads, trip and reset routes across the core
-cwire_cmp_flood cmp_flood vss 5f
-cwire_cmp_ebb cmp_ebb vss 5f
-cwire_rst rst vss 5f
-cwire_rst_b rst_b vss 5f
 .ends tobex

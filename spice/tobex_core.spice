@@ -16,7 +16,4 @@ xdace ref_ebb vref trim_ebb4 trim_ebb3 trim_ebb2 trim_ebb1 trim_ebb0 dacp vdd vs
 xcmpf ref_flood amp_out trip_flood nbias pbias vdd vss comparator
 xcmpe amp_out ref_ebb trip_ebb nbias pbias vdd vss comparator
 
-* estimated wire loads, amplifier output and electrode routes
-cwire_amp_out amp_out vss 10f
-cwire_elec elec vss 5f
 .ends tobex_core

@@ -18,6 +18,16 @@ xtop elec vref ibias flood ebb cal_done
 + trim_ebb4 trim_ebb3 trim_ebb2 trim_ebb1 trim_ebb0
 + plate_ctrl amp_reset blank done trip_flood trip_ebb vdd 0 tobex
 
+* estimated wire loads of the routes between cells, placed on the hierarchical nodes so that the
+* netlists of tobex and tobex_core hold devices and instances only: trip and reset routes across
+* the core, 5 fF each; the amplifier output to both comparators, 10 fF; the electrode route, 5 fF
+cwire_cmp_flood xtop.cmp_flood 0 5f
+cwire_cmp_ebb xtop.cmp_ebb 0 5f
+cwire_rst xtop.rst 0 5f
+cwire_rst_b xtop.rst_b 0 5f
+cwire_amp_out xtop.amp_out 0 10f
+cwire_elec elec 0 5f
+
 * next stages, pads and the logic inputs
 cflood flood 0 100f
 cebb ebb 0 100f
