@@ -231,5 +231,5 @@ The built specification was reviewed after the model, the logic flow and the dat
    * - 38
      - The upper-level netlists hold estimated wire loads (cwire_*), which an LVS of the assembled macro refuses as ideal elements, and deleting them would move every row.
      - the macro's LVS could never match
-     - Open until the macro is assembled. The loads are to move into an include of the whole-circuit decks on hierarchical nodes, with every row shown unchanged.
-     - None yet.
+     - The loads moved into the whole-circuit fixture (tb/fixture.inc) on the hierarchical nodes that they loaded, so that spice/tobex.spice and spice/tobex_core.spice hold devices and instances only.
+     - CI runs before and after the move: all 249 figures of the 53 rows equal (Wire loads in the upper netlists, in the design notes).

@@ -470,6 +470,233 @@ Comparator tail for the calibration decision
 
 With two bias units of tail, the chain of the comparator testbench (the extracted amplifier's step in front of the extracted comparator and its logic buffer) took 28.5 us to decide at 0.8 mV of final overdrive and 35.0 us at 0.4 mV at slow, on the ebb side (signoff sim, comparator, slow, extracted core). Calibration samples each trial one period (30.5 us) after its step, so a 0.8 mV trial was decided with 2 us to spare. About 13 us of that time is the amplifier's settling to within the overdrive, and the rest is the comparator's five-transistor stage slewing its output with the small-signal current of its pair. A third tail unit, drawn in place of the bias row's inner dummy, raises that current by half and gives 23.9 us at 0.8 mV and 27.9 us at 0.4 mV in the same run, for 10 nA more in each comparator. The 2 mV delay of the comparator alone went from 8.09 to 5.57 us at slow (signoff sim, comparator, slow, extracted core).
 
+Wire loads in the upper netlists
+--------------------------------
+
+spice/tobex.spice and spice/tobex_core.spice held six estimated wire loads between cells (cwire_cmp_flood, cwire_cmp_ebb, cwire_rst and cwire_rst_b of 5 fF in tobex, cwire_amp_out of 10 fF and cwire_elec of 5 fF in tobex_core). An LVS of the assembled macro against these netlists could never match, because the sign-off refuses ideal elements there. The loads now sit in the whole-circuit fixture (tb/fixture.inc), which only the six whole-circuit decks of signoff/tobex.toml include, each on the hierarchical node that it loaded before (for example ``cwire_cmp_flood xtop.cmp_flood 0 5f``), and both netlists hold devices and instances only. A scratch deck with a 1 pF cell capacitor behind 1 kOhm and 9 pF added at top level on the cell's inner node gave a 10.5 ns rise to 63%, so ngspice joins a top-level element to the hierarchical node rather than making a node of that name.
+
+Two CI runs compare the figures: before the move, the CI run of commit 2ab3b25; after it, ``bash .ci/run`` in a fresh clone of commit 9fe1239, which holds the move and whose sources equal those of the commit that landed it. Every one of the 249 figures of the 53 rows of signoff/tobex.toml, as signoff records them in spec/values.csv, is the same in both runs (compared by a scratch script, row by row and corner by corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figures
+     - Before the move, least to greatest
+     - After the move, least to greatest
+   * - flood_threshold
+     - 3
+     - 44.0808 to 56.4199 fC
+     - 44.0808 to 56.4199 fC
+   * - ebb_threshold
+     - 3
+     - 44.4844 to 55.1875 fC
+     - 44.4844 to 55.1875 fC
+   * - flood_trim_spare
+     - 20
+     - 9.63643 to 14.9965 codes
+     - 9.63643 to 14.9965 codes
+   * - ebb_trim_spare
+     - 20
+     - 10.8018 to 15.098 codes
+     - 10.8018 to 15.098 codes
+   * - flood_step_75
+     - 3
+     - 1 events
+     - 1 events
+   * - ebb_step_75
+     - 3
+     - 1 events
+     - 1 events
+   * - wrong_polarity_75
+     - 3
+     - 0 events
+     - 0 events
+   * - quiet_step_30
+     - 3
+     - 0 events
+     - 0 events
+   * - flood_latency
+     - 3
+     - 5.11471 to 6.91584 us
+     - 5.11471 to 6.91584 us
+   * - ebb_latency
+     - 3
+     - 5.12205 to 6.60139 us
+     - 5.12205 to 6.60139 us
+   * - calibration_time
+     - 3
+     - 1051.24 to 1051.28 us
+     - 1051.24 to 1051.28 us
+   * - phase_margin
+     - 3
+     - 84.908 to 85.4676 deg
+     - 84.908 to 85.4676 deg
+   * - supply_current
+     - 1
+     - 0.698019 uA
+     - 0.698019 uA
+   * - model_flood
+     - 3
+     - 0.0917202 to 0.237175 %
+     - 0.0917202 to 0.237175 %
+   * - model_ebb
+     - 3
+     - 0.0547276 to 0.450379 %
+     - 0.0547276 to 0.450379 %
+   * - function
+     - 3
+     - 0 events
+     - 0 events
+   * - function_typical
+     - 1
+     - 0 events
+     - 0 events
+   * - logic_bench
+     - 1
+     - 0
+     - 0
+   * - logic_reset
+     - 1
+     - 0
+     - 0
+   * - logic_routed
+     - 1
+     - 0
+     - 0
+   * - logic_setup
+     - 1
+     - 5255.97 ns
+     - 5255.97 ns
+   * - logic_hold
+     - 1
+     - 0.11 ns
+     - 0.11 ns
+   * - noise
+     - 3
+     - 0.193265 to 0.210347 fC
+     - 0.193265 to 0.210347 fC
+   * - supply_current_stretch
+     - 1
+     - 0.698019 uA
+     - 0.698019 uA
+   * - large_steps
+     - 3
+     - 0 events
+     - 0 events
+   * - latch_events
+     - 3
+     - 0 events
+     - 0 events
+   * - vtoi_phase_margin
+     - 3
+     - 72.746 to 73.6037 deg
+     - 72.746 to 73.6037 deg
+   * - leak_flood
+     - 3
+     - 1.18265 to 1.36508 s
+     - 1.18265 to 1.36508 s
+   * - leak_ebb
+     - 3
+     - 1.00801 to 1.17204 s
+     - 1.00801 to 1.17204 s
+   * - calibrated_flood_mismatch
+     - 20
+     - 49.3522 to 50.8635 fC
+     - 49.3522 to 50.8635 fC
+   * - calibrated_ebb_mismatch
+     - 20
+     - 49.0791 to 50.8002 fC
+     - 49.0791 to 50.8002 fC
+   * - flood_step_75_mismatch
+     - 4
+     - 1 events
+     - 1 events
+   * - ebb_step_75_mismatch
+     - 4
+     - 1 events
+     - 1 events
+   * - wrong_polarity_75_mismatch
+     - 4
+     - 0 events
+     - 0 events
+   * - quiet_step_30_mismatch
+     - 4
+     - 0 events
+     - 0 events
+   * - leak_flood_mismatch
+     - 20
+     - 0.86276 to 1.6107 s
+     - 0.86276 to 1.6107 s
+   * - leak_ebb_mismatch
+     - 20
+     - 0.623518 to 1.48069 s
+     - 0.623518 to 1.48069 s
+   * - comparator_decision
+     - 3
+     - 4.19573 to 5.5708 us
+     - 4.19573 to 5.5708 us
+   * - amplifier_headroom
+     - 3
+     - 31.6784 to 58.4374 mV
+     - 31.6784 to 58.4374 mV
+   * - untrimmed_flood
+     - 3
+     - 47.7952 to 63.2029 fC
+     - 47.7952 to 63.2029 fC
+   * - untrimmed_ebb
+     - 3
+     - 48.8206 to 62.0926 fC
+     - 48.8206 to 62.0926 fC
+   * - resting_offset
+     - 3
+     - -7.0646 to -3.79942 mV
+     - -7.0646 to -3.79942 mV
+   * - resting_drift
+     - 3
+     - -3.6701 to -1.855 mV
+     - -3.6701 to -1.855 mV
+   * - dac_steps
+     - 3
+     - 0.9667 to 0.990548 LSB
+     - 0.9667 to 0.990548 LSB
+   * - misread_overdrive
+     - 3
+     - 0 mV
+     - 0 mV
+   * - reference_settling
+     - 3
+     - 0.0232183 to 0.0340734 mV
+     - 0.0232183 to 0.0340734 mV
+   * - trials_tripped_at_step
+     - 3
+     - 0 trials
+     - 0 trials
+   * - model_calibrated_flood
+     - 3
+     - 44.696 to 57.082 fC
+     - 44.696 to 57.082 fC
+   * - model_calibrated_ebb
+     - 3
+     - 45.603 to 56.028 fC
+     - 45.603 to 56.028 fC
+   * - model_latency
+     - 3
+     - 5.099 to 7.044 us
+     - 5.099 to 7.044 us
+   * - model_refractory
+     - 3
+     - 9.348 to 11.78 us
+     - 9.348 to 11.78 us
+   * - model_codes
+     - 3
+     - 0 sides
+     - 0 sides
+   * - model_ramp_latency
+     - 3
+     - 0.0977884 to 0.292949 us
+     - 0.0977884 to 0.292949 us
+
 Sign-off time
 -------------
 
