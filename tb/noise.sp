@@ -3,6 +3,9 @@ Charge amplifier input-referred charge noise with the sensor attached
 .include ../spice/chargeamp.spice
 .include ../spice/leak_drive.spice
 
+* Sparse 1.3 in place of the configuration's KLU, which leaves the .noise results empty in ngspice 45
+.options sparse
+
 vdd vdd 0 {vdd}
 vref_src vref_src 0 {vref}
 rref vref_src vref 1k
