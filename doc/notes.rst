@@ -771,8 +771,54 @@ The final CI run (commit 2ab3b25, same conditions) took 3113 s, 52 minutes: tobe
      - 1 s
      - 9 s
 
-The runs add up to about 27,200 s, so during the specification's 2429 s about eleven runs were going at once on the eight cores, and the work itself, not its order, sets the time. The fault's three model bench runs then took 669 s with the machine to themselves. CI therefore stays at 52 minutes, above the 30 minutes aimed at. These cuts were considered and not made:
+The runs add up to about 27,200 s, so during the specification's 2429 s about eleven runs were going at once on the eight cores, and the work itself, not its order, sets the time. The fault's three model bench runs then took 669 s with the machine to themselves. That run therefore took 52 minutes. These cuts were considered and not made:
 
 - A 5 us maximum step in the untrimmed bench, in place of 2 us: tried once while designing, and the bench took longer, not less.
 - A looser reltol than 1e-4: calibration decisions turn on fractions of a millivolt, and the comparator's trip points and the trials' overdrives need it.
 - Fewer mismatch samples in the untrimmed and steps benches, or fewer faults: each would weaken a gate.
+
+The simulations then moved to ngspice's KLU solver. In a scratch A/B run of the trials bench at tt (both copies of the deck at once, on a loaded machine) KLU took 649 s against 1006 s with Sparse 1.3, with the same trials and codes and the tested reference's move 0.2 uV apart. The CI run of commit 230142f, which holds the wire loads' move and KLU (``bash .ci/run`` in a fresh clone with an empty HOME, 8 cores), took 2684 s, 45 minutes: tobex's specification 2307 s, its faults 352 s, and tobex_core's 245 s alongside. Both ended SIGNOFF PASS. The summed wall times of each bench's runs, against the CI run of commit 2ab3b25 with Sparse 1.3:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Sparse 1.3 (2ab3b25)
+     - KLU (230142f)
+   * - untrimmed
+     - 8316 s
+     - 8473 s
+   * - steps
+     - 7494 s
+     - 6561 s
+   * - model
+     - 4015 s
+     - 3284 s
+   * - chip
+     - 3209 s
+     - 3227 s
+   * - sequence
+     - 1544 s
+     - 1225 s
+   * - trials
+     - 1076 s
+     - 836 s
+   * - comparator
+     - 528 s
+     - 530 s
+   * - loop
+     - 214 s
+     - 703 s
+   * - dac
+     - 181 s
+     - 231 s
+   * - other benches
+     - 500 s
+     - 585 s
+
+The model bench's fault ran in 352 s in place of 669 s, which is most of the gain, since it runs alone after the specification. The loop bench's ac analysis runs about three times as long with KLU, beside the longer benches. Of the 249 figures of the rows, none moved by more than 0.02 of its unit: the largest moves were 0.015 mV in the resting offset at fast (-7.065 to -7.049 mV), 0.02 us in the calibration time, 0.0035 fC in one calibrated ebb threshold over mismatch and 0.003 points in the model's ebb error (compared by a scratch script on both runs' spec/values.csv). The model bench's fitted parameters moved by at most 0.006 mV us (flood integral constant at fast). CI stays at 45 minutes, above the 30 minutes aimed at.
+
+Noise analysis empty with KLU
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With klu in the configuration's options, the noise bench's deck ran without an error, but ngspice 45 printed ``output_uv_rms =`` and ``charge_fc_rms =`` with no value after its .noise analysis (the noise deck of the CI run of commit 2ab3b25 run again with klu added, tt, scratch copy), where Sparse 1.3 gives 371.152 uV and 0.198523 fC rms. The noise deck therefore selects Sparse 1.3 with ``.options sparse`` after the configuration's options, which restores those figures in the same scratch copy. How signoff would judge the empty figure line was not tried.
