@@ -777,7 +777,7 @@ The runs add up to about 27,200 s, so during the specification's 2429 s about el
 - A looser reltol than 1e-4: calibration decisions turn on fractions of a millivolt, and the comparator's trip points and the trials' overdrives need it.
 - Fewer mismatch samples in the untrimmed and steps benches, or fewer faults: each would weaken a gate.
 
-The simulations then moved to ngspice's KLU solver. In a scratch A/B run of the trials bench at tt (both copies of the deck at once, on a loaded machine) KLU took 649 s against 1006 s with Sparse 1.3, with the same trials and codes and the tested reference's move 0.2 uV apart. The CI run of commit 230142f, which holds the wire loads' move and KLU (``bash .ci/run`` in a fresh clone with an empty HOME, 8 cores), took 2684 s, 45 minutes: tobex's specification 2307 s, its faults 352 s, and tobex_core's 245 s alongside. Both ended SIGNOFF PASS. The summed wall times of each bench's runs, against the CI run of commit 2ab3b25 with Sparse 1.3:
+The simulations then moved to ngspice's KLU solver. In a scratch A/B run of the trials bench at tt (both copies of the deck at once, on a loaded machine) KLU took 649 s against 1006 s with Sparse 1.3, with the same trials and codes and the tested reference's move 0.2 uV apart. The CI run of the wire loads' move with KLU (commit 230142f, whose files equal those of commit ac2302c but for comments in the three configurations; ``bash .ci/run`` in a fresh clone with an empty HOME, 8 cores) took 2684 s, 45 minutes: tobex's specification 2307 s, its faults 352 s, and tobex_core's 245 s alongside. Both ended SIGNOFF PASS. The summed wall times of each bench's runs, against the CI run of commit 2ab3b25 with Sparse 1.3:
 
 .. list-table::
    :header-rows: 1
