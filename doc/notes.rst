@@ -777,7 +777,7 @@ The runs add up to about 27,200 s, so during the specification's 2429 s about el
 - A looser reltol than 1e-4: calibration decisions turn on fractions of a millivolt, and the comparator's trip points and the trials' overdrives need it.
 - Fewer mismatch samples in the untrimmed and steps benches, or fewer faults: each would weaken a gate.
 
-The simulations then moved to ngspice's KLU solver. In a scratch A/B run of the trials bench at tt (both copies of the deck at once, on a loaded machine) KLU took 649 s against 1006 s with Sparse 1.3, with the same trials and codes and the tested reference's move 0.2 uV apart. The CI run of the wire loads' move with KLU (commit 230142f, whose files equal those of commit ac2302c but for comments in the three configurations; ``bash .ci/run`` in a fresh clone with an empty HOME, 8 cores) took 2684 s, 45 minutes: tobex's specification 2307 s, its faults 352 s, and tobex_core's 245 s alongside. Both ended SIGNOFF PASS. The summed wall times of each bench's runs, against the CI run of commit 2ab3b25 with Sparse 1.3:
+The simulations then moved to ngspice's KLU solver. In a scratch A/B run of the trials bench at tt (both copies of the deck at once, on a loaded machine) KLU took 649 s against 1006 s with Sparse 1.3, with the same trials and codes and the tested reference's move 0.2 uV apart. The CI run of the wire loads' move with KLU (commit 230142f, whose files equal those of commit ac2302c but for comments in the three configurations; ``bash .ci/run`` in a fresh clone with an empty HOME, 8 cores) took 2684 s, 45 minutes: tobex's specification 2307 s, its faults 352 s, and tobex_core's 245 s alongside. Both ended SIGNOFF PASS. A second CI run on the files of commit e7c9c8f, the same but for comments and documents, took 1923 s, 32 minutes: tobex's specification 1542 s, its faults 357 s, and tobex_core's 310 s alongside, with every figure equal to the first KLU run's. The summed wall times of each bench's runs in the three runs:
 
 .. list-table::
    :header-rows: 1
@@ -785,38 +785,49 @@ The simulations then moved to ngspice's KLU solver. In a scratch A/B run of the 
    * - Bench
      - Sparse 1.3 (2ab3b25)
      - KLU (230142f)
+     - KLU (e7c9c8f)
    * - untrimmed
      - 8316 s
      - 8473 s
+     - 6091 s
    * - steps
      - 7494 s
      - 6561 s
+     - 4283 s
    * - model
      - 4015 s
      - 3284 s
+     - 2277 s
    * - chip
      - 3209 s
      - 3227 s
+     - 1895 s
    * - sequence
      - 1544 s
      - 1225 s
+     - 843 s
    * - trials
      - 1076 s
      - 836 s
+     - 414 s
    * - comparator
      - 528 s
      - 530 s
+     - 511 s
    * - loop
      - 214 s
      - 703 s
+     - 728 s
    * - dac
      - 181 s
      - 231 s
+     - 138 s
    * - other benches
      - 500 s
      - 585 s
+     - 479 s
 
-The model bench's fault ran in 352 s in place of 669 s, which is most of the gain, since it runs alone after the specification. The loop bench's ac analysis runs about three times as long with KLU, beside the longer benches. Of the 249 figures of the rows, none moved by more than 0.02 of its unit: the largest moves were 0.015 mV in the resting offset at fast (-7.065 to -7.049 mV), 0.02 us in the calibration time, 0.0035 fC in one calibrated ebb threshold over mismatch and 0.003 points in the model's ebb error (compared by a scratch script on both runs' spec/values.csv). The model bench's fitted parameters moved by at most 0.006 mV us (flood integral constant at fast). CI stays at 45 minutes, above the 30 minutes aimed at.
+The two KLU runs ran the same files, yet their benches' runs add up to 26,300 s and 18,400 s, so this machine's speed varied by about 40% from one run to another, and the CI times bound what a run takes here rather than measure the solver. The side-by-side run of the trials bench above is the fair comparison. The loop bench's ac analysis took about three times as long with KLU in both runs. Of the 249 figures of the rows, none moved by more than 0.02 of its unit against the Sparse run: the largest moves were 0.015 mV in the resting offset at fast (-7.065 to -7.049 mV), 0.02 us in the calibration time, 0.0035 fC in one calibrated ebb threshold over mismatch and 0.003 points in the model's ebb error (compared by a scratch script on the runs' spec/values.csv). The model bench's fitted parameters moved by at most 0.006 mV us (flood integral constant at fast). CI took 32 and 45 minutes in the two KLU runs, against the 30 minutes aimed at.
 
 Noise analysis empty with KLU
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -21,7 +21,7 @@ Tobex is a change-of-charge event front end on SKY130 for a wearable piezoelectr
 
 All figures below come from one run of `bash .ci/run` in a fresh clone with an empty HOME (52 minutes on 8 cores, 3113 s, at commit 2ab3b25, `signoff run` on `signoff/tobex.toml` and `signoff/tobex_core.toml`, verdict SIGNOFF PASS for both, with nothing in the pending list), at the three corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, res and cap high) and fast (ff, 1.98 V, 70 C, res and cap low). The drawn core (the charge amplifier with its MIM array, both comparators and both trim DACs) is simulated from its extracted layout. The bias block, the pseudo-resistor's gate drive, the V-to-I reference, the event latch, the one-shot, the injector switches and the logic buffers are schematics with estimated wire loads. The calibration logic is cosimulated in the chip, sequence, steps and trials testbenches and in the model bench's events deck. The model rows come from the real-number model on parameters that the model bench measures on the transistors at the same corner in the same run. The mismatch rows use fixed-seed samples at tt. The margin is the distance to the nearer limit at the worst corner.
 
-The latest CI run (on the files of commit ac2302c, with other comments in the configurations, which moves the wire loads between cells into the whole-circuit fixture and simulates with ngspice's KLU solver) took 45 minutes (2684 s) and ended SIGNOFF PASS for both configurations, with nothing pending. Every figure below is the same in that run to the digits given, except the resting offset at fast, -7.05 mV there against -7.06 mV (Sign-off time, in the design notes).
+The latest CI run, on the files of commit e7c9c8f (the wire loads between cells moved into the whole-circuit fixture, and ngspice's KLU solver), took 32 minutes (1923 s) and ended SIGNOFF PASS for both configurations, with nothing pending. An earlier run of the same files but for comments took 45 minutes, because this machine's speed varies from run to run. Every figure below is the same in both runs to the digits given, except the resting offset at fast, -7.05 mV there against -7.06 mV (Sign-off time, in the design notes).
 
 | Row | Limit | tt | slow | fast | Margin | Unit |
 |---|---|---|---|---|---|---|

@@ -258,7 +258,7 @@ The counts follow the thresholds at the loaded codes, which are 48.6 and 48.8 fC
 | Run | Command | Notes |
 |---|---|---|
 | CI | `bash .ci/run` in a fresh clone of commit 2ab3b25 with an empty HOME, which runs `signoff run` on the Tobex and drawn-core configurations. This version keeps that commit's circuits, layout, benches, logic and model | Verdicts SIGNOFF PASS for tobex and for tobex_core, with nothing pending. The figures are those of the Results section of the project overview |
-| latest CI | `bash .ci/run` as above, in a fresh clone of the files of commit ac2302c, with other comments in the configurations (wire loads between cells in the whole-circuit fixture, KLU solver) | SIGNOFF PASS for tobex and tobex_core, nothing pending, 45 minutes. Every figure of the tables equals that of the CI run to the digits given, except the resting offset at fast (-7.05 against -7.06 mV, shown as -7.1) |
+| latest CI | `bash .ci/run` as above, in a fresh clone of the files of commit e7c9c8f (wire loads between cells in the whole-circuit fixture, KLU solver) | SIGNOFF PASS for tobex and tobex_core, nothing pending, 32 minutes. Every figure of the tables equals that of the CI run to the digits given, except the resting offset at fast (-7.05 against -7.06 mV, shown as -7.1) |
 | release | `signoff run --release -j 12` on `signoff/tobex_core.toml`, then on `signoff/tobex.toml`, in the clone of the CI run after it | SIGNOFF PASS on both as releases, with nothing pending. Every figure of the tobex run equals that of the CI run |
 | leak mismatch | `signoff sim signoff/tobex.toml leak --corner tt,slow,fast -j 2 --out build/plots/runs` | 20 samples at each corner besides the corners themselves |
 | latch | `signoff sim signoff/tobex.toml latch --corner tt,slow,fast --samples 0 -j 2 --out build/plots/latch` | Refractory time of the latch and one-shot, no wrong or missing event |
