@@ -771,7 +771,7 @@ The final CI run (commit 2ab3b25, same conditions) took 3113 s, 52 minutes: tobe
      - 1 s
      - 9 s
 
-The runs add up to about 27,200 s, so during the specification's 2429 s about eleven runs were going at once on the eight cores, and the work itself, not its order, sets the time. The fault's three model bench runs then took 669 s with the machine to themselves. That run therefore took 52 minutes. These cuts were considered and not made:
+The runs add up to about 27,200 s, so during the specification's 2429 s about eleven runs were going at once on the eight cores. The fault's three model bench runs then took 669 s with the machine to themselves, and the run took 52 minutes in all. How much of that the machine's own speed set is not known: two later runs of the same files differed by about 40% (below). These cuts were considered and not made:
 
 - A 5 us maximum step in the untrimmed bench, in place of 2 us: tried once while designing, and the bench took longer, not less.
 - A looser reltol than 1e-4: calibration decisions turn on fractions of a millivolt, and the comparator's trip points and the trials' overdrives need it.
