@@ -121,8 +121,8 @@ Review of the first circuit and of the drawn core
    * - 19
      - A patch to a drawn cell's schematic never reaches the extracted netlist, and calibration cancels gain, offset and DAC scale, so a slip can move nothing that a row holds.
      - no planted fault could be caught
-     - The circuit faults sit in blocks that stay schematic: the V-to-I loop, and the one-shot, whose refractory time the model takes as a parameter. The layout fault is a patch to the comparator's layout script with a layout build. The model bench prints the model's own calibrated thresholds, latency and refractory time as project rows.
-     - Faults vtoi_miller_small and oneshot_ramp_small (tobex), comparator_tail_via (tobex_core). Project rows model_calibrated_flood, model_calibrated_ebb, model_latency and model_refractory.
+     - Every leaf is now drawn, so each circuit fault is one patch that types the same wrong size into the leaf's schematic and its layout script, with a layout build, and the extracted netlist that the benches simulate carries it: the V-to-I loop's Miller capacitor, and the one-shot's ramp capacitor, whose refractory time the model takes as a parameter. The layout fault is a patch to the comparator's layout script with a layout build. The model bench prints the model's own calibrated thresholds, latency and refractory time as project rows.
+     - Faults vtoi_miller_small and oneshot_ramp_small (tobex, build make layout), comparator_tail_via (tobex_core). Project rows model_calibrated_flood, model_calibrated_ebb, model_latency and model_refractory.
    * - 20
      - The trim step in charge follows Cf, so the window holds only if the injector's spread between cap high and cap low plus one step stays under 15 fC.
      - blocks the threshold rows at slow
@@ -226,10 +226,50 @@ The built specification was reviewed after the model, the logic flow and the dat
    * - 37
      - Once vtoi and oneshot are drawn, the benches of the whole circuit simulate their extracted layouts and that configuration runs no LVS, so the two circuit faults, which patch only the schematics, would change nothing.
      - would turn CI red at the first drawn leaf and lose the fault that moves the model
-     - Open until those leaves are drawn. Each fault is then to become one patch of the schematic and the layout script, with a layout build.
-     - None yet. The faults check once the leaves are drawn.
+     - Each fault is one patch of the schematic and the leaf's layout script, in which the capacitor's side is one variable that sizes the MIM and the wiring to its plates, with ``build = "make layout"``. Both patched leaves build clean and match in LVS.
+     - Faults vtoi_miller_small (row vtoi_phase_margin) and oneshot_ramp_small (row model_refractory) in tobex, run on the extracted leaves.
    * - 38
      - The upper-level netlists hold estimated wire loads (cwire_*), which an LVS of the assembled macro refuses as ideal elements, and deleting them would move every row.
      - the macro's LVS could never match
      - The loads moved into the whole-circuit fixture (tb/fixture.inc) on the hierarchical nodes that they loaded, so that spice/tobex.spice and spice/tobex_core.spice hold devices and instances only.
      - CI runs before and after the move: all 249 figures of the 53 rows equal (Wire loads in the upper netlists, in the design notes).
+
+Review of the drawn leaves
+--------------------------
+
+The cases below were found while the remaining seven leaves were drawn and their extracted netlists were run at tt, not by a separate review. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 39
+     - The V-to-I loop's phase margin was measured by breaking the loop at the sense input of a subcircuit inside vtoi. The drawn cell is extracted flat, so no testbench could break it there.
+     - would lose the V-to-I stability row on the drawn cell
+     - sense is a port of vtoi, joined to replica one level up in tobex_core, and the loop testbench breaks the loop at the cell's pins.
+     - V-to-I loop testbench, row vtoi_phase_margin at every corner on the extracted cell. LVS of vtoi.
+   * - 40
+     - The injector's schematic carried the estimated loads of its plate routes, which LVS refuses as ideal elements, and which the extracted switch cell would partly count again.
+     - the injector's LVS could never match
+     - The two loads moved into the whole-circuit fixture on xtop.plate and xtop.plate_b, as the loads between cells did (case 38).
+     - LVS of injector. Chip, trials and untrimmed testbenches.
+   * - 41
+     - The replica resistor was the generic res_xhigh_po, while the DACs use the fixed-width res_xhigh_po_0p35 that Magic extracts, and ngspice drops the generic model's temperature coefficient. Drawn, the replica would not have matched its schematic, and the two would not have tracked over temperature.
+     - risks the threshold rows over temperature
+     - The replica's 20 units and the zero resistor are drawn and written as the DAC resistor is, eight series segments of 33.9 um of res_xhigh_po_0p35 each, in the same direction.
+     - DAC testbench (LSB and code-16 voltage at every corner). Untrimmed testbench.
+   * - 42
+     - leak_drive's first step-down sits in an n-well on amp_out, and its gate couples prlow1 to amp_out, so the drawn gate drive loads the amplifier. The first layout slowed the amplifier's settling from 2.64 to 3.8 us at tt and moved the 0.8 mV decision toward the trial's sample time.
+     - risks misread calibration trials
+     - Compact wells and a short prlow1 (Layout, in the design notes) bring the time constant to 3.34 us, and the 0.8 mV decision takes 24.6 and 25.3 us at tt against a sample 30.5 us after the step.
+     - Comparator testbench, chain decision times. Trials testbench, row misread_overdrive at every corner.
+   * - 43
+     - The leak rows over mismatch pass at the configuration's fixed seed, but the decay time constant's spread is wide for its window. With other seeds (signoff sim with --seed, leak testbench, tt), sets of 20 samples on the schematic bias and gate drive had a sample above 2 s at each of seeds 5 to 9, and on the drawn cells at seeds 2, 3 and 5, while the set at the configuration's own seed holds.
+     - the leak mismatch rows hold at the fixed seed with little margin
+     - None yet. The spread is the pseudo-resistor's own, and the drawn cells widen it little (the gate voltage's spread over 40 operating-point samples is 8.6 mV extracted against 8.0 mV on the schematic). It is recorded here, not mended in this layout work.
+     - Leak testbench, project rows leak_flood_mismatch and leak_ebb_mismatch (20 samples, fixed seed). Runs with --seed 2 to 10 while drawing, outside CI.

@@ -177,6 +177,20 @@ The following failures were met while drawing the core, each with the run that s
 - The amplifier's input pair was more than 15 um from a substrate tap (LU.2). A tap strip runs through the pair's gate channel, drawn from ring centre to ring centre because the kit's tap routine grows beyond its box (difftap.3, li.3 on the first try) (DRC, chargeamp).
 - At a 7.2 um pitch Magic's capm.11 rule (1.34 um from a capm to another unit's metal3 plate) gave 400 marks at every column boundary between different nets. The MIM columns are now at a 7.85 um pitch (Magic DRC, chargeamp).
 
+The remaining seven leaves were drawn next. These failures were met on them, each with the run that showed it (signoff extract, DRC and LVS of tobex_core, and single benches at tt on the extracted leaves).
+
+- The bias block's metal1 resistor lost its vias, because the metal1 painted after them erased them, and LVS found ibias and nbias each missing one end of rlink. Metal1 and the resistor marker are painted first (signoff extract, bias).
+- The pseudo-resistor chain's follower sources were first drawn as two fingers of 4 um, which falls in another model width bin than the schematic's single 8 um device. prwell1 moved 16 mV and the resting offset read -9.66 mV against -3.80 mV. They are single 8 um devices, and the lvt cascode is one 2 um device (loop testbench, operating point).
+- The first n-well under leak_drive's step-down on amp_out was 85 x 10 um, 111 fF to the substrate. The loop's unity gain fell from 61.8 to 49.7 kHz and the amplifier's settling time constant rose from 2.64 to 3.77 us. The diode-connected step-downs now sit in compact 6.3 um wells with their drains bridged to the gate bars, for 70 fF (loop and comparator testbenches).
+- With that, the time constant was still 3.8 us, because xdown1's gate capacitance couples prlow1 to amp_out, so every femtofarad on prlow1 loads the amplifier. The followers' gate bars gave 20 fF, parallel verticals 8.5 fF and wiring to vss 8 fF (found by removing those capacitors from a copy of the extracted netlist). The sinks now sit beside the amp_out well, prlow1 rises straight up and the followers take small gate pads, for 11.7 fF and 3.34 us (comparator testbench, chain).
+- Gate straps 0.23 um wide left 0.085 um notches at their via pads (met1.2, 120 marks in KLayout and 960 in Magic, leak_drive). The straps and pads are 0.36 um wide. The logic buffer's gate columns met the same rule at their via pads (48 marks in Magic) and are 0.36 um wide too.
+- In the V-to-I reference two vdd vias of neighbouring rows landed 0.3 um apart on one track (via.2), and after the loads moved two vdd via pads were 0.485 um apart (met1.2). A gap entry in the row list keeps such vias at least 0.5 um apart (DRC, vtoi).
+- The V-to-I loop's first floorplan put the error amplifier's loads about 55 um from its input pair, and the phase margin on the extracted cell was 66.9 degrees against 72.8 on the schematic. With every extracted wiring capacitor removed from a copy of the netlist the margin returned to 72.8, and the mirror node was the largest single share. The loads now sit over the pair, for 68.2 degrees (vtoi_loop testbench, tt).
+- The kit's MIM generator silently raises a side under 2 um to 2 um, which a Miller capacitor typed at 1.4 um would turn into an LVS mismatch. The V-to-I script lowers the generator's minimum to the 1 um rule (capm.1) (found in the generator's code, then signoff extract on the fault's patched copy).
+- The generator's two-finger device puts one gate contact below the diffusion and one above and shifts the diffusion up 0.31 um, which gave poly.2, difftap.3, nsdm.2 and met1 marks and LVS shorts between flood, ebb and vss. Each pin driver of the event latch is two single-finger devices in parallel, which LVS merges (DRC and LVS, event_latch).
+- Label patches placed past the end of a metal2 track came within 0.14 um of the next net on the same track (met2.2). The latch's outputs are labelled on the metal3 that joins their tracks (DRC, event_latch).
+- A label placed on a via2 was moved by Magic onto the via layer. Label points sit off vias (signoff extract, logic_buffer).
+
 Model, model bench and flow
 ---------------------------
 

@@ -16,8 +16,4 @@ xpd plate ctrl_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 xtn_b plate_b ctrl_b vref vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xtp_b plate_b ctrl vref vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xpd_b plate_b ctrl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* estimated wire loads, plate routes to the mim array
-cwire_plate plate vss 5f
-cwire_plate_b plate_b vss 5f
 .ends injector

@@ -8,7 +8,7 @@ xamp elec elec amp_out vref rst rst_b plate plate_b prgate nbias pbias vdd vss c
 xleak amp_out prgate nbias pbias prwell1 prwell2 vdd vss leak_drive
 
 * thresholds
-xvtoi vref nbias pbias dacn dacp vdd vss vtoi
+xvtoi vref replica replica nbias pbias dacn dacp vdd vss vtoi
 xdacf ref_flood vref trim_flood4 trim_flood3 trim_flood2 trim_flood1 trim_flood0 dacn vdd vss trim_dac_flood
 xdace ref_ebb vref trim_ebb4 trim_ebb3 trim_ebb2 trim_ebb1 trim_ebb0 dacp vdd vss trim_dac_ebb
 

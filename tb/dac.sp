@@ -33,7 +33,7 @@ rbit1 bit1_drive b1 1k
 rbit0 bit0_drive b0 1k
 
 * reference and both dacs
-xvtoi vref nbias pbias dacn dacp vdd_vtoi 0 vtoi
+xvtoi vref replica replica nbias pbias dacn dacp vdd_vtoi 0 vtoi
 xflood ref_flood vref b4 b3 b2 b1 b0 dacn vdd_flood 0 trim_dac_flood
 xebb ref_ebb vref b4 b3 b2 b1 b0 dacp vdd_ebb 0 trim_dac_ebb
 
@@ -51,7 +51,7 @@ ibias_ramp_p pbias_ramp 0 pwl(0 0 50u 10n)
 xbias_ramp_p pbias_ramp pbias_ramp vdd_ramp vdd_ramp sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 rmsb_ramp vdd_ramp msb_ramp 1k
 rlow_ramp low_ramp 0 1k
-xvtoi_ramp vref_ramp nbias_ramp pbias_ramp dacn_ramp dacp_ramp vdd_ramp 0 vtoi
+xvtoi_ramp vref_ramp replica_ramp replica_ramp nbias_ramp pbias_ramp dacn_ramp dacp_ramp vdd_ramp 0 vtoi
 xflood_ramp ref_flood_ramp vref_ramp msb_ramp low_ramp low_ramp low_ramp low_ramp dacn_ramp vdd_ramp 0 trim_dac_flood
 xebb_ramp ref_ebb_ramp vref_ramp msb_ramp low_ramp low_ramp low_ramp low_ramp dacp_ramp vdd_ramp 0 trim_dac_ebb
 xcompare_flood_ramp ref_flood_ramp vref_ramp trip_flood_ramp nbias_ramp pbias_ramp vdd_ramp 0 comparator
@@ -69,7 +69,7 @@ while k < 32
   let flood_mv[k] = (vref_level - v(ref_flood))*1e3
   let ebb_mv[k] = (v(ref_ebb) - vref_level)*1e3
   if k = 16
-    let at_code16[0] = (v(xvtoi.replica) - vref_level)*1e3
+    let at_code16[0] = (v(replica) - vref_level)*1e3
     let at_code16[1] = -i(vdd_vtoi)*1e6
     let at_code16[2] = -i(vdd_flood)*1e6
     let at_code16[3] = -i(vdd_ebb)*1e6

@@ -27,6 +27,9 @@ cwire_rst xtop.rst 0 5f
 cwire_rst_b xtop.rst_b 0 5f
 cwire_amp_out xtop.amp_out 0 10f
 cwire_elec elec 0 5f
+* plate routes from the injector's switches to the mim array, 5 fF each
+cwire_plate xtop.plate 0 5f
+cwire_plate_b xtop.plate_b 0 5f
 
 * next stages, pads and the logic inputs
 cflood flood 0 100f

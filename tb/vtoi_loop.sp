@@ -11,7 +11,7 @@ xbias_p pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 
 .include ../spice/vtoi.spice
 
 * loop break: dc through the inductor, ac through the capacitor
-xdut vref sense replica nbias pbias dacn dacp vdd 0 vtoi_loop
+xdut vref sense replica nbias pbias dacn dacp vdd 0 vtoi
 lbreak replica sense 1e12
 cbreak sense inject 1
 vinject inject 0 dc 0 ac 1

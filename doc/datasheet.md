@@ -20,16 +20,25 @@ Tobex is a change-of-charge event front end on SKY130 for a wearable piezoelectr
   vref --> vtoi --> unit current of both trim DACs
 ```
 
-The drawn core (`tobex_core`) contains the charge amplifier with its MIM array (ten Cf units, the injector pair and dummies), both comparators and both trim DACs with their resistors. The bias block, the pseudo-resistor's gate drive (leak_drive), the V-to-I reference, the event latch, the one-shot, the injector switches and the logic buffers are schematics. The calibration logic tobex_cal is SystemVerilog and is cosimulated with the analog circuit in ngspice.
+Every analog block is drawn. The drawn core (`tobex_core`) contains the charge amplifier with its MIM array (ten Cf units, the injector pair and dummies), both comparators and both trim DACs with their resistors. The bias block, the pseudo-resistor's gate drive (leak_drive), the V-to-I reference, the event latch, the one-shot, the injector's switches and the logic buffers are drawn as leaves of their own, each by a short Magic script on the PDK's device generators. Every testbench simulates each leaf from its extracted layout, and the estimated wire loads of the routes between the leaves are in the whole-circuit fixture until the macro is assembled. The calibration logic tobex_cal is SystemVerilog and is cosimulated with the analog circuit in ngspice.
 
 The areas of the drawn cells are those of the CI run, in which every cell passes DRC in KLayout and Magic and matches its schematic in LVS.
 
-| Cell | Area |
-|---|---|
-| chargeamp | 5,875 um2 |
-| comparator (one of two) | 1,164 um2 |
-| trim_dac_flood | 3,353 um2 |
-| trim_dac_ebb | 3,692 um2 |
+| Cell | Area | Instances |
+|---|---|---|
+| chargeamp | 5,875 um2 | 1 |
+| comparator | 1,164 um2 | 2 |
+| trim_dac_flood | 3,353 um2 | 1 |
+| trim_dac_ebb | 3,692 um2 | 1 |
+| vtoi | 12,413 um2 | 1 |
+| bias | 6,440 um2 | 1 |
+| leak_drive | 5,013 um2 | 1 |
+| event_latch | 266 um2 | 1 |
+| oneshot | 379 um2 | 1 |
+| injector | 285 um2 | 1 |
+| logic_buffer | 24.8 um2 | 16 |
+
+The leaves add up to 40,441 um2 with every instance counted, before the wiring between them. The V-to-I reference is the largest, because its replica resistor is 20 units of the DAC resistor (168 segments of 33.9 um of res_xhigh_po_0p35 with the zero resistor), drawn in the DACs' direction so that the replica and the DACs track. The mirrors of the bias block and the V-to-I reference are rows of unit devices with shorted dummies at their ends, interdigitated where a diode and its copies share a row. Each body of the pseudo-resistor's gate chain other than vdd (vref, amp_out, prwell1, prwell2, prhigh1 and prhigh2) has an n-well of its own. The one-shot's ramp capacitor is an 8.6 um MIM square beside its gates.
 
 The layout pictures below are generated from the drawn cells' GDS by layout/png.py in KLayout.
 
@@ -37,6 +46,13 @@ The layout pictures below are generated from the drawn cells' GDS by layout/png.
 ![comparator layout](layout_comparator.png)
 ![trim_dac_flood layout](layout_trim_dac_flood.png)
 ![trim_dac_ebb layout](layout_trim_dac_ebb.png)
+![vtoi layout](layout_vtoi.png)
+![bias layout](layout_bias.png)
+![leak_drive layout](layout_leak_drive.png)
+![event_latch layout](layout_event_latch.png)
+![oneshot layout](layout_oneshot.png)
+![injector layout](layout_injector.png)
+![logic_buffer layout](layout_logic_buffer.png)
 
 ## Pins
 
