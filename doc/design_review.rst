@@ -273,3 +273,8 @@ The cases below were found while the remaining seven leaves were drawn and their
      - the leak mismatch rows hold at the fixed seed with little margin
      - None yet. The spread is the pseudo-resistor's own, and the drawn cells widen it little (the gate voltage's spread over 40 operating-point samples is 8.6 mV extracted against 8.0 mV on the schematic). It is recorded here, not mended in this layout work.
      - Leak testbench, project rows leak_flood_mismatch and leak_ebb_mismatch (20 samples, fixed seed). Runs with --seed 2 to 10 while drawing, outside CI.
+   * - 44
+     - Extracted, the bias block and the pseudo-resistor's gate drive made the whole-circuit simulations two to three times slower (the chip deck's first 1.3 ms at tt took 1761 s and 1530 s against 908 s), which would take CI past its time limit.
+     - blocks every whole-circuit row on those two extracted leaves within CI's time
+     - None yet. The whole-circuit configuration takes both from their schematics, and the item is open in the pending list. Both are drawn, clean and matched, and the drawn-core configuration's loop bench runs on them extracted (Extracted gate chain in the whole circuit, in the design notes).
+     - Loop bench of tobex_core (row core_phase_margin) on the extracted amplifier, bias block and gate drive. Pending row bias_leak_drive_extracted.

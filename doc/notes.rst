@@ -191,6 +191,35 @@ The remaining seven leaves were drawn next. These failures were met on them, eac
 - Label patches placed past the end of a metal2 track came within 0.14 um of the next net on the same track (met2.2). The latch's outputs are labelled on the metal3 that joins their tracks (DRC, event_latch).
 - A label placed on a via2 was moved by Magic onto the via layer. Label points sit off vias (signoff extract, logic_buffer).
 
+Extracted gate chain in the whole circuit
+-----------------------------------------
+
+With every leaf extracted, the first CI run of the drawn leaves was stopped after 49 minutes (``bash .ci/run`` in a fresh clone of commit 6af6816, which shared the machine with a faults run for its first 20 minutes). The chip testbench's three runs had been going for 48 minutes, against about 10 minutes each in the CI run of commit e7c9c8f, and the untrimmed testbench's mismatch samples for 12 minutes, against 3 to 11. To find the leaf, the chip deck was cut to its first 1.3 ms (power-up and calibration) and run at tt with the drawn core extracted and one more leaf extracted at a time, nine runs at once on the eight cores (scratch configurations, ``signoff sim ... -j 1``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extracted besides the core
+     - Wall time
+   * - none
+     - 908 s
+   * - vtoi
+     - 940 s
+   * - event_latch
+     - 874 s
+   * - oneshot
+     - 856 s
+   * - injector
+     - 859 s
+   * - logic_buffer
+     - 884 s
+   * - bias
+     - 1761 s
+   * - leak_drive
+     - 1530 s
+
+On the first 0.45 ms alone, with up to eight runs at once, the core gave 198 s, the extracted gate drive 567 s, the same netlist with its wiring capacitors removed 493 s, and the extracted bias block with its wiring capacitors removed 241 s. The bias block's slowing therefore comes with its wiring capacitance, and the gate drive's mostly does not. Both extracted cells split each 20-finger and 4-finger PMOS of the pseudo-resistor chain into single 0.42 um devices (68 in each), where the schematics carry one device with nf, and the bias block's extracted metal1 resistor leaves a body node of its own of 0.08 fF. Which of these sets the time step was not found in the time that the work had. The whole-circuit configuration therefore takes both cells from their schematics, and the item stands open in the pending list. The drawn-core configuration's loop testbench, and single runs of the loop and leak testbenches at tt while drawing, simulate them extracted (Layout, above).
+
 Model, model bench and flow
 ---------------------------
 

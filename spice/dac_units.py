@@ -2,9 +2,8 @@
 """Types the repeated unit rows of trim_dac_flood.spice, trim_dac_ebb.spice and vtoi.spice.
 
 The rows under each bit and the fourteen offset rows of the DACs, and the diode and copy rows of
-both references and the zero and replica resistor segments in vtoi.spice, are pasted from this
-script's output. The switches, the inverters, the DACs' resistor segments, the rest of vtoi.spice
-and the comments around them are hand-written.
+both references in vtoi.spice, are pasted from this script's output. The switches, the inverters,
+the resistors, the rest of vtoi.spice and the comments around them are hand-written.
 """
 
 WEIGHTS = [(4, 16), (3, 8), (2, 4), (1, 2), (0, 1)]
@@ -34,16 +33,6 @@ def references():
             for name, drain, gate, rail, device, width, count in groups for index in range(1, count + 1)]
 
 
-def segments(name, first, last, count):
-    nodes = [first] + [f"{name}_{index}" for index in range(1, count)] + [last]
-    return [f"x{name}_{index} {nodes[index - 1]} {nodes[index]} vss sky130_fd_pr__res_xhigh_po_0p35 l=33.9"
-            for index in range(1, count + 1)]
-
-
-def resistors():
-    return segments("zero", "zero", "replica", 8) + segments("r", "replica", "vss", 160)
-
-
 if __name__ == "__main__":
     flood = ("sky130_fd_pr__nfet_01v8", "dacn", "vss", 1)
     ebb = ("sky130_fd_pr__pfet_01v8", "dacp", "vdd", 2)
@@ -52,4 +41,3 @@ if __name__ == "__main__":
         for bit, count in WEIGHTS:
             print("\n".join(units(bit, count, node, device, gate, rail, width)))
     print("\n".join(references()))
-    print("\n".join(resistors()))

@@ -49,7 +49,7 @@ The latest CI run, on the files of commit e7c9c8f (the wire loads between cells 
 
 Trim codes loaded by the calibration were 13 and 13 at tt and slow, and 14 and 14 at fast (flood and ebb). The injector is a pair of MIM capacitors with equal perimeters driven in antiphase, which moves 49.1 fC at tt, 54.7 fC at slow and 43.8 fC at fast on the extracted core, and each calibrated threshold lies between that charge and one LSB above it (Thresholds at the corners, in the design notes). The supply current is the vdd source's current in ngspice, including the 50 nA ibias. The cosimulated logic draws none there. The flow bench's power report gives the routed logic 2.47 nW of leakage and 106 nW in all at the worse of its slow and fast Liberty files, most of it in the clock tree, which keeps running after calibration. That estimate, about 60 nA at 1.8 V (described in the flow manual), would bring the supply near 0.76 uA at tt.
 
-The drawn core passes DRC (KLayout and Magic) and LVS for every cell. Its cells are 5,875 um2 (chargeamp), 1,164 um2 (comparator), 3,353 um2 (trim_dac_flood) and 3,692 um2 (trim_dac_ebb). All four planted faults were caught: a Miller capacitor typed at a tenth of its side in the V-to-I loop (row vtoi_phase_margin), a one-shot ramp capacitor typed at 2.6 um in place of 8.6 um (row model_refractory, 2.50 to 2.62 us against 5 to 20 us), the search testing the candidate code in place of the code below it (row logic_bench), and a missing via on the comparator's tail (LVS).
+Every analog block is drawn, and every drawn cell passes DRC (KLayout and Magic) and LVS in the drawn-core configuration (`signoff/tobex_core.toml`): chargeamp 5,875 um2, comparator 1,164 um2 (two instances), trim_dac_flood 3,353 um2, trim_dac_ebb 3,692 um2, vtoi 12,413 um2, bias 6,440 um2, leak_drive 5,013 um2, event_latch 266 um2, oneshot 379 um2, injector 285 um2 and logic_buffer 24.8 um2 (sixteen instances), 40,441 um2 in all before the wiring between them. The datasheet shows each cell. The benches of the whole circuit simulate every leaf from its extracted layout but the bias block and the pseudo-resistor's gate drive, which they still take from their schematics, because extracted they made those runs two to three times slower. That item is open in `signoff/pending`, and the drawn-core configuration runs its loop bench on both extracted. All four planted faults were caught: a Miller capacitor typed at a tenth of its side in the V-to-I loop (row vtoi_phase_margin), a one-shot ramp capacitor typed at 2.6 um in place of 8.6 um (row model_refractory, 2.50 to 2.62 us against 5 to 20 us), the search testing the candidate code in place of the code below it (row logic_bench), and a missing via on the comparator's tail (LVS).
 
 The project's own rows in `signoff/tobex.toml` (the same run) hold the design in its corners and over mismatch:
 

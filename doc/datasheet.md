@@ -20,7 +20,7 @@ Tobex is a change-of-charge event front end on SKY130 for a wearable piezoelectr
   vref --> vtoi --> unit current of both trim DACs
 ```
 
-Every analog block is drawn. The drawn core (`tobex_core`) contains the charge amplifier with its MIM array (ten Cf units, the injector pair and dummies), both comparators and both trim DACs with their resistors. The bias block, the pseudo-resistor's gate drive (leak_drive), the V-to-I reference, the event latch, the one-shot, the injector's switches and the logic buffers are drawn as leaves of their own, each by a short Magic script on the PDK's device generators. Every testbench simulates each leaf from its extracted layout, and the estimated wire loads of the routes between the leaves are in the whole-circuit fixture until the macro is assembled. The calibration logic tobex_cal is SystemVerilog and is cosimulated with the analog circuit in ngspice.
+Every analog block is drawn. The drawn core (`tobex_core`) contains the charge amplifier with its MIM array (ten Cf units, the injector pair and dummies), both comparators and both trim DACs with their resistors. The bias block, the pseudo-resistor's gate drive (leak_drive), the V-to-I reference, the event latch, the one-shot, the injector's switches and the logic buffers are drawn as leaves of their own, each by a short Magic script on the PDK's device generators. The testbenches simulate each leaf from its extracted layout, except that the testbenches of the whole-circuit configuration still take the bias block and the gate drive from their schematics, because their extracted netlists slowed those simulations two to three times (Extracted gate chain in the whole circuit, in the design notes). The drawn-core configuration runs the loop testbench on all three extracted. The estimated wire loads of the routes between the leaves are in the whole-circuit fixture until the macro is assembled. The calibration logic tobex_cal is SystemVerilog and is cosimulated with the analog circuit in ngspice.
 
 The areas of the drawn cells are those of the CI run, in which every cell passes DRC in KLayout and Magic and matches its schematic in LVS.
 
