@@ -252,7 +252,7 @@ The cases below were found while the remaining seven leaves were drawn and their
      - The V-to-I loop's phase margin was measured by breaking the loop at the sense input of a subcircuit inside vtoi. The drawn cell is extracted flat, so no testbench could break it there.
      - would lose the V-to-I stability row on the drawn cell
      - sense is a port of vtoi, joined to replica one level up in tobex_core, and the loop testbench breaks the loop at the cell's pins.
-     - V-to-I loop testbench, row vtoi_phase_margin at every corner on the extracted cell. LVS of vtoi.
+     - V-to-I loop testbench of tobex_core, row core_vtoi_phase_margin at every corner on the extracted cell. LVS of vtoi.
    * - 40
      - The injector's schematic carried the estimated loads of its plate routes, which LVS refuses as ideal elements, and which the extracted switch cell would partly count again.
      - the injector's LVS could never match
@@ -261,7 +261,7 @@ The cases below were found while the remaining seven leaves were drawn and their
    * - 41
      - The replica resistor was the generic res_xhigh_po, while the DACs use the fixed-width res_xhigh_po_0p35 that Magic extracts, and ngspice drops the generic model's temperature coefficient. Drawn, the replica would not have matched its schematic, and the two would not have tracked over temperature.
      - risks the threshold rows over temperature
-     - The replica's 20 units and the zero resistor are drawn and written as the DAC resistor is, eight series segments of 33.9 um of res_xhigh_po_0p35 each, in the same direction.
+     - The replica's 20 units and the zero resistor are drawn as the DAC resistor is, eight series segments of 33.9 um of res_xhigh_po_0p35 each, in the same direction. The schematic writes each unit as one res_xhigh_po_0p35 of 271.2 um, which LVS merges the segments into (case 44).
      - DAC testbench (LSB and code-16 voltage at every corner). Untrimmed testbench.
    * - 42
      - leak_drive's first step-down sits in an n-well on amp_out, and its gate couples prlow1 to amp_out, so the drawn gate drive loads the amplifier. The first layout slowed the amplifier's settling from 2.64 to 3.8 us at tt and moved the 0.8 mV decision toward the trial's sample time.
@@ -274,7 +274,7 @@ The cases below were found while the remaining seven leaves were drawn and their
      - None yet. The spread is the pseudo-resistor's own, and the drawn cells widen it little (the gate voltage's spread over 40 operating-point samples is 8.6 mV extracted against 8.0 mV on the schematic). It is recorded here, not mended in this layout work.
      - Leak testbench, project rows leak_flood_mismatch and leak_ebb_mismatch (20 samples, fixed seed). Runs with --seed 2 to 10 while drawing, outside CI.
    * - 44
-     - Extracted, the bias block and the pseudo-resistor's gate drive made the whole-circuit simulations two to three times slower (the chip deck's first 1.3 ms at tt took 1761 s and 1530 s against 908 s), which would take CI past its time limit.
-     - blocks every whole-circuit row on those two extracted leaves within CI's time
-     - None yet. The whole-circuit configuration takes both from their schematics, and the item is open in the pending list. Both are drawn, clean and matched, and the drawn-core configuration's loop bench runs on them extracted (Extracted gate chain in the whole circuit, in the design notes).
-     - Loop bench of tobex_core (row core_phase_margin) on the extracted amplifier, bias block and gate drive. Pending row bias_leak_drive_extracted.
+     - Extracted, the bias block and the pseudo-resistor's gate drive made the whole-circuit simulations two to three times slower (the chip deck's first 1.3 ms at tt took 1761 s and 1530 s against 908 s), and the V-to-I reference's 168 resistor segments, each a nonlinear model, slowed them more than four times (a 0.45 ms deck in 50 s with 21 units, not done after 228 s with 168 segments). Together they would take CI far past its time limit.
+     - blocks the whole-circuit rows on those three extracted leaves within CI's time
+     - The V-to-I schematic writes its 21 resistor units whole, which LVS merges the drawn segments into. The whole-circuit configuration takes the three leaves from their schematics, and the item is open in the pending list. All three are drawn, clean and matched, and the drawn-core configuration runs the loop benches on them extracted (Whole-circuit simulation time on extracted leaves, in the design notes).
+     - Loop bench of tobex_core (row core_phase_margin) on the extracted amplifier, bias block and gate drive, and its V-to-I loop bench (row core_vtoi_phase_margin) on the extracted V-to-I cell. Pending row bias_leak_drive_vtoi_extracted.

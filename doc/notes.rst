@@ -191,10 +191,10 @@ The remaining seven leaves were drawn next. These failures were met on them, eac
 - Label patches placed past the end of a metal2 track came within 0.14 um of the next net on the same track (met2.2). The latch's outputs are labelled on the metal3 that joins their tracks (DRC, event_latch).
 - A label placed on a via2 was moved by Magic onto the via layer. Label points sit off vias (signoff extract, logic_buffer).
 
-Extracted gate chain in the whole circuit
------------------------------------------
+Whole-circuit simulation time on extracted leaves
+-------------------------------------------------
 
-With every leaf extracted, the first CI run of the drawn leaves was stopped after 49 minutes (``bash .ci/run`` in a fresh clone of commit 6af6816, which shared the machine with a faults run for its first 20 minutes). The chip testbench's three runs had been going for 48 minutes, against about 10 minutes each in the CI run of commit e7c9c8f, and the untrimmed testbench's mismatch samples for 12 minutes, against 3 to 11. To find the leaf, the chip deck was cut to its first 1.3 ms (power-up and calibration) and run at tt with the drawn core extracted and one more leaf extracted at a time, nine runs at once on the eight cores (scratch configurations, ``signoff sim ... -j 1``):
+With every leaf extracted, the first CI run of the drawn leaves was stopped after 49 minutes (``bash .ci/run`` in a fresh clone of commit 6af6816, which shared the machine with a faults run for its first 20 minutes). The chip testbench's three runs had been going for 48 minutes, against about 10 minutes each in the CI run of commit e7c9c8f, and the untrimmed testbench's mismatch samples for 12 minutes, against 3 to 11. To find the leaf, the chip deck was cut to its first 1.3 ms (power-up and calibration) and run at tt with the drawn core extracted and one more leaf extracted at a time, nine runs at once on the eight cores (scratch configurations, ``signoff sim ... -j 1``). In all of these the V-to-I schematic already carried its replica as the 168 drawn segments:
 
 .. list-table::
    :header-rows: 1
@@ -218,7 +218,11 @@ With every leaf extracted, the first CI run of the drawn leaves was stopped afte
    * - leak_drive
      - 1530 s
 
-On the first 0.45 ms alone, with up to eight runs at once, the core gave 198 s, the extracted gate drive 567 s, the same netlist with its wiring capacitors removed 493 s, and the extracted bias block with its wiring capacitors removed 241 s. The bias block's slowing therefore comes with its wiring capacitance, and the gate drive's mostly does not. Both extracted cells split each 20-finger and 4-finger PMOS of the pseudo-resistor chain into single 0.42 um devices (68 in each), where the schematics carry one device with nf, and the bias block's extracted metal1 resistor leaves a body node of its own of 0.08 fF. Which of these sets the time step was not found in the time that the work had. The whole-circuit configuration therefore takes both cells from their schematics, and the item stands open in the pending list. The drawn-core configuration's loop testbench, and single runs of the loop and leak testbenches at tt while drawing, simulate them extracted (Layout, above).
+On the first 0.45 ms alone, with up to eight runs at once, the core gave 198 s, the extracted gate drive 567 s, the same netlist with its wiring capacitors removed 493 s, and the extracted bias block with its wiring capacitors removed 241 s. The bias block's slowing therefore comes with its wiring capacitance, and the gate drive's mostly does not. Both extracted cells split each 20-finger and 4-finger PMOS of the pseudo-resistor chain into single 0.42 um devices (68 in each), where the schematics carry one device with nf, and the bias block's extracted metal1 resistor leaves a body node of its own of 0.08 fF. Which of these sets the time step was not found.
+
+A second CI run (commit f3bfde9), with the bias block and the gate drive taken from their schematics, was stopped after about 33 minutes, with its chip runs at 32 minutes and its first untrimmed samples having taken 17 to 22 minutes each, so something else was slow too. Each segment of res_xhigh_po_0p35 is the kit's nonlinear resistor subcircuit, with two internal nodes and a resistance that depends on its own voltage and the substrate's, and the V-to-I schematic had grown from 21 units to the 168 drawn segments. On the 0.45 ms deck, two runs at once, the schematic with 21 units took 50 s, while the one with 168 segments had not finished after 228 s and was stopped. On the 21-unit schematic, extracting the bias block and the gate drive as well took the deck past 160 s, against 50 s, before it was stopped.
+
+The V-to-I schematic therefore writes each replica unit and the zero resistor as one res_xhigh_po_0p35 of 271.2 um, into which LVS merges the drawn segments, and the DAC testbench at tt gives the same LSBs as the old schematic (3.3456 and 3.3928 mV). The whole-circuit configuration takes the bias block, the gate drive and the V-to-I reference from their schematics, because the extracted V-to-I cell holds the 168 segments and the other two slow the run as above. The item stands open in the pending list. The drawn-core configuration runs the loop testbench on the extracted amplifier, bias block and gate drive, and the V-to-I loop testbench on the extracted V-to-I cell (row core_vtoi_phase_margin).
 
 Model, model bench and flow
 ---------------------------
@@ -871,6 +875,8 @@ The simulations then moved to ngspice's KLU solver. In a scratch A/B run of the 
      - 479 s
 
 The two KLU runs ran the same files, yet their benches' runs add up to 26,300 s and 18,400 s, so this machine's speed varied by about 40% from one run to another, and the CI times bound what a run takes here rather than measure the solver. The side-by-side run of the trials bench above is the fair comparison. The loop bench's ac analysis took about three times as long with KLU in both runs. Of the 249 figures of the rows, none moved by more than 0.02 of its unit against the Sparse run: the largest moves were 0.015 mV in the resting offset at fast (-7.065 to -7.049 mV), 0.02 us in the calibration time, 0.0035 fC in one calibrated ebb threshold over mismatch and 0.003 points in the model's ebb error (compared by a scratch script on the runs' spec/values.csv). The model bench's fitted parameters moved by at most 0.006 mV us (flood integral constant at fast). CI took 32 and 45 minutes in the two KLU runs, against the 30 minutes aimed at.
+
+With the remaining leaves drawn, the CI run of commit 3003f3c (``bash .ci/run`` in a fresh clone with an empty HOME, 8 cores) was started, but it had not ended when these notes were written: after 23 minutes its chip runs, untrimmed samples, steps, loop and model runs were under way or done, and the sequence bench and the faults had not started. Its bench table is therefore not given here. The long benches gained a ``minutes`` key before that run, with room for a loaded machine: 60 for chip and steps, 75 for sequence and model, and 45 for trials and untrimmed.
 
 Noise analysis empty with KLU
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -21,6 +21,17 @@ Tobex is a change-of-charge event front end on SKY130 for a wearable piezoelectr
 
 All figures below come from one run of `bash .ci/run` in a fresh clone with an empty HOME (52 minutes on 8 cores, 3113 s, at commit 2ab3b25, `signoff run` on `signoff/tobex.toml` and `signoff/tobex_core.toml`, verdict SIGNOFF PASS for both, with nothing in the pending list), at the three corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, res and cap high) and fast (ff, 1.98 V, 70 C, res and cap low). The drawn core (the charge amplifier with its MIM array, both comparators and both trim DACs) is simulated from its extracted layout. The bias block, the pseudo-resistor's gate drive, the V-to-I reference, the event latch, the one-shot, the injector switches and the logic buffers are schematics with estimated wire loads. The calibration logic is cosimulated in the chip, sequence, steps and trials testbenches and in the model bench's events deck. The model rows come from the real-number model on parameters that the model bench measures on the transistors at the same corner in the same run. The mismatch rows use fixed-seed samples at tt. The margin is the distance to the nearer limit at the worst corner.
 
+The remaining seven leaves are now drawn (below), and the whole-circuit benches simulate four of them, the event latch, the one-shot, the injector's switches and the logic buffers, from their extracted layouts. The figures in the tables were made before that, and the CI run of the drawn leaves (commit 3003f3c, in a fresh clone with an empty HOME) had not ended when this was written, so none of its figures is given here. Single runs at tt on the drawn leaves, each by `signoff sim` on one bench, gave these figures:
+
+| Bench | Leaves extracted | Figure | Schematic | Extracted |
+|---|---|---|---|---|
+| latch | event_latch, oneshot, logic_buffer | wrong or missing events | 0 | 0 |
+| latch | event_latch, oneshot, logic_buffer | refractory time | 9.47 us | 10.36 us |
+| vtoi_loop (tobex_core) | vtoi, both DACs | V-to-I loop phase margin | 72.98 deg | 68.24 deg |
+| loop | bias, leak_drive, chargeamp | loop phase margin, resting offset | 85.13 deg, -3.80 mV | 84.71 deg, -3.93 mV |
+| leak | bias, leak_drive, chargeamp | decay after +45 and -45 fC | 1.183 s, 1.008 s | 1.231 s, 1.044 s |
+| leak, 20 samples | bias, leak_drive, chargeamp | decay after +45 and -45 fC | 0.86 to 1.61 s, 0.62 to 1.48 s | 0.96 to 1.90 s, 0.77 to 1.87 s |
+
 The latest CI run, on the files of commit e7c9c8f (the wire loads between cells moved into the whole-circuit fixture, and ngspice's KLU solver), took 32 minutes (1923 s) and ended SIGNOFF PASS for both configurations, with nothing pending. An earlier run of the same files but for comments took 45 minutes, because this machine's speed varies from run to run. Every figure below is the same in both runs to the digits given, except the resting offset at fast, -7.05 mV there against -7.06 mV (Sign-off time, in the design notes).
 
 | Row | Limit | tt | slow | fast | Margin | Unit |
@@ -49,7 +60,7 @@ The latest CI run, on the files of commit e7c9c8f (the wire loads between cells 
 
 Trim codes loaded by the calibration were 13 and 13 at tt and slow, and 14 and 14 at fast (flood and ebb). The injector is a pair of MIM capacitors with equal perimeters driven in antiphase, which moves 49.1 fC at tt, 54.7 fC at slow and 43.8 fC at fast on the extracted core, and each calibrated threshold lies between that charge and one LSB above it (Thresholds at the corners, in the design notes). The supply current is the vdd source's current in ngspice, including the 50 nA ibias. The cosimulated logic draws none there. The flow bench's power report gives the routed logic 2.47 nW of leakage and 106 nW in all at the worse of its slow and fast Liberty files, most of it in the clock tree, which keeps running after calibration. That estimate, about 60 nA at 1.8 V (described in the flow manual), would bring the supply near 0.76 uA at tt.
 
-Every analog block is drawn, and every drawn cell passes DRC (KLayout and Magic) and LVS in the drawn-core configuration (`signoff/tobex_core.toml`): chargeamp 5,875 um2, comparator 1,164 um2 (two instances), trim_dac_flood 3,353 um2, trim_dac_ebb 3,692 um2, vtoi 12,413 um2, bias 6,440 um2, leak_drive 5,013 um2, event_latch 266 um2, oneshot 379 um2, injector 285 um2 and logic_buffer 24.8 um2 (sixteen instances), 40,441 um2 in all before the wiring between them. The datasheet shows each cell. The benches of the whole circuit simulate every leaf from its extracted layout but the bias block and the pseudo-resistor's gate drive, which they still take from their schematics, because extracted they made those runs two to three times slower. That item is open in `signoff/pending`, and the drawn-core configuration runs its loop bench on both extracted. All four planted faults were caught: a Miller capacitor typed at a tenth of its side in the V-to-I loop (row vtoi_phase_margin), a one-shot ramp capacitor typed at 2.6 um in place of 8.6 um (row model_refractory, 2.50 to 2.62 us against 5 to 20 us), the search testing the candidate code in place of the code below it (row logic_bench), and a missing via on the comparator's tail (LVS).
+Every analog block is drawn, and every drawn cell passes DRC (KLayout and Magic) and LVS in the drawn-core configuration (`signoff/tobex_core.toml`): chargeamp 5,875 um2, comparator 1,164 um2 (two instances), trim_dac_flood 3,353 um2, trim_dac_ebb 3,692 um2, vtoi 12,413 um2, bias 6,440 um2, leak_drive 5,013 um2, event_latch 266 um2, oneshot 379 um2, injector 285 um2 and logic_buffer 24.8 um2 (sixteen instances), 40,441 um2 in all before the wiring between them. The datasheet shows each cell. The benches of the whole circuit simulate every leaf from its extracted layout but the bias block, the pseudo-resistor's gate drive and the V-to-I reference, which they still take from their schematics, because extracted they made those runs several times slower. That item is open in `signoff/pending`. The drawn-core configuration runs its loop bench on the extracted amplifier, bias block and gate drive, and the V-to-I loop bench on the extracted V-to-I cell. All four planted faults were caught: a Miller capacitor typed at a tenth of its side in the V-to-I loop (row vtoi_phase_margin), a one-shot ramp capacitor typed at 2.6 um in place of 8.6 um (row model_refractory, 2.50 to 2.62 us against 5 to 20 us), the search testing the candidate code in place of the code below it (row logic_bench), and a missing via on the comparator's tail (LVS). Each circuit fault is now one patch that types the same wrong size into the leaf's schematic and its layout script, with a layout build. Run once with `signoff run signoff/tobex.toml --only faults` in the working tree, while the whole circuit still simulated the extracted V-to-I cell and one-shot, the Miller fault gave 15.29 to 15.54 deg at the three corners and the ramp fault a model refractory time of 2.93 us at slow, both caught (that run was stopped once they had failed).
 
 The project's own rows in `signoff/tobex.toml` (the same run) hold the design in its corners and over mismatch:
 

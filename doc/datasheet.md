@@ -20,9 +20,9 @@ Tobex is a change-of-charge event front end on SKY130 for a wearable piezoelectr
   vref --> vtoi --> unit current of both trim DACs
 ```
 
-Every analog block is drawn. The drawn core (`tobex_core`) contains the charge amplifier with its MIM array (ten Cf units, the injector pair and dummies), both comparators and both trim DACs with their resistors. The bias block, the pseudo-resistor's gate drive (leak_drive), the V-to-I reference, the event latch, the one-shot, the injector's switches and the logic buffers are drawn as leaves of their own, each by a short Magic script on the PDK's device generators. The testbenches simulate each leaf from its extracted layout, except that the testbenches of the whole-circuit configuration still take the bias block and the gate drive from their schematics, because their extracted netlists slowed those simulations two to three times (Extracted gate chain in the whole circuit, in the design notes). The drawn-core configuration runs the loop testbench on all three extracted. The estimated wire loads of the routes between the leaves are in the whole-circuit fixture until the macro is assembled. The calibration logic tobex_cal is SystemVerilog and is cosimulated with the analog circuit in ngspice.
+Every analog block is drawn. The drawn core (`tobex_core`) contains the charge amplifier with its MIM array (ten Cf units, the injector pair and dummies), both comparators and both trim DACs with their resistors. The bias block, the pseudo-resistor's gate drive (leak_drive), the V-to-I reference, the event latch, the one-shot, the injector's switches and the logic buffers are drawn as leaves of their own, each by a short Magic script on the PDK's device generators. The testbenches simulate each leaf from its extracted layout, except that the testbenches of the whole-circuit configuration still take the bias block, the gate drive and the V-to-I reference from their schematics, because their extracted netlists slowed those simulations several times (Whole-circuit simulation time on extracted leaves, in the design notes). The drawn-core configuration runs the loop testbench on the extracted amplifier, bias block and gate drive, and the V-to-I loop testbench on the extracted V-to-I cell. The estimated wire loads of the routes between the leaves are in the whole-circuit fixture until the macro is assembled. The calibration logic tobex_cal is SystemVerilog and is cosimulated with the analog circuit in ngspice.
 
-The areas of the drawn cells are those of the CI run, in which every cell passes DRC in KLayout and Magic and matches its schematic in LVS.
+The areas of the drawn cells are those of `signoff run signoff/tobex_core.toml` on the layout scripts of this version (drawn-core run), in which every cell passes DRC in KLayout and Magic and matches its schematic in LVS.
 
 | Cell | Area | Instances |
 |---|---|---|
@@ -38,7 +38,7 @@ The areas of the drawn cells are those of the CI run, in which every cell passes
 | injector | 285 um2 | 1 |
 | logic_buffer | 24.8 um2 | 16 |
 
-The leaves add up to 40,441 um2 with every instance counted, before the wiring between them. The V-to-I reference is the largest, because its replica resistor is 20 units of the DAC resistor (168 segments of 33.9 um of res_xhigh_po_0p35 with the zero resistor), drawn in the DACs' direction so that the replica and the DACs track. The mirrors of the bias block and the V-to-I reference are rows of unit devices with shorted dummies at their ends, interdigitated where a diode and its copies share a row. Each body of the pseudo-resistor's gate chain other than vdd (vref, amp_out, prwell1, prwell2, prhigh1 and prhigh2) has an n-well of its own. The one-shot's ramp capacitor is an 8.6 um MIM square beside its gates.
+The leaves add up to 40,441 um2 with every instance counted, before the wiring between them. The V-to-I reference is the largest, because its replica resistor is 20 units of the DAC resistor (168 segments of 33.9 um of res_xhigh_po_0p35 with the zero resistor), drawn in the DACs' direction so that the replica and the DACs track. Its schematic writes each 271.2 um unit whole, which LVS merges the segments into. The mirrors of the bias block and the V-to-I reference are rows of unit devices with shorted dummies at their ends, interdigitated where a diode and its copies share a row. Each body of the pseudo-resistor's gate chain other than vdd (vref, amp_out, prwell1, prwell2, prhigh1 and prhigh2) has an n-well of its own. The one-shot's ramp capacitor is an 8.6 um MIM square beside its gates.
 
 The layout pictures below are generated from the drawn cells' GDS by layout/png.py in KLayout.
 
@@ -158,7 +158,7 @@ The sign-off corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, resistors and 
 
 Typ is the figure at tt. Min and max are the least and greatest of the tt, slow and fast figures, or of the mismatch samples where the conditions say so. The figure of each corner is in the Results section of the project overview. Every row names its sign-off row in parentheses.
 
-The source says what was simulated. Extracted core means that the drawn cells in the testbench are simulated from their extracted layout and every other block from its schematic with estimated wire loads. Schematic means that no drawn cell takes part. Model is the real-number model, RTL is the calibration logic's SystemVerilog in Icarus, and routed logic is the calibration logic after the OpenROAD flow. The run names a run from the table under Runs and the testbench that printed the figure.
+The figures of the tables below come from the CI run of commit 2ab3b25, in which only the drawn core was extracted. The source says what was simulated. Extracted core means that the core's drawn cells in the testbench are simulated from their extracted layout and every other block from its schematic with estimated wire loads. Schematic means that no drawn cell takes part. Model is the real-number model, RTL is the calibration logic's SystemVerilog in Icarus, and routed logic is the calibration logic after the OpenROAD flow. The run names a run from the table under Runs and the testbench that printed the figure.
 
 ### Specification rows
 
@@ -275,6 +275,8 @@ The counts follow the thresholds at the loaded codes, which are 48.6 and 48.8 fC
 |---|---|---|
 | CI | `bash .ci/run` in a fresh clone of commit 2ab3b25 with an empty HOME, which runs `signoff run` on the Tobex and drawn-core configurations. This version keeps that commit's circuits, layout, benches, logic and model | Verdicts SIGNOFF PASS for tobex and for tobex_core, with nothing pending. The figures are those of the Results section of the project overview |
 | latest CI | `bash .ci/run` as above, in a fresh clone of the files of commit e7c9c8f (wire loads between cells in the whole-circuit fixture, KLU solver) | SIGNOFF PASS for tobex and tobex_core, nothing pending, 32 minutes. Every figure of the tables equals that of the CI run to the digits given, except the resting offset at fast (-7.05 against -7.06 mV, shown as -7.1) |
+| drawn-core run | `signoff run -j 3 signoff/tobex_core.toml` in the working tree of this version, after `make all` | SIGNOFF PASS: DRC in KLayout and Magic and LVS of all eleven cells, and the loop row on the extracted amplifier, bias block and gate drive. Gives the areas |
+| drawn leaves CI | `bash .ci/run` in a fresh clone of commit 3003f3c with an empty HOME | Not ended when this version was written, so no figure of it is given |
 | release | `signoff run --release -j 12` on `signoff/tobex_core.toml`, then on `signoff/tobex.toml`, in the clone of the CI run after it | SIGNOFF PASS on both as releases, with nothing pending. Every figure of the tobex run equals that of the CI run |
 | leak mismatch | `signoff sim signoff/tobex.toml leak --corner tt,slow,fast -j 2 --out build/plots/runs` | 20 samples at each corner besides the corners themselves |
 | latch | `signoff sim signoff/tobex.toml latch --corner tt,slow,fast --samples 0 -j 2 --out build/plots/latch` | Refractory time of the latch and one-shot, no wrong or missing event |
