@@ -7,30 +7,6 @@ set rings {}
 set dummies 0
 set left_edge -0.6
 
-# ring to metal2 track, stacked on the ring's local interconnect
-proc tie {bus x} {
-    global track
-    set y $track($bus)
-    at $x $y 0.085
-    sky130::mcon_draw
-    at $x $y 0.13
-    sky130::via1_draw
-    touch $bus $x
-}
-
-# metal3 vertical through the listed tracks
-proc vertical {x buses} {
-    global track
-    set ys {}
-    foreach bus $buses {
-        at $x $track($bus) 0.14
-        sky130::via2_draw
-        touch $bus $x
-        lappend ys $track($bus)
-    }
-    rect metal3 [expr {$x - 0.19}] [expr {[tcl::mathfunc::min {*}$ys] - 0.19}] [expr {$x + 0.19}] [expr {[tcl::mathfunc::max {*}$ys] + 0.19}]
-}
-
 # gates and strips of one device to their tracks
 # A strip named "-" is shared inside a series pair and needs no track.
 proc device_drops {x l gate nets channel gate_channel outer inner} {

@@ -98,30 +98,6 @@ set rows {
 
 array set span {}
 
-# ring to metal2 track, stacked on the ring's local interconnect
-proc tie {bus x} {
-    global track
-    set y $track($bus)
-    at $x $y 0.085
-    sky130::mcon_draw
-    at $x $y 0.13
-    sky130::via1_draw
-    touch $bus $x
-}
-
-# metal3 vertical through the listed tracks
-proc vertical {x buses} {
-    global track
-    set ys {}
-    foreach bus $buses {
-        at $x $track($bus) 0.14
-        sky130::via2_draw
-        touch $bus $x
-        lappend ys $track($bus)
-    }
-    rect metal3 [expr {$x - 0.19}] [expr {[tcl::mathfunc::min {*}$ys] - 0.19}] [expr {$x + 0.19}] [expr {[tcl::mathfunc::max {*}$ys] + 0.19}]
-}
-
 # devices
 array set types {n nfet_01v8 nl nfet_01v8_lvt p pfet_01v8 pl pfet_01v8_lvt}
 set count 0

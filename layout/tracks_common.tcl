@@ -96,3 +96,27 @@ proc rings_and_rails {} {
     box values [um [expr {$x1 + 0.4}]] [um [expr {$y2 - 0.085}]] [um [expr {$x2 - 0.4}]] [um [expr {$y2 + 0.085}]]
     sky130::mcon_draw
 }
+
+# ring to metal2 track, stacked on the ring's local interconnect
+proc tie {bus x} {
+    global track
+    set y $track($bus)
+    at $x $y 0.085
+    sky130::mcon_draw
+    at $x $y 0.13
+    sky130::via1_draw
+    touch $bus $x
+}
+
+# metal3 vertical through the listed tracks
+proc vertical {x buses} {
+    global track
+    set ys {}
+    foreach bus $buses {
+        at $x $track($bus) 0.14
+        sky130::via2_draw
+        touch $bus $x
+        lappend ys $track($bus)
+    }
+    rect metal3 [expr {$x - 0.19}] [expr {[tcl::mathfunc::min {*}$ys] - 0.19}] [expr {$x + 0.19}] [expr {[tcl::mathfunc::max {*}$ys] + 0.19}]
+}

@@ -41,17 +41,6 @@ proc draw_rows {rows} {
     }
 }
 
-# ring to metal2 track, stacked on the ring's local interconnect
-proc tie {bus x} {
-    global track
-    set y $track($bus)
-    at $x $y 0.085
-    sky130::mcon_draw
-    at $x $y 0.13
-    sky130::via1_draw
-    touch $bus $x
-}
-
 # every listed track of a net reaches the net's metal3 spine at x
 proc spine {net x buses} {
     global track
