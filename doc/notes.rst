@@ -876,7 +876,7 @@ The simulations then moved to ngspice's KLU solver. In a scratch A/B run of the 
 
 The two KLU runs ran the same files, yet their benches' runs add up to 26,300 s and 18,400 s, so this machine's speed varied by about 40% from one run to another, and the CI times bound what a run takes here rather than measure the solver. The side-by-side run of the trials bench above is the fair comparison. The loop bench's ac analysis took about three times as long with KLU in both runs. Of the 249 figures of the rows, none moved by more than 0.02 of its unit against the Sparse run: the largest moves were 0.015 mV in the resting offset at fast (-7.065 to -7.049 mV), 0.02 us in the calibration time, 0.0035 fC in one calibrated ebb threshold over mismatch and 0.003 points in the model's ebb error (compared by a scratch script on the runs' spec/values.csv). The model bench's fitted parameters moved by at most 0.006 mV us (flood integral constant at fast). CI took 32 and 45 minutes in the two KLU runs, against the 30 minutes aimed at.
 
-With the remaining leaves drawn, the CI run of commit 3003f3c (``bash .ci/run`` in a fresh clone with an empty HOME, 8 cores) was started, but it had not ended when these notes were written: after 23 minutes its chip runs, untrimmed samples, steps, loop and model runs were under way or done, and the sequence bench and the faults had not started. Its bench table is therefore not given here. The long benches gained a ``minutes`` key before that run, with room for a loaded machine: 60 for chip and steps, 75 for sequence and model, and 45 for trials and untrimmed.
+With the remaining leaves drawn, the CI run of commit 3003f3c (``bash .ci/run`` in a fresh clone with an empty HOME, 8 cores) was started, but it had not ended when these notes were written. Its drawn-core configuration ended SIGNOFF PASS in 828 s, against 310 s in the run of commit e7c9c8f, because its loop bench now runs on the extracted bias block and gate drive and the V-to-I loop bench was added. After 25 minutes the whole-circuit configuration's chip, untrimmed, steps, model and sequence runs were under way or done, and its faults had not started, so its bench table is not given here. The long benches gained a ``minutes`` key before that run, with room for a loaded machine: 60 for chip and steps, 75 for sequence and model, and 45 for trials and untrimmed.
 
 Noise analysis empty with KLU
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
