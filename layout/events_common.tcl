@@ -1,17 +1,4 @@
-units internal
-snap internal
-drc off
-
-proc um {value} { format %.3fum $value }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc at {x y half} {
-    box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] [um [expr {$x + $half}]] [um [expr {$y + $half}]]
-}
+source [file join [file dirname [info script]] tracks_common.tcl]
 
 proc via1_at {x y} { at $x $y 0.13; sky130::via1_draw }
 proc via2_at {x y} { at $x $y 0.14; sky130::via2_draw }
