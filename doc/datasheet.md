@@ -276,7 +276,7 @@ The counts follow the thresholds at the loaded codes, which are 48.6 and 48.8 fC
 | CI | `bash .ci/run` in a fresh clone of commit 2ab3b25 with an empty HOME, which runs `signoff run` on the Tobex and drawn-core configurations. This version keeps that commit's circuits, layout, benches, logic and model | Verdicts SIGNOFF PASS for tobex and for tobex_core, with nothing pending. The figures are those of the Results section of the project overview |
 | latest CI | `bash .ci/run` as above, in a fresh clone of the files of commit e7c9c8f (wire loads between cells in the whole-circuit fixture, KLU solver) | SIGNOFF PASS for tobex and tobex_core, nothing pending, 32 minutes. Every figure of the tables equals that of the CI run to the digits given, except the resting offset at fast (-7.05 against -7.06 mV, shown as -7.1) |
 | drawn-core run | `signoff run -j 3 signoff/tobex_core.toml` in the working tree of this version, after `make all` | SIGNOFF PASS: DRC in KLayout and Magic and LVS of all eleven cells, and the loop row on the extracted amplifier, bias block and gate drive. Gives the areas |
-| drawn leaves CI | `bash .ci/run` in a fresh clone of commit 3003f3c with an empty HOME | tobex_core ended SIGNOFF PASS in 828 s (DRC and LVS of all eleven cells, core_phase_margin 84.7 to 84.8 deg, core_vtoi_phase_margin 68.1 to 68.9 deg). tobex had not ended when this version was written, so no whole-circuit figure of it is given |
+| drawn leaves CI | `bash .ci/run` in a fresh clone of commit 3003f3c with an empty HOME | tobex_core ended SIGNOFF PASS in 828 s (DRC and LVS of all eleven cells, core_phase_margin 84.7 to 84.8 deg, core_vtoi_phase_margin 68.1 to 68.9 deg). tobex had passed its specification check (51 of 51 items, 2763 s) with its faults still running when this version was written, so the tables keep the figures of the CI run |
 | release | `signoff run --release -j 12` on `signoff/tobex_core.toml`, then on `signoff/tobex.toml`, in the clone of the CI run after it | SIGNOFF PASS on both as releases, with nothing pending. Every figure of the tobex run equals that of the CI run |
 | leak mismatch | `signoff sim signoff/tobex.toml leak --corner tt,slow,fast -j 2 --out build/plots/runs` | 20 samples at each corner besides the corners themselves |
 | latch | `signoff sim signoff/tobex.toml latch --corner tt,slow,fast --samples 0 -j 2 --out build/plots/latch` | Refractory time of the latch and one-shot, no wrong or missing event |
