@@ -21,7 +21,7 @@ Tobex is a change-of-charge event front end on SKY130 for a wearable piezoelectr
 
 All figures below come from one run of `bash .ci/run` in a fresh clone with an empty HOME (52 minutes on 8 cores, 3113 s, at commit 2ab3b25, `signoff run` on `signoff/tobex.toml` and `signoff/tobex_core.toml`, verdict SIGNOFF PASS for both, with nothing in the pending list), at the three corners of the specification: tt (1.8 V, 27 C), slow (ss, 1.62 V, 0 C, res and cap high) and fast (ff, 1.98 V, 70 C, res and cap low). The drawn core (the charge amplifier with its MIM array, both comparators and both trim DACs) is simulated from its extracted layout. The bias block, the pseudo-resistor's gate drive, the V-to-I reference, the event latch, the one-shot, the injector switches and the logic buffers are schematics with estimated wire loads. The calibration logic is cosimulated in the chip, sequence, steps and trials testbenches and in the model bench's events deck. The model rows come from the real-number model on parameters that the model bench measures on the transistors at the same corner in the same run. The mismatch rows use fixed-seed samples at tt. The margin is the distance to the nearer limit at the worst corner.
 
-The remaining seven leaves are now drawn (below), and the whole-circuit benches simulate four of them, the event latch, the one-shot, the injector's switches and the logic buffers, from their extracted layouts. The figures in the tables were made before that. In the CI run of the drawn leaves (commit 3003f3c, in a fresh clone with an empty HOME) the drawn-core configuration ended SIGNOFF PASS in 828 s, with DRC and LVS of all eleven cells, the loop phase margin on the extracted amplifier, bias block and gate drive at 84.7, 84.8 and 84.7 deg, and the V-to-I loop's phase margin on its extracted cell at 68.2, 68.9 and 68.1 deg (tt, slow, fast, row core_vtoi_phase_margin). The whole-circuit configuration of that run had passed its specification check, 51 of 51 items in 2763 s, but its planted faults were still running when this was written, so its verdict is not given here. The model rows held, with the model's event width at 11.44, 12.89 and 10.29 us (tt, slow, fast) against 10.46, 11.78 and 9.35 us before, since the extracted one-shot's ramp carries its wiring. Of its benches, the chip bench had ended at the three corners with calibrated thresholds of 49.27 and 49.28 fC at tt, 56.43 and 55.23 fC at slow and 44.10 and 44.64 fC at fast (flood and ebb), calibration in 1051 us, no error in the short sequence, and 0.698 uA of supply at tt, the steps bench's three corners gave exactly one event of the right polarity for +-75 fC, none for +-30 fC and no error on the +-3 and +-6 pC steps, with latencies of 5.78 and 5.74 us at tt, 7.02 and 6.73 us at slow and 5.23 and 5.26 us at fast (flood and ebb), and the latch bench, with the event latch, one-shot and logic buffers extracted, gave no wrong or missing event at any corner. Single runs at tt on the drawn leaves, each by `signoff sim` on one bench, gave these figures:
+The remaining seven leaves are now drawn (below), and the whole-circuit benches simulate four of them, the event latch, the one-shot, the injector's switches and the logic buffers, from their extracted layouts. The figures in the tables were made before that. In the CI run of the drawn leaves (commit 3003f3c, in a fresh clone with an empty HOME) the drawn-core configuration ended SIGNOFF PASS in 828 s, with DRC and LVS of all eleven cells, the loop phase margin on the extracted amplifier, bias block and gate drive at 84.7, 84.8 and 84.7 deg, and the V-to-I loop's phase margin on its extracted cell at 68.2, 68.9 and 68.1 deg (tt, slow, fast, row core_vtoi_phase_margin). The whole-circuit configuration of that run had passed its specification check, 51 of 51 items in 2763 s, but its planted faults were still running when this was written, so its verdict is not given here. The model rows held, with the model's event width at 11.44, 12.89 and 10.29 us (tt, slow, fast) against 10.46, 11.78 and 9.35 us with the one-shot's schematic. Of its benches, the chip bench had ended at the three corners with calibrated thresholds of 49.27 and 49.28 fC at tt, 56.43 and 55.23 fC at slow and 44.10 and 44.64 fC at fast (flood and ebb), calibration in 1051 us, no error in the short sequence, and 0.698 uA of supply at tt, the steps bench's three corners gave exactly one event of the right polarity for +-75 fC, none for +-30 fC and no error on the +-3 and +-6 pC steps, with latencies of 5.78 and 5.74 us at tt, 7.02 and 6.73 us at slow and 5.23 and 5.26 us at fast (flood and ebb), and the latch bench, with the event latch, one-shot and logic buffers extracted, gave no wrong or missing event at any corner. Single runs at tt on the drawn leaves, each by `signoff sim` on one bench, gave these figures:
 
 | Bench | Leaves extracted | Figure | Schematic | Extracted |
 |---|---|---|---|---|
