@@ -4,27 +4,6 @@ proc via1_at {x y} { at $x $y 0.13; sky130::via1_draw }
 proc via2_at {x y} { at $x $y 0.14; sky130::via2_draw }
 proc via3_at {x y} { at $x $y 0.16; sky130::via3_draw }
 
-# one transistor from the kit's generator, diffusion's lower left at (x, bottom),
-# nmos with the gate contact above and pmos below
-proc transistor {type name x bottom w l fingers} {
-    # the generator's box is poly for nfet and nwell for pfet
-    if {[string match pfet* $type]} {
-        box values [um [expr {$x - 0.18}]] [um [expr {$bottom - 0.5}]] [um [expr {$x - 0.18}]] [um [expr {$bottom - 0.5}]]
-        set up 0
-    } else {
-        box values [um $x] [um [expr {$bottom - 0.13}]] [um $x] [um [expr {$bottom - 0.13}]]
-        set up 1
-    }
-    set params [sky130::sky130_fd_pr__${type}_defaults]
-    dict set params w $w
-    dict set params l $l
-    dict set params nf $fingers
-    dict set params guard 0
-    dict set params topc $up
-    dict set params botc [expr {!$up}]
-    magic::gencell sky130::sky130_fd_pr__$type $name {*}$params
-}
-
 proc tap_bar {tap contact x1 x2 y} {
     rect metal1 $x1 [expr {$y - 0.225}] $x2 [expr {$y + 0.225}]
     rect $tap [expr {$x1 + 0.1}] [expr {$y - 0.205}] [expr {$x2 - 0.1}] [expr {$y + 0.205}]
@@ -142,7 +121,8 @@ proc draw_rows {} {
     foreach device $devices {
         lassign $device kind name type x w l fingers nets
         set bottom [expr {$kind eq "n" ? $y_n : $y_p}]
-        transistor $type $name $x $bottom $w $l $fingers
+        # nmos gate contacts above the diffusion, pmos below
+        transistor $type $name $x $bottom $w $l $fingers [expr {![string match pfet* $type]}]
         set channel [expr {$kind eq "n" ? "lo" : "hi"}]
         set rail [expr {$kind eq "n" ? "vss" : "vdd"}]
         set rail_y [expr {$kind eq "n" ? $vss_y : $vdd_y}]
