@@ -278,3 +278,8 @@ The cases below were found while the remaining seven leaves were drawn and their
      - blocks the whole-circuit rows on those three extracted leaves within CI's time
      - The V-to-I schematic writes its 21 resistor units whole, which LVS merges the drawn segments into. The whole-circuit configuration takes the three leaves from their schematics, and the item is open in the pending list. All three are drawn, clean and matched, and the drawn-core configuration runs the loop benches on them extracted (Whole-circuit simulation time on extracted leaves, in the design notes).
      - Loop bench of tobex_core (row core_phase_margin) on the extracted amplifier, bias block and gate drive, and its V-to-I loop bench (row core_vtoi_phase_margin) on the extracted V-to-I cell. Pending row bias_leak_drive_vtoi_extracted.
+   * - 45
+     - After a long quiet input amp_out rested 18.6 mV below its level after a release, putting the ebb threshold at 67.0 fC (ss, 1.98 V, 70 C).
+     - blocks the threshold rows
+     - A balance sink cancels the gate drive's load.
+     - Rest testbench.

@@ -882,3 +882,103 @@ Noise analysis empty with KLU
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With klu in the configuration's options, the noise bench's deck ran without an error, but ngspice 45 printed ``output_uv_rms =`` and ``charge_fc_rms =`` with no value after its .noise analysis (the noise deck of the CI run of commit 2ab3b25 run again with klu added, tt, scratch copy), where Sparse 1.3 gives 371.152 uV and 0.198523 fC rms. The noise deck therefore selects Sparse 1.3 with ``.options sparse`` after the configuration's options, which restores those figures in the same scratch copy. How signoff would judge the empty figure line was not tried.
+
+Thresholds after a long quiet input
+-----------------------------------
+
+Calibration sets each threshold against amp_out's level just after a reset release, while a step in use usually arrives after a long quiet input, when the pseudo-resistor has brought amp_out to its dc rest. The rest testbench (tb/rest.py with tb/rest.sp) lets the cosimulated logic calibrate, holds the loaded codes on the trim pins, and searches each threshold by bisection on steps with 1 us edges, each trial from the operating point with the amplifier released, and for comparison with the amplifier released 15 us before the step. Its first runs had the event latches free through the operating point, which then came up with the flood latch set at slow, and the bench now holds blank high for the first 2 us. Before the repair it gave (signoff sim of the rest bench, whole circuit as the configuration simulates it, and at four more crossings of 70 C from a scratch configuration):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - amp_out at rest less vref
+     - Flood, ebb at rest
+     - Flood, ebb after a release
+   * - tt (1.8 V, 27 C)
+     - -3.80 mV
+     - 46.70, 51.00 fC
+     - 48.85, 48.85 fC
+   * - slow (ss, 1.62 V, 0 C)
+     - -4.18 mV
+     - 53.54, 57.25 fC
+     - 55.88, 54.90 fC
+   * - fast (ff, 1.98 V, 70 C)
+     - -7.05 mV
+     - 40.06, 48.07 fC
+     - 43.57, 44.55 fC
+   * - ss, 1.98 V, 70 C, passives high
+     - -18.63 mV
+     - 44.55, 67.01 fC
+     - 55.88, 55.68 fC
+   * - ss, 1.62 V, 70 C, passives high
+     - -20.14 mV
+     - 43.57, 67.99 fC
+     - 55.88, 55.88 fC
+   * - tt, 1.62 V, 70 C
+     - -13.13 mV
+     - 41.62, 57.25 fC
+     - 48.65, 50.22 fC
+   * - tt, 1.98 V, 70 C
+     - -11.83 mV
+     - 42.40, 56.47 fC
+     - 48.65, 50.02 fC
+   * - ff, 1.62 V, 70 C, passives low
+     - -8.08 mV
+     - 39.67, 48.46 fC
+     - 43.57, 44.55 fC
+
+Each search ends within 0.2 fC. In reset the amplifier is a follower, and elec sits at vref plus the amplifier's input offset, -0.26 to -0.32 mV at every corner (block deck of the bias block, the amplifier and the gate drive, schematic, eight corners). That offset is systematic. The gate drive's first step down draws 1.5 nA from amp_out, which the amplifier supplies with that much input offset, and with the gate held by a fixed source instead the offset at 1.6 V was under 2 uV at tt and at ss and 70 C. At rest the offset lies across everything that joins elec to vref: the sensor's 1 TOhm, the junctions of the reset switch, its dummy and the pseudo-resistor, all in the vref n-well, and ngspice's gmin of 1 pS across each of those four junctions. Their current flows through the pseudo-resistor, so amp_out rests at vref plus the offset times 1 + Rp G. At 70 C the PDK's junction model gives the four junctions about 2.7 pS, and with tt and ss transistors the pseudo-resistor is two to four times its nominal value there, so the factor reaches about 55 at ss and 70 C. The same block deck split the rest less the release level at ss, 1.98 V, 70 C: -13.8 mV as simulated, -6.8 mV with gmin at 1e-15, -5.1 mV with the sensor removed as well, and -0.01 mV with the elec side of the three devices' junctions also removed. The charge that the reset switch leaves at its release moves amp_out by -0.35 to +0.29 mV (release_pedestal_mv of the leak testbench) and is the smaller share.
+
+A copy of the first step's sink now draws the same current from the amplifier's other input branch (drain_p, a port of the amplifier joined to balance in tobex_core), so both branches carry the load. These sinks were tried in the block deck, offset at the eight corners:
+
+- An equal sink (W=1, two L=20 units) on the mirror's diode node: +14 to +114 uV, because its drain follows vdd with that node.
+- The same sink on drain_p: +4 to +94 uV. What remains is the amplifier's own offset from its finite gain. The mirror's diode node follows vdd while amp_out stays at vref, and the offset rises about 145 uV for each volt of supply.
+- NMOS and PMOS cascodes of L=4 in place of L=2 with that sink lowered the offset by about a quarter, and were not kept.
+- A sink 10% narrower (W=0.9) on drain_p, kept: -34 to +60 uV, and the rest less the release level within 1.7 mV at the eight corners.
+
+The repaired circuit then gave (same runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - amp_out at rest less vref
+     - Flood, ebb at rest
+     - Flood, ebb after a release
+   * - tt
+     - +0.10 mV
+     - 48.85, 48.85 fC
+     - 48.85, 48.85 fC
+   * - slow
+     - -0.46 mV
+     - 55.88, 54.90 fC
+     - 56.07, 54.71 fC
+   * - fast
+     - +2.07 mV
+     - 44.36, 43.77 fC
+     - 43.77, 44.36 fC
+   * - ss, 1.98 V, 70 C, passives high
+     - +1.84 mV
+     - 57.05, 54.51 fC
+     - 56.07, 55.49 fC
+   * - ss, 1.62 V, 70 C, passives high
+     - -1.34 mV
+     - 55.10, 56.47 fC
+     - 56.07, 55.68 fC
+   * - tt, 1.62 V, 70 C
+     - -0.44 mV
+     - 48.46, 50.41 fC
+     - 48.85, 50.02 fC
+   * - tt, 1.98 V, 70 C
+     - +2.01 mV
+     - 49.63, 49.04 fC
+     - 48.85, 50.02 fC
+   * - ff, 1.62 V, 70 C, passives low
+     - +0.23 mV
+     - 43.57, 44.55 fC
+     - 43.77, 44.36 fC
+
+The flood threshold at ss, 1.98 V, 70 C keeps 0.45 fC to the window. The sink adds 1.4 nA to the supply of the amplifier and gate drive at tt and 52 um2 to the gate drive's layout. Against the same loop testbench before the repair, the phase margin moved by at most 0.04 deg and the headroom by at most 0.12 mV at the three corners.
+
+Two things remain. The random part of the input offset sits behind the same factor, and the repair does not touch it. In 20 mismatch samples of the block deck the rest less the release level spread with a standard deviation of 8.6 mV at tt, 15.8 mV at fast and 35 mV at ss, 1.98 V, 70 C, or 1.8, 7.8 and 18 mV with gmin at 1e-15. The input offset itself spread with 0.6 mV in 20 samples at tt. The thresholds after a long quiet input therefore hold at the corners but not over mismatch at 70 C. The pseudo-resistor's value sets the factor, and the leak testbench at 1.8 V (scratch corners, whole-circuit configuration) shows that the gate drive does not hold it over temperature: flood and ebb decays of 0.18 and 0.17 s at ff and 0 C, 0.50 and 0.46 s at tt and 0 C, 2.23 and 2.00 s at tt and 70 C, 2.67 and 2.44 s at ss and 27 C, and over 3.3 s (the testbench's window) at ss and 50 C. Those crossings lie outside the leak rows' window, and the item is open in the pending list.

@@ -336,7 +336,7 @@ rect metal3 47.41 [lindex $nmos_ring 3] 47.79 [expr {[unit_y 0] + 1.0}]
 rect metal3 [expr {[unit_x 5] + 6.5}] [expr {[unit_y 0] + 0.2}] 47.79 [expr {[unit_y 0] + 1.0}]
 
 # signal ports reach the left edge on metal2
-foreach bus {c5.nbias c5.amp_in c5.vref c7.pbias e0.rst e0.rst_b e0.prgate} {
+foreach bus {c5.nbias c5.amp_in c5.vref c6.drain_p c7.pbias e0.rst e0.rst_b e0.prgate} {
     touch $bus $left_edge
 }
 
@@ -355,6 +355,7 @@ foreach {port layer x y} [list \
     rst metal2 $inside $track(e0.rst) \
     rst_b metal2 $inside $track(e0.rst_b) \
     prgate metal2 $inside $track(e0.prgate) \
+    drain_p metal2 $inside $track(c6.drain_p) \
     nbias metal2 $inside $track(c5.nbias) \
     pbias metal2 $inside $track(c7.pbias) \
     amp_out metal3 38.5 60.0 \
@@ -368,7 +369,7 @@ foreach {port layer x y} [list \
     port make [incr index]
 }
 
-foreach {net bus x} {tail c6.tail 22.0 drain_p c6.drain_p 20.0 drain_m c6.drain_m 24.27
+foreach {net bus x} {tail c6.tail 22.0 drain_m c6.drain_m 24.27
                      mirror c6.mirror 25.0 load_p c8.load_p 20.0 load_m c8.load_m 40.0} {
     at $x $track($bus) 0.1
     label $net c metal2

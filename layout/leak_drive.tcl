@@ -13,8 +13,9 @@ set stack [list \
         }] \
         {c1 {pbias}}] \
     nmos vss [list \
-        {c2 {prgate}} \
+        {c2 {prgate balance}} \
         {up 1.2 {
+            {xbalance n 0.9 20 nbias {vss - balance}}
             {xsink3 n 1 20 nbias {vss - prgate}}
         }} \
         {c3 {nbias}} \
@@ -62,7 +63,7 @@ vertical 83.0 {c4.prlow2 s2_low.prlow2 s2_high.prlow2 c8.prlow2}
 vertical 84.0 {c2.prgate s3_low.prgate s3_high.prgate}
 
 # signal ports reach the left edge on metal2
-foreach bus {s1.amp_out c2.prgate c3.nbias c1.pbias c5.prwell1 c7.prwell2} {
+foreach bus {s1.amp_out c2.prgate c2.balance c3.nbias c1.pbias c5.prwell1 c7.prwell2} {
     touch $bus $left_edge
 }
 draw_tracks
@@ -71,6 +72,7 @@ set inside [expr {$left_edge + 0.2}]
 port_labels [list \
     amp_out metal2 $inside $track(s1.amp_out) \
     prgate metal2 $inside $track(c2.prgate) \
+    balance metal2 $inside $track(c2.balance) \
     nbias metal2 $inside $track(c3.nbias) \
     pbias metal2 $inside $track(c1.pbias) \
     prwell1 metal2 $inside $track(c5.prwell1) \

@@ -1,4 +1,4 @@
-.subckt chargeamp elec amp_in amp_out vref rst rst_b plate plate_b prgate nbias pbias vdd vss
+.subckt chargeamp elec amp_in amp_out vref rst rst_b plate plate_b prgate drain_p nbias pbias vdd vss
 
 * tail, 40 bias units for gm near 6 uS a side
 xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=40 ad=5.8 as=5.8 pd=51.6 ps=51.6

@@ -4,8 +4,8 @@
 + trip_flood trip_ebb nbias pbias prwell1 prwell2 vdd vss
 
 * amplifier, feedback and reset
-xamp elec elec amp_out vref rst rst_b plate plate_b prgate nbias pbias vdd vss chargeamp
-xleak amp_out prgate nbias pbias prwell1 prwell2 vdd vss leak_drive
+xamp elec elec amp_out vref rst rst_b plate plate_b prgate balance nbias pbias vdd vss chargeamp
+xleak amp_out prgate balance nbias pbias prwell1 prwell2 vdd vss leak_drive
 
 * thresholds
 xvtoi vref replica replica nbias pbias dacn dacp vdd vss vtoi

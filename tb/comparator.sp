@@ -90,11 +90,12 @@ rref_chain vref_chain_src vref_chain 1k
 cref_chain vref_chain 0 100p
 ibias_chain vdd_chain ibias_chain dc {50n*chain_dc} pwl(0 0 {chain_ramp} 50n)
 xbias_chain ibias_chain nbias_chain pbias_chain vref_chain prwell1_chain prwell2_chain vdd_chain 0 bias
-xamp_chain elec_chain elec_chain amp_chain vref_chain rst_chain rst_b_chain vref_chain vref_chain prgate_chain
+xamp_chain elec_chain elec_chain amp_chain vref_chain rst_chain rst_b_chain vref_chain vref_chain prgate_chain balance_chain
 + nbias_chain pbias_chain vdd_chain 0 chargeamp
-xleak_chain amp_chain prgate_chain nbias_chain pbias_chain prwell1_chain prwell2_chain vdd_chain 0 leak_drive
+xleak_chain amp_chain prgate_chain balance_chain nbias_chain pbias_chain prwell1_chain prwell2_chain vdd_chain 0 leak_drive
 cwire_amp_chain amp_chain 0 10f
 cwire_elec_chain elec_chain 0 5f
+cwire_balance_chain balance_chain 0 5f
 
 * sensor, and 75 fC over 1 us into it (flood) or out of it (ebb)
 csens_chain elec_chain vref_chain 10p

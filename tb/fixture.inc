@@ -27,6 +27,8 @@ cwire_rst xtop.rst 0 5f
 cwire_rst_b xtop.rst_b 0 5f
 cwire_amp_out xtop.amp_out 0 10f
 cwire_elec elec 0 5f
+* the balance route from the gate drive's sink to the amplifier's input branch, 5 fF
+cwire_balance xtop.xcore.balance 0 5f
 * plate routes from the injector's switches to the mim array, 5 fF each
 cwire_plate xtop.plate 0 5f
 cwire_plate_b xtop.plate_b 0 5f

@@ -12,8 +12,8 @@ cref vref 0 100p
 ibias_src vdd ibias 50n
 
 xbias ibias nbias pbias vref prwell1 prwell2 vdd 0 bias
-xamp elec elec amp_out vref rst rst_b vref vref prgate nbias pbias vdd 0 chargeamp
-xleak amp_out prgate nbias pbias prwell1 prwell2 vdd 0 leak_drive
+xamp elec elec amp_out vref rst rst_b vref vref prgate balance nbias pbias vdd 0 chargeamp
+xleak amp_out prgate balance nbias pbias prwell1 prwell2 vdd 0 leak_drive
 
 * Reset is held from the start and released at 1 ms, then pulsed for 1 ms
 * before the ebb step so that both decays start from a fresh baseline.
@@ -27,10 +27,11 @@ vrst_b rst_b 0 pwl(0 0 {release} 0 {release+reset_edge} {vdd}
 csens elec vref 10p
 rsens elec vref 1T
 
-* estimated loads: two comparator gates, amplifier output and electrode routes
+* estimated loads: two comparator gates, amplifier output, electrode and balance routes
 cgates amp_out 0 10f
 cwire_amp_out amp_out 0 10f
 cwire_elec elec 0 5f
+cwire_balance balance 0 5f
 
 * 45 fC into elec (flood) and out of it (ebb), each over a 1 us edge
 istep vref elec pwl(0 0 {flood_at} 0 {flood_at+1n} 45n {flood_at+edge} 45n {flood_at+edge+1n} 0

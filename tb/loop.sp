@@ -14,17 +14,18 @@ cref vref 0 100p
 ibias_src vdd_bias ibias 50n
 
 xbias ibias nbias pbias vref prwell1 prwell2 vdd_bias 0 bias
-xamp elec amp_in amp_out vref 0 vdd_amp vref vref prgate nbias pbias vdd_amp 0 chargeamp
-xleak amp_out prgate nbias pbias prwell1 prwell2 vdd_amp 0 leak_drive
+xamp elec amp_in amp_out vref 0 vdd_amp vref vref prgate balance nbias pbias vdd_amp 0 chargeamp
+xleak amp_out prgate balance nbias pbias prwell1 prwell2 vdd_amp 0 leak_drive
 
 * sensor, injector plates held at vref
 csens elec vref 10p
 rsens elec vref 1T
 
-* estimated loads: two comparator gates, amplifier output and electrode routes
+* estimated loads: two comparator gates, amplifier output, electrode and balance routes
 cgates amp_out 0 10f
 cwire_amp_out amp_out 0 10f
 cwire_elec elec 0 5f
+cwire_balance balance 0 5f
 
 * loop break: closed at dc, open from well below 1 Hz
 lbreak elec amp_in 1e12
@@ -48,9 +49,9 @@ let bias_supply_ua = -i(vdd_bias) * 1e6
 * Inner nets rather than device probes, so that the figure reads the same on the extracted cell.
 let vds = vector(9)
 let vds[0] = v(xamp.tail)
-let vds[1] = v(xamp.drain_p) - v(xamp.tail)
+let vds[1] = v(balance) - v(xamp.tail)
 let vds[2] = v(xamp.drain_m) - v(xamp.tail)
-let vds[3] = v(xamp.mirror) - v(xamp.drain_p)
+let vds[3] = v(xamp.mirror) - v(balance)
 let vds[4] = v(amp_out) - v(xamp.drain_m)
 let vds[5] = v(vdd_amp) - v(xamp.load_p)
 let vds[6] = v(vdd_amp) - v(xamp.load_m)

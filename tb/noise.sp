@@ -13,17 +13,18 @@ cref vref 0 100p
 ibias_src vdd ibias 50n
 
 xbias ibias nbias pbias vref prwell1 prwell2 vdd 0 bias
-xamp elec elec amp_out vref 0 vdd vref vref prgate nbias pbias vdd 0 chargeamp
-xleak amp_out prgate nbias pbias prwell1 prwell2 vdd 0 leak_drive
+xamp elec elec amp_out vref 0 vdd vref vref prgate balance nbias pbias vdd 0 chargeamp
+xleak amp_out prgate balance nbias pbias prwell1 prwell2 vdd 0 leak_drive
 
 * sensor, injector plates held at vref
 csens elec vref 10p
 rsens elec vref 1T
 
-* estimated loads: two comparator gates, amplifier output and electrode routes
+* estimated loads: two comparator gates, amplifier output, electrode and balance routes
 cgates amp_out 0 10f
 cwire_amp_out amp_out 0 10f
 cwire_elec elec 0 5f
+cwire_balance balance 0 5f
 
 * test charge into elec, ac only
 icharge vref elec dc 0 ac 1

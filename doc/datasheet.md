@@ -87,7 +87,11 @@ The event latch starts the one-shot, which holds the amplifier in reset while th
 
 ### Leak
 
-A subthreshold PMOS pseudo-resistor across Cf restores the amplifier's operating point with a time constant near 1 s. Its gate follows amp_out through two PMOS followers biased from a replica in the bias block, so the decay is nearly the same for both signs and stays within 0.5 to 2 s at the three corners. A change of charge that is much slower than the decay leaks away and gives no event. At rest the sensor's 1 TOhm draws the amplifier's input offset through the pseudo-resistor, so amp_out drifts by a few millivolts after each reset.
+A subthreshold PMOS pseudo-resistor across Cf restores the amplifier's operating point with a time constant near 1 s. Its gate follows amp_out through two PMOS followers biased from a replica in the bias block, so the decay is nearly the same for both signs and stays within 0.5 to 2 s at the three corners. A change of charge that is much slower than the decay leaks away and gives no event.
+
+With a quiet input, amp_out moves over about a second from its level just after a reset, against which calibration sets both thresholds, to its dc rest. Everything that joins elec to vref draws the amplifier's input offset through the pseudo-resistor: the sensor's 1 TOhm and the junctions of the reset switch, its dummy and the pseudo-resistor, which sit in an n-well on vref. At 70 C those junctions conduct more than the sensor, and amp_out rests up to about 55 times the input offset away from vref. The gate drive's first step draws 1.5 nA from amp_out, and a sink beside it draws about as much from the amplifier's other input branch. The sink cancels the input offset that this load would give, and, being 10% smaller, also most of the amplifier's own offset at 70 C. After a long quiet input amp_out rests 0.10, -0.46 and 2.07 mV from vref at tt, slow and fast, and 1.84 mV at ss, 1.98 V, 70 C, and each threshold after a long quiet input lies within 1 fC of its value after a release (rest run). The electrical characteristics give these thresholds.
+
+The random part of the input offset is multiplied in the same way. In 20 mismatch samples of a block deck of the bias block, amplifier and gate drive, the rest level less the level after a release spread with a standard deviation of 8.6 mV at tt and 35 mV at ss, 1.98 V, 70 C, or 1.8 and 18 mV with the simulator's gmin at 1e-15 in place of 1e-12 (Thresholds after a long quiet input, in the design notes). The 42.5 to 57.5 fC window for a step after a long quiet input is therefore met at the corners but not over mismatch at 70 C. The pseudo-resistor also leaves the 0.5 to 2 s window of the decay at some crossings of process and temperature (0.18 s at ff, 1.8 V, 0 C and over 3.3 s at ss, 1.8 V, 50 C), which is open in the pending list.
 
 ![decay after a step](curve_leak.png)
 
