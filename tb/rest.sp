@@ -2,8 +2,8 @@ Tobex threshold on steps from the amplifier's dc rest or 15 us after a release, 
 .include ../spice/tobex.spice
 .include fixture.inc
 
-* side 1 searches the flood threshold and -1 the ebb threshold; hold 1 keeps the amplifier in reset
-* until release_at, hold 0 starts it released from its operating point, as after a long quiet input
+* side 1 searches the flood threshold and -1 the ebb threshold. hold 1 keeps the amplifier in reset
+* until release_at, and hold 0 starts it released from its operating point, as after a long quiet input.
 .param supply_ramp=1u supply_start=1
 .param code_flood=16 code_ebb=16 side=1 hold=0 charge=50
 .param release_at=10u step_at=25u
