@@ -62,7 +62,7 @@ The layout pictures below are generated from the drawn cells' GDS by layout/png.
 | vref | analog in | 1.0 V | Reference from the bench. Amplifier's non-inverting input and the injector's high level |
 | ibias | analog in | 50 nA into a diode-connected NMOS | Bias current for every tail and mirror. The benches draw it from vdd, so it counts in the supply current |
 | clk | digital in | 0 to vdd | 32.768 kHz clock for the calibration logic. It may keep running after calibration |
-| reset | digital in | 0 to vdd, active high | Holds the logic in its reset state. Calibration starts when reset is released |
+| reset | digital in | 0 to vdd, active high | Holds the logic in its reset state. Calibration starts when reset is released, so pulsing reset starts a new calibration, with events blanked until cal_done rises again |
 | flood | digital out | 0 to vdd, active high | Event pulse for charge arriving at elec, one refractory time long. Benches load it with 100 fF |
 | ebb | digital out | 0 to vdd, active high | Event pulse for charge leaving elec, one refractory time long. Benches load it with 100 fF |
 | cal_done | digital out | 0 to vdd | Low during calibration, high once both trims are loaded |
@@ -126,6 +126,8 @@ While both sides are searched a trial takes two cycles:
 The comparator therefore has one whole period from the step to decide, and the amplifier holds the step, so its output is a level when it is sampled. Each code changes while the other side's trial is released, which cannot move that side's reference, because the two DACs take their unit currents from separate diodes in the V-to-I reference. A side searched alone takes three cycles a trial, because its next code depends on the decision just taken and needs time to settle.
 
 On a quiet electrode cal_done rises on the 35th rising edge, 34 cycles after the first one, which is 1,043 to 1,056 us after the release depending on where it falls in the clock period. A side whose check trials fail, for instance because the sensor moved during a trial, is searched once more from the MSB. The worst case, with both sides searched again, takes 62 cycles, still inside the 2 ms limit. After cal_done the registers stop toggling although the clock keeps running.
+
+The codes hold for the temperature and supply at which they were found. Codes found cold at low supply put the ebb threshold above the window once the chip is hot at high supply: with slow transistors and high passives, calibration at 0 C and 1.62 V loads codes 13 and 13 (flood and ebb), while at 70 C and 1.98 V it loads 13 and 12 (rest run), and with the codes of the cold calibration held at 70 C and 1.98 V the ebb threshold just after a release is 57.64 fC, above the window (cold-code run). Pulse reset to calibrate again after the temperature or the supply moves.
 
 | Case (logic testbench) | Cycles | Reset release to cal_done |
 |---|---|---|
@@ -285,6 +287,8 @@ The counts follow the thresholds at the loaded codes, which are 48.6 and 48.8 fC
 | leak mismatch | `signoff sim signoff/tobex.toml leak --corner tt,slow,fast -j 2 --out build/plots/runs` | 20 samples at each corner besides the corners themselves |
 | latch | `signoff sim signoff/tobex.toml latch --corner tt,slow,fast --samples 0 -j 2 --out build/plots/latch` | Refractory time of the latch and one-shot, no wrong or missing event |
 | records | `make records MODEL_PARAMS=tests/cases/model_params_CORNER.txt RECORDS_DIR=build/records_CORNER` for the tt (typical), slow and fast sets | The parameter sets are those that the model bench wrote at the three corners in the CI run. No missing or extra event |
+| rest | `signoff sim signoff/tobex.toml rest -j 4` in the working tree of this version, after `make all` | Thresholds after a long quiet input and after a release at tt, slow, fast and ss, 1.98 V, 70 C, with the codes that the cosimulated calibration loaded at each |
+| cold-code | The search deck of the rest testbench (tb/rest.sp, as tb/rest.py writes it) with codes 13 and 13 held, at ss, 1.98 V, 70 C with the passives high, in the netlist and header of the rest run at that crossing | Ebb threshold 57.64 fC after a release and 56.66 fC after a long quiet input |
 | logic | `iverilog -g2012` and `vvp` on the sources of `make logic` (the calibration logic, the real-number model and the logic testbench) | Calibration cycles and times, no failure and no unknown output |
 
 The curves are made by `make plots`, which installs matplotlib with pip if it is missing and runs doc/plots.py on the run folder of `signoff run signoff/tobex.toml`, or on another one given as `RUNS`. The curves in this version were made with `python3 doc/plots.py RUNS --records build/records_typical/linearity.csv`, where RUNS is the run folder of the CI run (`build/signoff/tobex/spec` in its clone), and the records run. The linearity table is read from the output of `make records` by default. The phase margins and decay times that doc/plots.py reads from the curve files agree with the testbenches' own figures.
