@@ -378,6 +378,8 @@ Resistor model overflow at a cold operating point
 
 In one mismatch sample of the steps testbench (tt, sample 3, first sign-off run of the drawn core) the operating point of a search trial stopped with "out of range for ^" in the behavioural body of an extracted DAC resistor, and ngspice went on by gmin stepping. The trial starts from a supply at zero, but the testbench held the trim, reset, plate and blank inputs at their full levels, so the first Newton step started far from any solution. These inputs now rise with the supply, as the logic's outputs would, and the same sample runs without the error (signoff sim, steps, tt, 3 samples).
 
+With the balance sink in the gate drive the mismatch draws of every later device moved, and in the first CI run of that design (``bash .ci/run`` in a fresh clone of commit 08d33cc) the steps testbench's sample 2 at tt stopped its first Newton step with "2.87859e+217, 2 out of range for ^" in the body of a V-to-I resistor (b.xtop.xcore.xvtoi.xr13), again from the powered-down start. ngspice went on by gmin stepping and finished the run, but the error voided the four mismatch rows of that testbench. The whole-circuit fixture now sets noopiter, so that every operating point starts with gmin stepping. On a copy of that run's deck cut to 2 us, the initial transient solution with noopiter equals the one without it at all 300 nodes, with no error.
+
 Calibration trial timing
 ------------------------
 

@@ -1,3 +1,8 @@
+* The operating point goes straight to gmin stepping. From the powered-down start, the direct
+* Newton step overflowed once in a V-to-I resistor's body (steps testbench, tt, mismatch sample 2),
+* an ngspice error that voids the run, while gmin stepping reaches the same solution.
+.options noopiter
+
 * supply, reference and bias current, ramped together from supply_start (0 for a power-up)
 vsup vsup 0 pwl(0 {vdd*supply_start} {supply_ramp} {vdd})
 rsup vsup vdd 1

@@ -21,11 +21,18 @@ from model_bench import RunFailed, finish, subcircuits, wrap  # noqa: E402
 from trials import trials  # noqa: E402
 
 CALIBRATION_DECK = ROOT / "tb" / "trials.sp"
+
+# The trials deck runs to 2.2 ms for sides searched twice. A quiet calibration ends near 1.25 ms, so
+# this bench stops at 1.4 ms, and one that has not ended by then fails.
+CALIBRATION_STOP = ("tran 0.1u 2.2m 0 1u", "tran 0.1u 1.4m 0 1u")
 SEARCH_DECK = ROOT / "tb" / "rest.sp"
-PARAMETER_LINE = ".param code_flood=16 code_ebb=16 side=1 hold=0 charge=50"
+PARAMETER_LINE = ".param code_flood=16 code_ebb=16 side=1 hold=0 step_at=25u charge=50"
 
 SIDES = {"flood": 1, "ebb": -1}
-MODES = {"rest": 0, "release": 1}
+
+# amplifier held in reset (hold) and the step's time: the release deck releases it at 10 us, 15 us
+# before its step, and the rest deck's step need only wait for blank to fall at 2 us
+MODES = {"rest": (0, "5u"), "release": (1, "25u")}
 
 # widest gap between the largest quiet step and the smallest that fires
 RESOLUTION_FC = 0.5
@@ -85,10 +92,18 @@ def threshold(records, side):
     return 0.5 * (max(quiet) + min(fired))
 
 
+def calibration_deck(header, netlist, cells):
+    text = wrap(CALIBRATION_DECK, header, netlist, cells)
+    if text.count(CALIBRATION_STOP[0]) != 1:
+        raise RunFailed(f"{CALIBRATION_DECK} must hold the line '{CALIBRATION_STOP[0]}' once")
+    return text.replace(*CALIBRATION_STOP)
+
+
 def search_deck(header, netlist, cells, side, mode, codes):
     text = wrap(SEARCH_DECK, header, netlist, cells)
+    hold, step = MODES[mode]
     line = (f".param code_flood={codes['flood']} code_ebb={codes['ebb']} "
-            f"side={SIDES[side]} hold={MODES[mode]} charge=50")
+            f"side={SIDES[side]} hold={hold} step_at={step} charge=50")
     if text.count(PARAMETER_LINE) != 1:
         raise RunFailed(f"{SEARCH_DECK} must hold the line '{PARAMETER_LINE}' once")
     return text.replace(PARAMETER_LINE, line)
@@ -117,7 +132,7 @@ def main():
     try:
         cells = subcircuits(Path(netlist).read_text())
 
-        calibration, _ = simulate(folder / "calibration", wrap(CALIBRATION_DECK, header, netlist, cells))
+        calibration, _ = simulate(folder / "calibration", calibration_deck(header, netlist, cells))
         _, calibrated = trials(read(calibration / "wave.txt"))
         codes = {side: int(calibrated[f"{side}_code"]) for side in SIDES}
 

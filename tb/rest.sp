@@ -4,9 +4,12 @@ Tobex threshold on steps from the amplifier's dc rest or 15 us after a release, 
 
 * side 1 searches the flood threshold and -1 the ebb threshold. hold 1 keeps the amplifier in reset
 * until release_at, and hold 0 starts it released from its operating point, as after a long quiet input.
+* Each trial watches the event pins for watch after the step.
 .param supply_ramp=1u supply_start=1
-.param code_flood=16 code_ebb=16 side=1 hold=0 charge=50
-.param release_at=10u step_at=25u
+.param code_flood=16 code_ebb=16 side=1 hold=0 step_at=25u charge=50
+.param release_at=10u watch=75u
+.csparam step_time = {step_at}
+.csparam stop_time = {step_at + watch}
 
 * trim codes from the calibration, logic levels through the logic's source impedance
 vtf4 tf4 0 {vdd*floor(code_flood/16)}
@@ -50,6 +53,7 @@ isens vref sens pwl(0 0 {step_at} 0 {step_at+1n} {side*charge*1n} {step_at+1u} {
 * checks the polarity. 75 us after the step leave the comparator time for a fraction of a millivolt.
 .control
 save v(flood) v(ebb) v(vdd) v(xtop.amp_out) v(vref)
+let before_step = step_time - 1u
 set low = 30
 set high = 80
 set trial = 0
@@ -66,14 +70,14 @@ while $trial < 10
   end
   alterparam charge = $charge
   reset
-  tran 0.1u 100u 0 1u
+  tran 0.1u $&stop_time 0 1u
   meas tran supply find v(vdd) at=1u
-  meas tran rest find v(xtop.amp_out) at=24u
-  meas tran reference find v(vref) at=24u
-  meas tran flood_before max v(flood) from=1u to=25u
-  meas tran ebb_before max v(ebb) from=1u to=25u
-  meas tran flood_after max v(flood) from=25u to=100u
-  meas tran ebb_after max v(ebb) from=25u to=100u
+  meas tran rest find v(xtop.amp_out) at=$&before_step
+  meas tran reference find v(vref) at=$&before_step
+  meas tran flood_before max v(flood) from=1u to=$&step_time
+  meas tran ebb_before max v(ebb) from=1u to=$&step_time
+  meas tran flood_after max v(flood) from=$&step_time to=$&stop_time
+  meas tran ebb_after max v(ebb) from=$&step_time to=$&stop_time
   let rest_mv = (rest - reference) * 1000
   echo "trial $charge fC, supply $&supply V, amp_out less vref $&rest_mv mV, flood $&flood_before $&flood_after V, ebb $&ebb_before $&ebb_after V"
   if $trial > 1
